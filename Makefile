@@ -1,0 +1,52 @@
+# `make` builds the venv and every GDS and netlist into build/; `make test` runs
+# pytest and the sign-offs, then prints the unmet items (signoff/pending).
+
+# A recipe that fails leaves no new GDS beside an old netlist.
+.DELETE_ON_ERROR:
+.PHONY: all prims test clean
+
+VENV  := .venv
+STAMP := $(VENV)/.stamp
+PY    := $(VENV)/bin/python
+NATEP := $(VENV)/bin/natep
+
+# Every cell is rebuilt when any natep source changes.
+SRC := pyproject.toml $(wildcard natep/*.py natep/*/*.py)
+
+# The primitives signed off by signoff/prims.toml: name and `natep prim` arguments.
+PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1
+ARGS_nfet_w1_f2 := nfet --w 1 --l 0.15 --fingers 2
+ARGS_pfet_w1_f2 := pfet --w 1 --l 0.15 --fingers 2
+ARGS_inv_1     := inv --wn 0.42 --wp 0.84 --l 0.15 --fingers 1
+ARGS_inv_delay := inv --wn 0.42 --wp 0.84 --l 1.0 --fingers 1
+ARGS_inv_8     := inv --wn 0.84 --wp 1.68 --l 0.15 --fingers 4
+ARGS_nand2_1   := nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15
+ARGS_nand3_1   := nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15
+
+all: prims
+
+prims: $(foreach c,$(PRIMS),build/prims/$(c)/$(c).gds build/prims/$(c)/$(c).spice build/prims/$(c)/$(c).json)
+
+# The stamp is written last, so a half-made venv is made again.
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -e '.[test]'
+	touch $@
+
+# One run of natep writes all three files of a cell (a grouped target).
+define CELL
+build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json &: $(STAMP) $(SRC)
+	mkdir -p build/prims
+	$(NATEP) prim $(ARGS_$(1)) --name $(1) -o build/prims/$(1)
+endef
+$(foreach c,$(PRIMS),$(eval $(call CELL,$(c))))
+
+test: all
+	$(PY) -m pytest -q tests
+	signoff run signoff/prims.toml
+	@echo
+	@echo "== signoff/pending: items not met yet =="
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+"""The one description of every circuit: Subckt, Instance, Device.
+
+A generator builds a Subckt; the netlisters (natep.netlist) turn it into SPICE,
+and the layout is drawn from the same generator object, so a parameter has one
+home. Sizes are in um. `m` is the multiplier that LVS counts; the netlisters
+write `mult` equal to it on every kit device (design review DR5).
+"""
+
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+
+MOS_TERMINALS = ("d", "g", "s", "b")
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit device: `kind` is a key of the technology's MODELS."""
+
+    name: str
+    kind: str
+    terminals: dict[str, str]
+    params: dict[str, float | int]
+
+    def __post_init__(self):
+        if self.kind in ("nfet", "pfet"):
+            if set(self.terminals) != set(MOS_TERMINALS):
+                raise ValueError(f"{self.name}: MOS terminals must be {MOS_TERMINALS}")
+            # keep the SPICE order whatever order the terminals came in (a JSON file sorts them)
+            object.__setattr__(self, "terminals", {k: self.terminals[k] for k in MOS_TERMINALS})
+            for key in ("w", "l", "m"):
+                v = self.params.get(key)
+                if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+                    raise ValueError(f"{self.name}: MOS needs a positive number for {key}, not {v!r}")
+            if int(self.params["m"]) != self.params["m"] or self.params["m"] < 1:
+                raise ValueError(f"{self.name}: m must be a whole number of at least 1")
+        else:
+            raise ValueError(f"{self.name}: unknown device kind '{self.kind}'")
+
+    def nets(self) -> list[str]:
+        return list(self.terminals.values())
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    instances: list["Instance"] = field(default_factory=list)
+
+    def add(self, item: "Device | Instance") -> "Device | Instance":
+        names = {d.name for d in self.devices} | {i.name for i in self.instances}
+        if item.name in names:
+            raise ValueError(f"{self.name}: a second element named {item.name}")
+        if isinstance(item, Device):
+            self.devices.append(item)
+        else:
+            self.instances.append(item)
+        return item
+
+    def nets(self) -> set[str]:
+        out = set(self.ports)
+        for d in self.devices:
+            out.update(d.nets())
+        for i in self.instances:
+            out.update(i.conns.values())
+        return out
+
+    def children(self) -> list["Subckt"]:
+        """Every Subckt used below this one, each once, children before parents."""
+        order: list[Subckt] = []
+        seen: set[str] = set()
+
+        def visit(s: Subckt):
+            for inst in s.instances:
+                c = inst.subckt
+                if c.name in seen:
+                    continue
+                visit(c)
+                seen.add(c.name)
+                order.append(c)
+
+        visit(self)
+        return order
+
+    def to_dict(self) -> dict:
+        return {
+            "top": self.name,
+            "subckts": [_subckt_dict(s) for s in self.children() + [self]],
+        }
+
+    def to_json(self) -> str:
+        return json.dumps(self.to_dict(), indent=1, sort_keys=True)
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    subckt: Subckt
+    conns: dict[str, str]
+
+    def __post_init__(self):
+        if set(self.conns) != set(self.subckt.ports):
+            missing = set(self.subckt.ports) - set(self.conns)
+            extra = set(self.conns) - set(self.subckt.ports)
+            raise ValueError(
+                f"{self.name}: connections of {self.subckt.name} differ from its ports"
+                f" (missing {sorted(missing)}, unknown {sorted(extra)})"
+            )
+
+
+def _subckt_dict(s: Subckt) -> dict:
+    return {
+        "name": s.name,
+        "ports": list(s.ports),
+        "devices": [
+            {"name": d.name, "kind": d.kind, "terminals": dict(d.terminals), "params": dict(d.params)}
+            for d in s.devices
+        ],
+        "instances": [
+            {"name": i.name, "subckt": i.subckt.name, "conns": dict(i.conns)} for i in s.instances
+        ],
+    }
+
+
+def from_dict(data: dict) -> Subckt:
+    """The inverse of Subckt.to_dict; a garbled description raises ValueError."""
+    try:
+        built: dict[str, Subckt] = {}
+        for sd in data["subckts"]:
+            s = Subckt(sd["name"], list(sd["ports"]))
+            for dd in sd["devices"]:
+                s.add(Device(dd["name"], dd["kind"], dict(dd["terminals"]), dict(dd["params"])))
+            for idd in sd["instances"]:
+                s.add(Instance(idd["name"], built[idd["subckt"]], dict(idd["conns"])))
+            built[s.name] = s
+        return built[data["top"]]
+    except (KeyError, TypeError) as e:
+        raise ValueError(f"garbled circuit description: {e!r}") from None

@@ -1,0 +1,190 @@
+"""nfet_01v8 and pfet_01v8 drawn by NATEP: diffusion, poly fingers, licon and li on the strips.
+
+The diffusion runs along x; the gates are vertical poly fingers. Strip i
+(i = 0 .. nf) is the source/drain strip left of finger i. End strips are
+SD_END long (poly.7: 250 nm of diffusion past the gate, and room for a licon
+55 nm from the gate by licon.11 and 60 nm inside the diffusion by licon.5c);
+inner strips are SD_MID long (a licon with licon.11 on both sides). Implants
+and wells are the enclosing cell's, drawn over whole regions, so that
+neighbouring devices share them.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from natep.layout import via
+
+SD_END = 290
+SD_MID = 280
+CONTACT_EDGE = 60       # licon.5c: licon 60 nm inside the diffusion along the strip too
+LI_MIN_LEN = 350        # li.6: a 170 nm wide li strip needs 330 nm; 350 keeps it clear of the bound
+
+
+@dataclass
+class MosCore:
+    kind: str
+    w: int
+    l: int
+    nf: int
+    x0: int
+    y0: int
+    strips: list[tuple[int, int]] = field(default_factory=list)
+    fingers: list[tuple[int, int]] = field(default_factory=list)
+    contacts: dict[int, list[int]] = field(default_factory=dict)
+    li: dict[int, tuple[int, int]] = field(default_factory=dict)
+
+    @property
+    def x1(self) -> int:
+        return self.strips[-1][1]
+
+    @property
+    def y1(self) -> int:
+        return self.y0 + self.w
+
+    def strip_x(self, i: int) -> int:
+        """The x centre of strip i's contact column."""
+        a, b = self.strips[i]
+        if i == 0:
+            return b - SD_END // 2
+        if i == self.nf:
+            return a + SD_END // 2
+        return (a + b) // 2
+
+    def finger_x(self, i: int) -> int:
+        a, b = self.fingers[i]
+        return (a + b) // 2
+
+
+def layout_core(kind: str, w: int, l: int, nf: int, x0: int = 0, y0: int = 0) -> MosCore:
+    """The coordinates of a device, without drawing it."""
+    m = MosCore(kind, w, l, nf, x0, y0)
+    x = x0
+    for i in range(nf + 1):
+        length = SD_END if i in (0, nf) else SD_MID
+        m.strips.append((x, x + length))
+        x += length
+        if i < nf:
+            m.fingers.append((x, x + l))
+            x += l
+    return m
+
+
+def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int | None = None) -> MosCore:
+    """Draw diffusion, poly fingers and the licon/li columns of the strips in `contacted`.
+
+    Poly runs from poly_lo to poly_hi (default: the end caps of poly.8 only).
+    """
+    r = d.tech.RULES
+    d.rect("diff", m.x0, m.y0, m.x1, m.y1)
+    lo = m.y0 - r["poly.8"] if poly_lo is None else poly_lo
+    hi = m.y1 + r["poly.8"] if poly_hi is None else poly_hi
+    if lo > m.y0 - r["poly.8"] or hi < m.y1 + r["poly.8"]:
+        raise ValueError("poly must pass the diffusion by poly.8 at both ends")
+    for a, b in m.fingers:
+        d.rect("poly", a, lo, b, hi)
+    half = r["licon.1"] // 2
+    for i in sorted(contacted):
+        xc = m.strip_x(i)
+        ys = via.licon_column(d, xc, m.y0 + CONTACT_EDGE, m.y1 - CONTACT_EDGE)
+        if not ys:
+            raise ValueError(f"w = {m.w} nm leaves no room for a contact")
+        m.contacts[i] = ys
+        ya = ys[0] - half - r["li.5"]
+        yb = ys[-1] + half + r["li.5"]
+        if yb - ya < LI_MIN_LEN:
+            grow = (LI_MIN_LEN - (yb - ya) + 9) // 10 * 5
+            ya, yb = ya - grow, yb + grow
+        d.rect("li", xc - half, ya, xc + half, yb)
+        m.li[i] = (ya, yb)
+    return m
+
+
+# ---- a whole device: the core, its gate contact, its body tap, implants and well ----
+
+STRAP_W = 230           # met1 over an mcon column: m1.4 (30 nm) each side
+TAP_H = 410             # a licon with licon.7 (120 nm) above and below
+DIFF_TO_TAP = 300       # difftap.3 is 270; 30 nm margin
+EDGE = 135              # diffusion to the cell's side: half of difftap.3
+RAIL_H = 480
+PAD_M1 = (290, 350)     # met1 over an mcon: m1.5 across, 90 nm along
+POLY_BAR_H = 330        # licon plus licon.8a above and below
+
+
+def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
+    """A complete nfet_01v8 or pfet_01v8 with terminals D, G, S, B on metal.
+
+    From the bottom: the body tap and its met1 rail (B); the diffusion with a
+    licon column on every strip; above it the drains' via1 pads joined on met2
+    (D), the sources' met1 bar (S), and the poly bar that joins the fingers
+    with a poly contact on each finger and the met1 pad G. Returns the label
+    positions by terminal.
+    """
+    r = d.tech.RULES
+    half = r["licon.1"] // 2
+    tap = (100, 100 + TAP_H)
+    y0 = tap[1] + DIFF_TO_TAP
+    m = layout_core(kind, w, l, nf, 0, y0)
+    y_vd = m.y1 + 250                  # drain via pads; poly licons stay far above (licon.14)
+    y_s = y_vd + 450                   # via pad (160) + m1.2 (140) + half the bar (145) + 5
+    y_g = y_s + 460                    # half the bar (145) + m1.2 (140) + half the G pad (175)
+    draw_core(d, m, set(range(nf + 1)), m.y0 - r["poly.8"], y_g + POLY_BAR_H // 2)
+    x_l, x_r = -EDGE, m.x1 + EDGE
+
+    # body tap and rail
+    from natep.layout import via as _via  # local: via imports nothing from here
+    d.rect("tap", x_l, tap[0], x_r, tap[1])
+    yc = (tap[0] + tap[1]) // 2
+    xs = _via.licon_row(d, yc, x_l + r["licon.7"], x_r - r["licon.7"])
+    li0, li1 = xs[0] - half - r["li.5"], xs[-1] + half + r["li.5"]
+    d.rect("li", li0, yc - half, li1, yc + half)
+    _via.mcon_row(d, yc, li0, li1)
+    d.rect("met1", x_l, yc - RAIL_H // 2, x_r, yc + RAIL_H // 2)
+
+    # sources and drains
+    sw = STRAP_W // 2
+    drains = [i for i in range(nf + 1) if i % 2 == 1]
+    sources = [i for i in range(nf + 1) if i % 2 == 0]
+    for i in range(nf + 1):
+        xc = m.strip_x(i)
+        ys = _via.mcon_column(d, xc, *m.li[i])
+        lo = ys[0] - half - r["m1.5"]
+        if i in drains:
+            d.rect("met1", xc - sw, lo, xc + sw, y_vd)
+            _via.via1_pad(d, xc, y_vd)
+        else:
+            d.rect("met1", xc - sw, lo, xc + sw, y_s)
+    xs_d = [m.strip_x(i) for i in drains]
+    xs_s = [m.strip_x(i) for i in sources]
+    d.rect("met2", min(xs_d) - sw, y_vd - sw, max(xs_d) + sw, y_vd + sw)
+    d.rect("met1", min(xs_s) - sw, y_s - PAD_M1[0] // 2, max(xs_s) + sw, y_s + PAD_M1[0] // 2)
+
+    # gate: a poly bar over the finger tops, a licon on each finger, li over them, one mcon and pad
+    fx = [m.finger_x(i) for i in range(nf)]
+    ext = half + r["licon.8a"]
+    d.rect("poly", min(fx) - ext, y_g - POLY_BAR_H // 2, max(fx) + ext, y_g + POLY_BAR_H // 2)
+    for x in fx:
+        d.rect_c("licon", x, y_g, r["licon.1"], r["licon.1"])
+    d.rect("li", min(fx) - ext, y_g - half, max(fx) + ext, y_g + half)
+    xg = fx[len(fx) // 2]
+    d.rect_c("mcon", xg, y_g, r["ct.1"], r["ct.1"])
+    d.rect_c("met1", xg, y_g, *PAD_M1)
+    e = half + r["licon.15"]
+    d.rect("npc", min(fx) - e, y_g - e, max(fx) + e, y_g + e)
+
+    # implants and well
+    imp = r["nsd.5a"]
+    mid = (tap[1] + m.y0) // 2
+    mid -= mid % d.tech.GRID
+    tap_imp, dev_imp = ("psdm", "nsdm") if kind == "nfet" else ("nsdm", "psdm")
+    d.rect(tap_imp, x_l - imp, tap[0] - imp, x_r + imp, mid)
+    d.rect(dev_imp, x_l - imp, mid, x_r + imp, m.y1 + imp)
+    if kind == "pfet":
+        nw = r["difftap.10"]
+        d.rect("nwell", x_l - nw, tap[0] - nw, x_r + nw, m.y1 + r["difftap.8"] + 120)
+    return {
+        "D": (xs_d[0], y_vd, "met2"),
+        "S": (xs_s[0], y_s, "met1"),
+        "G": (xg, y_g, "met1"),
+        "B": ((x_l + x_r) // 2 // 5 * 5, yc, "met1"),
+    }

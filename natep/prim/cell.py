@@ -1,0 +1,123 @@
+"""A primitive cell: one object yields its circuit and its layout, so a parameter has one home."""
+
+from __future__ import annotations
+
+import json
+import os
+from pathlib import Path
+
+from natep import tech as techs
+from natep.layout.draw import write_gds
+from natep.netlist import plain
+
+
+class ParamError(ValueError):
+    """A parameter outside what the cell can be drawn with; the message is one line."""
+
+
+def check_length(name: str, v_um: float, lo: float, hi: float, step_nm: int = 5) -> int:
+    """v in um -> nm, refused outside [lo, hi] um or off the step."""
+    try:
+        v = float(v_um)
+    except (TypeError, ValueError):
+        raise ParamError(f"{name} must be a number of um, not {v_um!r}") from None
+    if not lo <= v <= hi:
+        raise ParamError(f"{name} = {v:g} um is outside {lo:g} .. {hi:g} um")
+    n = round(v * 1000)
+    if abs(n - v * 1000) > 1e-6 or n % step_nm:
+        raise ParamError(f"{name} = {v:g} um is not a multiple of {step_nm} nm")
+    return n
+
+
+def check_count(name: str, v, lo: int, hi: int) -> int:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or int(v) != v:
+        raise ParamError(f"{name} must be a whole number, not {v!r}")
+    v = int(v)
+    if not lo <= v <= hi:
+        raise ParamError(f"{name} = {v} is outside {lo} .. {hi}")
+    return v
+
+
+def check_name(name: str) -> str:
+    if not name or not all(c.isalnum() or c == "_" for c in name) or not name[0].isalpha():
+        raise ParamError(f"cell name {name!r} must start with a letter and hold only letters, digits and _")
+    return name
+
+
+class Cell:
+    kind = "cell"
+    ports: list[str] = []
+
+    def __init__(self, name: str | None, tech: str = "sky130"):
+        try:
+            self.tech = techs.get(tech)
+        except techs.KitError as e:
+            raise ParamError(str(e)) from None
+        self.name = check_name(name or self.kind)
+
+    # subclasses give these
+    def params(self) -> dict:
+        raise NotImplementedError
+
+    def circuit(self):
+        raise NotImplementedError
+
+    def layout(self):
+        """(klayout.db.Layout, Drawer) of the top cell."""
+        raise NotImplementedError
+
+    def record(self, netlister: str = plain.NETLISTER, drawer=None) -> dict:
+        d = drawer or self.layout()[1]
+        b = d.bbox()
+        um = self.tech.DBU_UM
+        return {
+            "kind": self.kind,
+            "name": self.name,
+            "kit": self.tech.NAME,
+            "params": self.params(),
+            "ports": list(self.ports),
+            "bbox_um": [round(b.left * um, 3), round(b.bottom * um, 3), round(b.right * um, 3), round(b.top * um, 3)],
+            "netlister": netlister,
+        }
+
+    def gds(self, path: str) -> None:
+        ly, _ = self.layout()
+        write_gds(ly, path)
+
+    def spice(self) -> str:
+        return plain.netlist(self.circuit(), self.tech)
+
+    def write(self, outdir: str) -> list[Path]:
+        """Write OUT/NAME.gds, .spice, .json under temporary names, then rename all three.
+
+        The folder is made when its parent exists; a missing parent or an
+        unwritable folder raises OSError before any final name is written.
+        """
+        out = Path(outdir)
+        if not out.parent.is_dir():
+            raise OSError(f"the parent of {out} does not exist")
+        out.mkdir(exist_ok=True)
+        if not os.access(out, os.W_OK):
+            raise OSError(f"{out} is not writable")
+        ly, d = self.layout()
+        texts = {
+            ".spice": self.spice(),
+            ".json": json.dumps(self.record(drawer=d), indent=1, sort_keys=True) + "\n",
+        }
+        finals = [out / f"{self.name}{ext}" for ext in (".gds", ".spice", ".json")]
+        temps = [f.with_name(f".{f.name}.tmp{os.getpid()}") for f in finals]
+        try:
+            write_gds(ly, str(temps[0]))
+            for t, ext in zip(temps[1:], (".spice", ".json")):
+                t.write_text(texts[ext])
+            # old outputs go first: a crash among the renames leaves files missing, never an old
+            # netlist beside a new GDS
+            for f in finals:
+                f.unlink(missing_ok=True)
+            for t, f in zip(temps, finals):
+                os.replace(t, f)
+        finally:
+            for t in temps:
+                if t.exists():
+                    t.unlink()
+        return finals

@@ -1,0 +1,229 @@
+"""The drawing shared by the static CMOS cells (inverter, NAND).
+
+One NMOS row above a p+ tap with the VSS rail, one PMOS row below an n+ tap
+with the VDD rail, in one n-well. The gates are vertical poly fingers that run
+from the NMOS through the middle to the PMOS, so finger i is the same input in
+both rows. Sources reach their rail through li into the tap; drains rise on
+met1.
+
+Two middle sections:
+- shared input (inverter): every finger is input A; a poly bar in the middle
+  joins the fingers and carries one poly contact at the left, where A's met1
+  pad is. The drains are at the same columns in both rows, so straight met1
+  straps join them, with a met1 bar where there are several.
+- one input per finger (NAND): each finger gets its own poly contact, on a
+  lower or an upper track in turn so that neighbouring pads keep poly.2 and
+  npc.2; the output drains differ between the rows, so each drain strap ends
+  in a via1 pad and met2 joins them.
+
+All y positions are fixed offsets from the rows; the values are kit rules plus
+the margins written next to them.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from natep.layout import mos as mosl
+from natep.layout import via
+from natep.layout.draw import new_layout
+
+TAP_Y0 = 100            # p+ tap bottom; psdm reaches 25 nm below the cell origin
+TAP_H = 410             # a licon with licon.7 (120 nm) above and below
+DIFF_TO_TAP = 300       # difftap.3 is 270; 30 nm margin
+RAIL_H = 480            # met1 rail height
+EDGE = 135              # diffusion to the cell's side: half of difftap.3, so that neighbours may abut
+PAD_M1 = (290, 350)     # met1 pad over an mcon: m1.5 (60 nm) across, 90 nm along; 0.1015 um^2 > m1.6
+PAD_LI = (230, 350)     # li pad over a poly licon: li.5 (80 nm) along y; 0.0805 um^2 > li.6
+POLY_PAD_H = 330        # licon plus licon.8a (80 nm) above and below
+STRAP_W = 230           # met1 strap over an mcon column: m1.4 (30 nm) each side
+
+
+@dataclass
+class GateSpec:
+    name: str
+    wn: int
+    wp: int
+    l: int
+    nf: int
+    n_nets: list          # per strip of the NMOS row: net name or None (uncontacted)
+    p_nets: list          # per strip of the PMOS row
+    inputs: list          # per finger: input net
+    out: str = "Y"
+    shared_input: bool = False
+
+
+def draw(spec: GateSpec, tech):
+    r = tech.RULES
+    ly, d = new_layout(spec.name, tech)
+    n = mosl.layout_core("nfet", spec.wn, spec.l, spec.nf, 0, 0)
+    x_right = n.x1
+
+    # ---- vertical plan ----
+    tap_n = (TAP_Y0, TAP_Y0 + TAP_H)
+    yn0 = tap_n[1] + DIFF_TO_TAP
+    ynt = yn0 + spec.wn
+    if spec.shared_input:
+        # poly licon to n-diffusion: licon.14 (190) + half a licon + 125 margin
+        t_a = ynt + 400
+        # poly licon to p-diffusion: licon.9 + psd.5a (235) + half a licon + 80 margin
+        ypb = t_a + 400
+        tracks = {}
+    else:
+        y_vn = ynt + 250                    # via pads on the NMOS drains
+        t1 = y_vn + 480                     # via pad (160) + m1.2 (140) + input pad (175) + 5
+        t2 = t1 + 500                       # pads 350 tall: 150 nm between tracks (m1.2, li.3 diagonally)
+        y_vp = t2 + 480
+        ypb = y_vp + 250
+        tracks = {i: (t1 if i % 2 == 0 else t2) for i in range(spec.nf)}
+    ypt = ypb + spec.wp
+    tap_p = (ypt + DIFF_TO_TAP, ypt + DIFF_TO_TAP + TAP_H)
+    n.y0 = yn0
+    p = mosl.layout_core("pfet", spec.wp, spec.l, spec.nf, 0, ypb)
+
+    poly_lo = yn0 - r["poly.8"]
+    poly_hi = ypt + r["poly.8"]
+    n_cont = {i for i, net in enumerate(spec.n_nets) if net is not None}
+    p_cont = {i for i, net in enumerate(spec.p_nets) if net is not None}
+    mosl.draw_core(d, n, n_cont, poly_lo, poly_hi)
+    # the PMOS shares the fingers: draw its diffusion and contacts, not its poly again
+    mosl.draw_core(d, p, p_cont, poly_lo, poly_hi)
+
+    # ---- inputs ----
+    pads = {}
+    half = r["licon.1"] // 2
+    if spec.shared_input:
+        # the strap of strip 1 starts at strip_x(1) - STRAP_W/2; the pad ends m1.2 before it
+        x_pa = p.strip_x(1) - STRAP_W // 2 - r["m1.2"] - PAD_M1[0] // 2
+        bar_x0 = x_pa - half - r["licon.8a"]
+        d.rect("poly", bar_x0, t_a - POLY_PAD_H // 2, n.fingers[-1][1], t_a + POLY_PAD_H // 2)
+        _poly_contact(d, x_pa, t_a)
+        pads[spec.inputs[0]] = (x_pa, t_a)
+        npc_boxes = [(x_pa, t_a)]
+    else:
+        npc_boxes = []
+        for i in range(spec.nf):
+            xc, yc = n.finger_x(i), tracks[i]
+            pw = max(r["licon.1"] + 2 * r["licon.8"], spec.l)
+            d.rect_c("poly", xc, yc, pw, POLY_PAD_H)
+            _poly_contact(d, xc, yc)
+            pads[spec.inputs[i]] = (xc, yc)
+            npc_boxes.append((xc, yc))
+    # one npc over every poly licon, licon.15 around each (npc.2: neighbours closer than 270 nm must merge)
+    e = half + r["licon.15"]
+    xs = [b[0] for b in npc_boxes]
+    ys = [b[1] for b in npc_boxes]
+    d.rect("npc", min(xs) - e, min(ys) - e, max(xs) + e, max(ys) + e)
+
+    x_left = min(-EDGE, min(x for x, _ in pads.values()) - PAD_M1[0] // 2 - 60)
+    x_left -= (x_left % tech.GRID)
+    x_rt = x_right + EDGE
+
+    # ---- taps, rails, implants, well ----
+    _tap_rail(d, "VSS", x_left, x_rt, tap_n)
+    _tap_rail(d, "VDD", x_left, x_rt, tap_p)
+    imp = r["nsd.5a"]
+    mid_n = (tap_n[1] + yn0) // 2
+    mid_n -= mid_n % tech.GRID
+    mid_p = (ypt + tap_p[0]) // 2
+    mid_p -= mid_p % tech.GRID
+    d.rect("psdm", x_left - imp, tap_n[0] - imp, x_rt + imp, mid_n)
+    d.rect("nsdm", x_left - imp, mid_n, x_rt + imp, ynt + 150)
+    d.rect("psdm", x_left - imp, ypb - 150, x_rt + imp, mid_p)
+    d.rect("nsdm", x_left - imp, mid_p, x_rt + imp, tap_p[1] + imp)
+    nw = r["difftap.10"]
+    d.rect("nwell", x_left - nw, ypb - 300, x_rt + nw, tap_p[1] + nw)
+
+    # sources into the taps through li
+    tap_li_n = _tap_li_y(tap_n, r)
+    tap_li_p = _tap_li_y(tap_p, r)
+    for i, net in enumerate(spec.n_nets):
+        if net == "VSS":
+            xc = n.strip_x(i)
+            d.rect("li", xc - half, tap_li_n[0], xc + half, n.li[i][1])
+    for i, net in enumerate(spec.p_nets):
+        if net == "VDD":
+            xc = p.strip_x(i)
+            d.rect("li", xc - half, p.li[i][0], xc + half, tap_li_p[1])
+
+    # ---- output ----
+    n_out = [i for i, net in enumerate(spec.n_nets) if net == spec.out]
+    p_out = [i for i, net in enumerate(spec.p_nets) if net == spec.out]
+    sw = STRAP_W // 2
+    if spec.shared_input:
+        if n_out != p_out:
+            raise ValueError("a shared-input cell needs its drains at the same columns")
+        for i in n_out:
+            xc = n.strip_x(i)
+            lo = _mcons(d, xc, n.li[i])[0] - half - r["m1.5"]
+            hi = _mcons(d, xc, p.li[i])[-1] + half + r["m1.5"]
+            d.rect("met1", xc - sw, lo, xc + sw, hi)
+        xa, xb = n.strip_x(n_out[0]), n.strip_x(n_out[-1])
+        if xb > xa:
+            d.rect("met1", xa - sw, t_a - PAD_M1[1] // 2, xb + sw, t_a + PAD_M1[1] // 2)
+        y_label = (xa, t_a)
+        out_layer = "met1"
+    else:
+        for i in n_out:
+            xc = n.strip_x(i)
+            lo = _mcons(d, xc, n.li[i])[0] - half - r["m1.5"]
+            d.rect("met1", xc - sw, lo, xc + sw, y_vn)
+            via.via1_pad(d, xc, y_vn)
+        for i in p_out:
+            xc = p.strip_x(i)
+            hi = _mcons(d, xc, p.li[i])[-1] + half + r["m1.5"]
+            d.rect("met1", xc - sw, y_vp, xc + sw, hi)
+            via.via1_pad(d, xc, y_vp)
+        x_link = n.strip_x(n_out[0])
+        xs_n = [n.strip_x(i) for i in n_out]
+        xs_p = [p.strip_x(i) for i in p_out] + [x_link]
+        if len(xs_n) > 1:
+            d.rect("met2", min(xs_n) - sw, y_vn - sw, max(xs_n) + sw, y_vn + sw)
+        d.rect("met2", min(xs_p) - sw, y_vp - sw, max(xs_p) + sw, y_vp + sw)
+        d.rect("met2", x_link - sw, y_vn, x_link + sw, y_vp)
+        y_label = (x_link, (y_vn + y_vp) // 2 // tech.GRID * tech.GRID)
+        out_layer = "met2"
+
+    # ---- pins, labelled on metal in the top cell ----
+    d.label(tech.LABEL_OF[out_layer], spec.out, *y_label)
+    for net, (x, y) in pads.items():
+        d.label("met1_label", net, x, y)
+    d.label("met1_label", "VSS", (x_left + x_rt) // 2 // 5 * 5, sum(tap_n) // 2)
+    d.label("met1_label", "VDD", (x_left + x_rt) // 2 // 5 * 5, sum(tap_p) // 2)
+    return ly, d
+
+
+def _poly_contact(d, xc, yc):
+    """A poly licon with its li pad, mcon and met1 pad."""
+    r = d.tech.RULES
+    c = r["licon.1"]
+    d.rect_c("licon", xc, yc, c, c)
+    d.rect_c("li", xc, yc, *PAD_LI)
+    d.rect_c("mcon", xc, yc, r["ct.1"], r["ct.1"])
+    d.rect_c("met1", xc, yc, *PAD_M1)
+
+
+def _tap_li_y(tap, r):
+    yc = (tap[0] + tap[1]) // 2
+    h = r["licon.1"] // 2
+    return (yc - h, yc + h)
+
+
+def _tap_rail(d, net, x0, x1, tap):
+    """A tap strip along the cell with licons, li, mcons and the met1 rail over it."""
+    r = d.tech.RULES
+    d.rect("tap", x0, tap[0], x1, tap[1])
+    yc = (tap[0] + tap[1]) // 2
+    xs = via.licon_row(d, yc, x0 + r["licon.7"], x1 - r["licon.7"])
+    h = r["licon.1"] // 2
+    li0, li1 = xs[0] - h - r["li.5"], xs[-1] + h + r["li.5"]
+    d.rect("li", li0, yc - h, li1, yc + h)
+    via.mcon_row(d, yc, li0, li1)
+    d.rect("met1", x0, yc - RAIL_H // 2, x1, yc + RAIL_H // 2)
+
+
+def _mcons(d, xc, span):
+    ys = via.mcon_column(d, xc, span[0], span[1])
+    if not ys:
+        raise ValueError("li strip too short for an mcon")
+    return ys

@@ -1,0 +1,57 @@
+"""NAND2 and NAND3.
+
+The NMOS stack runs VSS - A - B (- C) - Y: the last input is the device next
+to the output, whose gate sees no series stack below its source's charge
+being shared, so it is the fast input; a late-arriving signal goes there.
+The PMOS devices are in parallel, sources on VDD at the even strips.
+"""
+
+from __future__ import annotations
+
+from natep.circuit import Device, Subckt
+from natep.prim import cmos
+from natep.prim.cell import Cell, ParamError, check_length
+
+INPUT_NAMES = "ABC"
+
+
+class Nand(Cell):
+    kind = "nand"
+
+    def __init__(self, inputs=2, wn=0.84, wp=0.84, l=0.15, name=None, tech="sky130"):
+        if isinstance(inputs, bool) or inputs not in (2, 3):
+            raise ParamError(f"a NAND has 2 or 3 inputs, not {inputs!r}")
+        self.inputs = int(inputs)
+        self.kind = f"nand{self.inputs}"
+        super().__init__(name, tech)
+        t = self.tech
+        self.wn = check_length("wn", wn, t.MOS_W_MIN, t.MOS_W_MAX)
+        self.wp = check_length("wp", wp, t.MOS_W_MIN, t.MOS_W_MAX)
+        self.l = check_length("l", l, t.MOS_L_MIN, t.MOS_L_MAX, step_nm=10)
+        self.ports = list(INPUT_NAMES[: self.inputs]) + ["Y", "VDD", "VSS"]
+
+    def params(self) -> dict:
+        return {"inputs": self.inputs, "wn": self.wn / 1000, "wp": self.wp / 1000, "l": self.l / 1000}
+
+    def circuit(self) -> Subckt:
+        s = Subckt(self.name, list(self.ports))
+        k = self.inputs
+        ins = INPUT_NAMES[:k]
+        chain = ["VSS"] + [f"n{i + 1}" for i in range(k - 1)] + ["Y"]
+        for i, a in enumerate(ins):
+            s.add(Device(f"MN{a}", "nfet", {"d": chain[i + 1], "g": a, "s": chain[i], "b": "VSS"},
+                         {"w": self.wn / 1000, "l": self.l / 1000, "m": 1}))
+        for a in ins:
+            s.add(Device(f"MP{a}", "pfet", {"d": "Y", "g": a, "s": "VDD", "b": "VDD"},
+                         {"w": self.wp / 1000, "l": self.l / 1000, "m": 1}))
+        return s
+
+    def layout(self):
+        k = self.inputs
+        spec = cmos.GateSpec(
+            name=self.name, wn=self.wn, wp=self.wp, l=self.l, nf=k,
+            n_nets=["VSS"] + [None] * (k - 1) + ["Y"],
+            p_nets=["VDD" if i % 2 == 0 else "Y" for i in range(k + 1)],
+            inputs=list(INPUT_NAMES[:k]),
+        )
+        return cmos.draw(spec, self.tech)

@@ -1,0 +1,167 @@
+"""SKY130 technology: GDS layers, device names and the rules that generators draw to.
+
+Layer numbers are those of the kit's KLayout layer map
+($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map) for the metals and
+vias, and of the layer definitions in the kit's KLayout deck
+(libs.tech/klayout/drc/sky130A_mr.drc) for the front-end layers, which the map
+does not list. tests/test_tech.py reads both files and compares.
+
+Rule values are in database units (1 nm). Each constant is named after the
+kit's rule as Magic's tech file (libs.tech/magic/sky130A.tech) and the KLayout
+deck name it. Where a generator keeps more than the minimum, the margin is
+added where the rule is used, never here.
+"""
+
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+NAME = "sky130"
+PDK_VARIANT = "sky130A"
+
+DBU_UM = 0.001          # 1 database unit = 1 nm
+GRID = 5                # drawing grid, nm
+
+# ---- GDS layers: (layer, datatype) ----
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+}
+
+# Which label layer goes with which drawing layer.
+LABEL_OF = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label"}
+PIN_OF = {"met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin"}
+
+# ---- device model names ----
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MODELS = {"nfet": NFET, "pfet": PFET}
+
+# ---- device size limits (um): the kit's model bins for the 1.8 V devices ----
+MOS_W_MIN = 0.42        # difftap.2: least channel width of a 1.8 V device
+MOS_L_MIN = 0.15        # poly.1a: least poly width, the least gate length
+MOS_W_MAX = 100.0       # the models' largest bin width
+MOS_L_MAX = 100.0       # the models' largest bin length
+
+# ---- rules, nm ----
+RULES = {
+    # diffusion and tap
+    "difftap.1": 150,    # diff/tap width
+    "difftap.3": 270,    # diff/tap spacing
+    "difftap.8": 180,    # nwell enclosure of p-diffusion
+    "difftap.9": 340,    # n-diffusion to nwell spacing
+    "difftap.10": 180,   # nwell enclosure of n-tap
+    "difftap.11": 130,   # p-tap to nwell spacing
+    "nwell.1": 840,      # nwell width
+    "nwell.2a": 1270,    # nwell spacing
+    # poly
+    "poly.1a": 150,      # poly width
+    "poly.2": 210,       # poly spacing
+    "poly.4": 75,        # poly to diffusion spacing
+    "poly.5": 55,        # poly to tap spacing
+    "poly.7": 250,       # diffusion extension past the gate
+    "poly.8": 130,       # poly extension past the diffusion (end cap)
+    # licon
+    "licon.1": 170,      # licon size (square)
+    "licon.2": 170,      # licon spacing
+    "licon.5a": 40,      # diffusion enclosure of licon
+    "licon.5c": 60,      # diffusion enclosure of licon, one direction
+    "licon.7": 120,      # tap enclosure of licon, one direction
+    "licon.8": 50,       # poly enclosure of licon
+    "licon.8a": 80,      # poly enclosure of licon, one direction
+    "licon.11": 55,      # diffusion licon to gate spacing
+    "licon.13": 90,      # diffusion licon to npc spacing
+    "licon.14": 190,     # poly licon to diffusion spacing
+    "licon.15": 100,     # npc enclosure of a poly licon
+    "licon.9+psd.5a": 235,  # poly licon to p-diffusion spacing (Magic's combined rule)
+    "npc.1": 270,        # npc width
+    "npc.2": 270,        # npc spacing
+    # implants
+    "nsd.1": 380,        # nsdm width
+    "nsd.2": 380,        # nsdm spacing
+    "nsd.5a": 125,       # nsdm enclosure of n-diffusion / n-tap
+    "psd.5a": 125,       # psdm enclosure of p-diffusion / p-tap
+    # li
+    "li.1": 170,         # li width
+    "li.3": 170,         # li spacing
+    "li.5": 80,          # li enclosure of licon, one direction
+    "li.6": 56100,       # li area, nm^2 (0.0561 um^2)
+    # mcon and met1
+    "ct.1": 170,         # mcon size
+    "ct.2": 190,         # mcon spacing
+    "m1.1": 140,         # met1 width
+    "m1.2": 140,         # met1 spacing
+    "m1.4": 30,          # met1 enclosure of mcon
+    "m1.5": 60,          # met1 enclosure of mcon, two adjacent edges
+    "m1.6": 83000,       # met1 area, nm^2 (0.083 um^2)
+    # via and met2
+    "via.1a": 150,       # via size
+    "via.2": 170,        # via spacing
+    "via.4a": 55,        # met1 enclosure of via
+    "via.5a": 85,        # met1 enclosure of via, two adjacent edges
+    "m2.1": 140,         # met2 width
+    "m2.2": 140,         # met2 spacing
+    "m2.4": 55,          # met2 enclosure of via
+    "m2.5": 85,          # met2 enclosure of via, two adjacent edges
+    "m2.6": 67600,       # met2 area, nm^2 (0.0676 um^2)
+}
+
+
+def rule(name: str) -> int:
+    """The value of a kit rule in nm (areas in nm^2)."""
+    return RULES[name]
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir() -> Path:
+    return pdk_root() / PDK_VARIANT
+
+
+def layer_map_file() -> Path:
+    return kit_dir() / "libs.tech" / "klayout" / "tech" / "sky130A.map"
+
+
+def drc_deck_file() -> Path:
+    return kit_dir() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+
+
+def snap(v: float | int) -> int:
+    """Round a length in nm up to the 5 nm grid."""
+    v = int(round(v))
+    return -((-v) // GRID) * GRID
+
+
+def um(v_nm: int) -> float:
+    return round(v_nm * DBU_UM, 6)
+
+
+def nm(v_um: float) -> int:
+    """um to nm, which must lie on the grid."""
+    n = int(round(v_um * 1000))
+    if abs(n - v_um * 1000) > 1e-6 or n % GRID:
+        raise ValueError(f"{v_um} um is not on the {GRID} nm grid")
+    return n

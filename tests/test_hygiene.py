@@ -1,0 +1,59 @@
+"""Repository hygiene: no layout or waveform output is committed, and no wildcard hides a built configuration."""
+
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+NEVER_COMMITTED = (".gds", ".raw", ".spef", ".ext")
+
+
+def test_no_generated_files_tracked():
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    bad = [f for f in files.split("\0") if f.lower().endswith(NEVER_COMMITTED)]
+    assert bad == [], f"tracked files that must never be committed: {bad}"
+
+
+def pending_keys(root: Path) -> list[str]:
+    """The first word of every row of signoff/pending; blank and # lines are not rows."""
+    path = root / "signoff" / "pending"
+    assert path.is_file(), f"{path} is missing: it is the one list of unmet items"
+    keys = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def wildcards_of_existing(root: Path) -> list[str]:
+    """Rows NAME:... holding a * where signoff/NAME.toml exists."""
+    return [k for k in pending_keys(root)
+            if ":" in k and "*" in k and (root / "signoff" / f"{k.split(':', 1)[0]}.toml").is_file()]
+
+
+def test_no_wildcard_for_an_existing_configuration():
+    bad = wildcards_of_existing(ROOT)
+    assert bad == [], (
+        f"signoff/pending has wildcard rows {bad} for configurations that exist;"
+        " itemise them from that run's report.json"
+    )
+
+
+def test_the_wildcard_check_catches_one(tmp_path):
+    # the check above must see a wildcard when its configuration exists, and only then
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "# comment\n\nprims:*   not built\nnoc:spec:*  later\nbmon:*  later\nnatep:sg13g2  later\n")
+    (tmp_path / "signoff" / "prims.toml").write_text("")
+    (tmp_path / "signoff" / "noc.toml").write_text("")
+    assert wildcards_of_existing(tmp_path) == ["prims:*", "noc:spec:*"]
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        pending_keys(tmp_path)
