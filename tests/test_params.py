@@ -118,3 +118,36 @@ def test_cli_limit_accepted(tmp_path):
     assert r.returncode == 0, r.stderr
     assert tree(out) == ["inv.gds", "inv.json", "inv.spice"]
     assert r.stdout.splitlines() == [f"wrote {out / n}" for n in ("inv.gds", "inv.spice", "inv.json")] + ["netlister: plain"]
+
+
+# ---- the single device ----
+from natep.prim.mos import Mos  # noqa: E402
+
+MOS = dict(kind="nfet", w=1.0, l=0.15, fingers=2)
+MOS_LIMITS = [
+    ("w", 0.415, 0.42), ("l", 0.14, 0.15), ("w", 100.005, 100.0), ("l", 100.01, 100.0),
+    ("l", 0.155, 0.16), ("fingers", 0, 1), ("fingers", 33, 32),
+]
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("key,bad,limit", MOS_LIMITS, ids=[f"{k}={b}" for k, b, _ in MOS_LIMITS])
+def test_mos_limit(kind, key, bad, limit):
+    msg = refused(Mos, **{**MOS, "kind": kind, key: bad})
+    assert key in msg, f"the message does not name {key}: {msg}"
+    cell = Mos(**{**MOS, "kind": kind, key: limit})
+    cell.layout()
+    assert cell.params()[key] == limit
+
+
+def test_mos_kind_and_kit_refused():
+    assert "xfet" in refused(Mos, **{**MOS, "kind": "xfet"})
+    assert "nokit" in refused(Mos, **MOS, tech="nokit")
+
+
+def test_mos_cli_refuses_narrow_w(tmp_path):
+    out = tmp_path / "o"
+    r = run_natep(["prim", "pfet", "--w", "0.415", "--l", "0.15", "--fingers", "1", "-o", str(out)], cwd=tmp_path)
+    assert r.returncode == 2
+    assert len(r.stderr.strip().splitlines()) == 1
+    assert not out.exists()
