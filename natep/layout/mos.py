@@ -14,6 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from natep.layout import via
+from natep.layout.tap import TAP_H, tap_rail
 
 SD_END = 290
 SD_MID = 280
@@ -103,12 +104,10 @@ def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int
 # ---- a whole device: the core, its gate contact, its body tap, implants and well ----
 
 STRAP_W = 230           # met1 over an mcon column: m1.4 (30 nm) each side
-TAP_H = 410             # a licon with licon.7 (120 nm) above and below
 DIFF_TO_TAP = 300       # difftap.3 is 270; 30 nm margin
-EDGE = 135              # diffusion to the cell's side: half of difftap.3
-RAIL_H = 480
-PAD_M1 = (290, 350)     # met1 over an mcon: m1.5 across, 90 nm along
-POLY_BAR_H = 330        # licon plus licon.8a above and below
+EDGE = 135              # diffusion to the cell's side: half of difftap.3, so that neighbours may abut
+PAD_M1 = (290, 350)     # met1 pad over an mcon: m1.5 (60 nm) across, 90 nm along; 0.1015 um^2 > m1.6
+POLY_BAR_H = 330        # licon plus licon.8a (80 nm) above and below
 
 
 def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
@@ -122,7 +121,7 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
     """
     r = d.tech.RULES
     half = r["licon.1"] // 2
-    tap = (100, 100 + TAP_H)
+    tap = (100, 100 + TAP_H)            # psdm or nsdm reaches 25 nm below the cell origin
     y0 = tap[1] + DIFF_TO_TAP
     m = layout_core(kind, w, l, nf, 0, y0)
     y_vd = m.y1 + 250                  # drain via pads; poly licons stay far above (licon.14)
@@ -131,15 +130,8 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
     draw_core(d, m, set(range(nf + 1)), m.y0 - r["poly.8"], y_g + POLY_BAR_H // 2)
     x_l, x_r = -EDGE, m.x1 + EDGE
 
-    # body tap and rail
-    from natep.layout import via as _via  # local: via imports nothing from here
-    d.rect("tap", x_l, tap[0], x_r, tap[1])
+    tap_rail(d, x_l, x_r, tap[0])
     yc = (tap[0] + tap[1]) // 2
-    xs = _via.licon_row(d, yc, x_l + r["licon.7"], x_r - r["licon.7"])
-    li0, li1 = xs[0] - half - r["li.5"], xs[-1] + half + r["li.5"]
-    d.rect("li", li0, yc - half, li1, yc + half)
-    _via.mcon_row(d, yc, li0, li1)
-    d.rect("met1", x_l, yc - RAIL_H // 2, x_r, yc + RAIL_H // 2)
 
     # sources and drains
     sw = STRAP_W // 2
@@ -147,11 +139,11 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
     sources = [i for i in range(nf + 1) if i % 2 == 0]
     for i in range(nf + 1):
         xc = m.strip_x(i)
-        ys = _via.mcon_column(d, xc, *m.li[i])
+        ys = via.mcon_column(d, xc, *m.li[i])
         lo = ys[0] - half - r["m1.5"]
         if i in drains:
             d.rect("met1", xc - sw, lo, xc + sw, y_vd)
-            _via.via1_pad(d, xc, y_vd)
+            via.via1_pad(d, xc, y_vd)
         else:
             d.rect("met1", xc - sw, lo, xc + sw, y_s)
     xs_d = [m.strip_x(i) for i in drains]

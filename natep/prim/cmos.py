@@ -27,16 +27,12 @@ from dataclasses import dataclass
 from natep.layout import mos as mosl
 from natep.layout import via
 from natep.layout.draw import new_layout
+from natep.layout.mos import DIFF_TO_TAP, EDGE, PAD_M1, STRAP_W
+from natep.layout.mos import POLY_BAR_H as POLY_PAD_H
+from natep.layout.tap import TAP_H, tap_rail
 
 TAP_Y0 = 100            # p+ tap bottom; psdm reaches 25 nm below the cell origin
-TAP_H = 410             # a licon with licon.7 (120 nm) above and below
-DIFF_TO_TAP = 300       # difftap.3 is 270; 30 nm margin
-RAIL_H = 480            # met1 rail height
-EDGE = 135              # diffusion to the cell's side: half of difftap.3, so that neighbours may abut
-PAD_M1 = (290, 350)     # met1 pad over an mcon: m1.5 (60 nm) across, 90 nm along; 0.1015 um^2 > m1.6
 PAD_LI = (230, 350)     # li pad over a poly licon: li.5 (80 nm) along y; 0.0805 um^2 > li.6
-POLY_PAD_H = 330        # licon plus licon.8a (80 nm) above and below
-STRAP_W = 230           # met1 strap over an mcon column: m1.4 (30 nm) each side
 
 
 @dataclass
@@ -120,8 +116,8 @@ def draw(spec: GateSpec, tech):
     x_rt = x_right + EDGE
 
     # ---- taps, rails, implants, well ----
-    _tap_rail(d, "VSS", x_left, x_rt, tap_n)
-    _tap_rail(d, "VDD", x_left, x_rt, tap_p)
+    tap_li_n = tap_rail(d, x_left, x_rt, tap_n[0])
+    tap_li_p = tap_rail(d, x_left, x_rt, tap_p[0])
     imp = r["nsd.5a"]
     mid_n = (tap_n[1] + yn0) // 2
     mid_n -= mid_n % tech.GRID
@@ -135,8 +131,6 @@ def draw(spec: GateSpec, tech):
     d.rect("nwell", x_left - nw, ypb - 300, x_rt + nw, tap_p[1] + nw)
 
     # sources into the taps through li
-    tap_li_n = _tap_li_y(tap_n, r)
-    tap_li_p = _tap_li_y(tap_p, r)
     for i, net in enumerate(spec.n_nets):
         if net == "VSS":
             xc = n.strip_x(i)
@@ -201,25 +195,6 @@ def _poly_contact(d, xc, yc):
     d.rect_c("li", xc, yc, *PAD_LI)
     d.rect_c("mcon", xc, yc, r["ct.1"], r["ct.1"])
     d.rect_c("met1", xc, yc, *PAD_M1)
-
-
-def _tap_li_y(tap, r):
-    yc = (tap[0] + tap[1]) // 2
-    h = r["licon.1"] // 2
-    return (yc - h, yc + h)
-
-
-def _tap_rail(d, net, x0, x1, tap):
-    """A tap strip along the cell with licons, li, mcons and the met1 rail over it."""
-    r = d.tech.RULES
-    d.rect("tap", x0, tap[0], x1, tap[1])
-    yc = (tap[0] + tap[1]) // 2
-    xs = via.licon_row(d, yc, x0 + r["licon.7"], x1 - r["licon.7"])
-    h = r["licon.1"] // 2
-    li0, li1 = xs[0] - h - r["li.5"], xs[-1] + h + r["li.5"]
-    d.rect("li", li0, yc - h, li1, yc + h)
-    via.mcon_row(d, yc, li0, li1)
-    d.rect("met1", x0, yc - RAIL_H // 2, x1, yc + RAIL_H // 2)
 
 
 def _mcons(d, xc, span):

@@ -1,0 +1,23 @@
+"""A body tap strip with licons, li, mcons and the met1 rail over it."""
+
+from __future__ import annotations
+
+from natep.layout import via
+
+TAP_H = 410             # a licon with licon.7 (120 nm) above and below
+RAIL_H = 480            # met1 rail height
+
+
+def tap_rail(d, x0: int, x1: int, y0: int) -> tuple[int, int]:
+    """Tap [x0, x1] x [y0, y0 + TAP_H] with its rail; returns the y span of the tap's li bar."""
+    r = d.tech.RULES
+    y1 = y0 + TAP_H
+    d.rect("tap", x0, y0, x1, y1)
+    yc = (y0 + y1) // 2
+    xs = via.licon_row(d, yc, x0 + r["licon.7"], x1 - r["licon.7"])
+    h = r["licon.1"] // 2
+    li0, li1 = xs[0] - h - r["li.5"], xs[-1] + h + r["li.5"]
+    d.rect("li", li0, yc - h, li1, yc + h)
+    via.mcon_row(d, yc, li0, li1)
+    d.rect("met1", x0, yc - RAIL_H // 2, x1, yc + RAIL_H // 2)
+    return (yc - h, yc + h)
