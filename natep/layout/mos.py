@@ -14,7 +14,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from natep.layout import via
-from natep.layout.tap import TAP_H, tap_rail
+from natep.layout.tap import TAP_H, TAP_Y0, tap_rail
 
 SD_END = 290
 SD_MID = 280
@@ -121,7 +121,7 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
     """
     r = d.tech.RULES
     half = r["licon.1"] // 2
-    tap = (100, 100 + TAP_H)            # psdm or nsdm reaches 25 nm below the cell origin
+    tap = (TAP_Y0, TAP_Y0 + TAP_H)
     y0 = tap[1] + DIFF_TO_TAP
     m = layout_core(kind, w, l, nf, 0, y0)
     y_vd = m.y1 + 250                  # drain via pads; poly licons stay far above (licon.14)

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from natep.layout import via
 
+TAP_Y0 = 100            # a cell's bottom tap starts here: its implant reaches 25 nm below the origin
 TAP_H = 410             # a licon with licon.7 (120 nm) above and below
 RAIL_H = 480            # met1 rail height
 

@@ -29,9 +29,8 @@ from natep.layout import via
 from natep.layout.draw import new_layout
 from natep.layout.mos import DIFF_TO_TAP, EDGE, PAD_M1, STRAP_W
 from natep.layout.mos import POLY_BAR_H as POLY_PAD_H
-from natep.layout.tap import TAP_H, tap_rail
+from natep.layout.tap import TAP_H, TAP_Y0, tap_rail
 
-TAP_Y0 = 100            # p+ tap bottom; psdm reaches 25 nm below the cell origin
 PAD_LI = (230, 350)     # li pad over a poly licon: li.5 (80 nm) along y; 0.0805 um^2 > li.6
 
 
