@@ -1,7 +1,6 @@
-# `make` builds the venv and every GDS and netlist into build/; `make test` runs
-# pytest and the sign-offs, then prints the unmet items (signoff/pending).
+# NATEP build
 
-# A recipe that fails leaves no new GDS beside an old netlist.
+# Delete the targets of a failed recipe, so that no new GDS stands beside an old netlist.
 .DELETE_ON_ERROR:
 .PHONY: all prims test clean
 
@@ -10,10 +9,10 @@ STAMP := $(VENV)/.stamp
 PY    := $(VENV)/bin/python
 NATEP := $(VENV)/bin/natep
 
-# Every cell is rebuilt when any natep source changes.
+# every cell depends on every natep source
 SRC := pyproject.toml $(wildcard natep/*.py natep/*/*.py)
 
-# The primitives signed off by signoff/prims.toml: name and `natep prim` arguments.
+# cells of signoff/prims.toml
 PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1
 ARGS_nfet_w1_f2 := nfet --w 1 --l 0.15 --fingers 2
 ARGS_pfet_w1_f2 := pfet --w 1 --l 0.15 --fingers 2
@@ -27,13 +26,13 @@ all: prims
 
 prims: $(foreach c,$(PRIMS),build/prims/$(c)/$(c).gds build/prims/$(c)/$(c).spice build/prims/$(c)/$(c).json)
 
-# The stamp is written last, so a half-made venv is made again.
+# Write the stamp last, so that a half-made venv is made again.
 $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -e '.[test]'
 	touch $@
 
-# One run of natep writes all three files of a cell (a grouped target).
+# one natep run writes all three files (grouped target)
 define CELL
 build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json &: $(STAMP) $(SRC)
 	mkdir -p build/prims

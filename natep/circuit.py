@@ -1,10 +1,4 @@
-"""The one description of every circuit: Subckt, Instance, Device.
-
-A generator builds a Subckt; the netlisters (natep.netlist) turn it into SPICE,
-and the layout is drawn from the same generator object, so a parameter has one
-home. Sizes are in um. `m` is the multiplier that LVS counts; the netlisters
-write `mult` equal to it on every kit device (design review DR5).
-"""
+"""Circuit description."""
 
 from __future__ import annotations
 
@@ -16,7 +10,7 @@ MOS_TERMINALS = ("d", "g", "s", "b")
 
 @dataclass(frozen=True)
 class Device:
-    """A kit device: `kind` is a key of the technology's MODELS."""
+    """A kit device, of a kind listed in the kit's MODELS, sized in um."""
 
     name: str
     kind: str
@@ -27,7 +21,7 @@ class Device:
         if self.kind in ("nfet", "pfet"):
             if set(self.terminals) != set(MOS_TERMINALS):
                 raise ValueError(f"{self.name}: MOS terminals must be {MOS_TERMINALS}")
-            # keep the SPICE order whatever order the terminals came in (a JSON file sorts them)
+            # Reorder the terminals to d g s b, because a JSON file sorts them.
             object.__setattr__(self, "terminals", {k: self.terminals[k] for k in MOS_TERMINALS})
             for key in ("w", "l", "m"):
                 v = self.params.get(key)
@@ -68,7 +62,7 @@ class Subckt:
         return out
 
     def children(self) -> list["Subckt"]:
-        """Every Subckt used below this one, each once, children before parents."""
+        """Return every Subckt below this one, once each, children first."""
         order: list[Subckt] = []
         seen: set[str] = set()
 
@@ -125,7 +119,7 @@ def _subckt_dict(s: Subckt) -> dict:
 
 
 def from_dict(data: dict) -> Subckt:
-    """The inverse of Subckt.to_dict; a garbled description raises ValueError."""
+    """Rebuild a Subckt from to_dict output, raising ValueError on a garbled one."""
     try:
         built: dict[str, Subckt] = {}
         for sd in data["subckts"]:

@@ -1,4 +1,4 @@
-"""Shared helpers: the project root, the Makefile's cell list, and running `natep` as a user does."""
+"""Shared test helpers."""
 
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def makefile_cells() -> dict[str, list[str]]:
-    """NAME -> `natep prim` arguments, read from the Makefile so that the tests build what make builds."""
+    """Read each cell's natep prim arguments from the Makefile, so tests build what make builds."""
     text = (ROOT / "Makefile").read_text()
     names = re.search(r"^PRIMS\s*:=\s*(.+)$", text, re.M).group(1).split()
     cells = {}
@@ -28,13 +28,14 @@ def makefile_cells() -> dict[str, list[str]]:
 
 def natep_env(pythonpath: Path = ROOT, **extra) -> dict[str, str]:
     env = dict(os.environ)
-    # the natep under test first, whatever the interpreter has installed
+    # Put the natep under test ahead of any installed copy
     env["PYTHONPATH"] = os.pathsep.join([str(pythonpath)] + [p for p in [env.get("PYTHONPATH")] if p])
     env.update(extra)
     return env
 
 
 def run_natep(args: list[str], cwd: Path, env: dict | None = None, timeout: float = 60) -> subprocess.CompletedProcess:
+    """Run the natep command as a user does."""
     return subprocess.run(
         [sys.executable, "-m", "natep.cli", *args],
         cwd=cwd, env=env or natep_env(), capture_output=True, text=True, timeout=timeout,
@@ -42,7 +43,7 @@ def run_natep(args: list[str], cwd: Path, env: dict | None = None, timeout: floa
 
 
 def tree(folder: Path) -> list[str]:
-    """Every path under folder, relative, sorted: what a run left behind."""
+    """Return every path under folder, relative and sorted."""
     return sorted(str(p.relative_to(folder)) for p in folder.rglob("*"))
 
 

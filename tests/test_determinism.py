@@ -1,4 +1,4 @@
-"""The same parameters give the same GDS bytes: two separate runs of `natep prim` per Makefile cell."""
+"""GDS determinism."""
 
 from __future__ import annotations
 
@@ -10,7 +10,7 @@ from conftest import makefile_cells, natep_env, run_natep
 @pytest.mark.parametrize("name", list(makefile_cells()))
 def test_same_gds_twice(name, cells, tmp_path):
     gds = []
-    # two processes with different hash seeds, so set and dict order cannot leak into the drawing
+    # Run two processes with different hash seeds, so that set order cannot leak into the drawing.
     for run, seed in (("a", "1"), ("b", "2")):
         out = tmp_path / run
         r = run_natep(["prim", *cells[name], "--name", name, "-o", str(out)], cwd=tmp_path,

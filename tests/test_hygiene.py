@@ -1,4 +1,4 @@
-"""Repository hygiene: no layout or waveform output is committed, and no wildcard hides a built configuration."""
+"""Repository hygiene."""
 
 from __future__ import annotations
 
@@ -19,7 +19,7 @@ def test_no_generated_files_tracked():
 
 
 def pending_keys(root: Path) -> list[str]:
-    """The first word of every row of signoff/pending; blank and # lines are not rows."""
+    """Return the first word of each row of signoff/pending, skipping blank and # lines."""
     path = root / "signoff" / "pending"
     assert path.is_file(), f"{path} is missing: it is the one list of unmet items"
     keys = []
@@ -31,7 +31,7 @@ def pending_keys(root: Path) -> list[str]:
 
 
 def wildcards_of_existing(root: Path) -> list[str]:
-    """Rows NAME:... holding a * where signoff/NAME.toml exists."""
+    """Return the wildcard rows NAME:... whose signoff/NAME.toml exists."""
     return [k for k in pending_keys(root)
             if ":" in k and "*" in k and (root / "signoff" / f"{k.split(':', 1)[0]}.toml").is_file()]
 
@@ -45,7 +45,7 @@ def test_no_wildcard_for_an_existing_configuration():
 
 
 def test_the_wildcard_check_catches_one(tmp_path):
-    # the check above must see a wildcard when its configuration exists, and only then
+    # Mix wildcards with and without a configuration
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text(
         "# comment\n\nprims:*   not built\nnoc:spec:*  later\nbmon:*  later\nnatep:sg13g2  later\n")

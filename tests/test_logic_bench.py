@@ -1,8 +1,4 @@
-"""benches/prims/logic.sp: the committed deck, its cell list, and its worst-level measurement.
-
-The measurement is run in ngspice on stand-in cells (behavioural sources, test
-only) whose outputs sit a known distance from their rails.
-"""
+"""Logic-level bench."""
 
 from __future__ import annotations
 
@@ -35,7 +31,7 @@ def test_every_logic_cell_of_prims_is_benched():
 
 
 def _stand_in(name, k, low_err, high_err):
-    """A cell whose output is low_err above VSS when low and high_err below VDD when high."""
+    """Return a behavioural cell, low_err above VSS when low and high_err below VDD when high."""
     ins = "ABC"[:k] if k > 1 else "A"
     allhigh = " && ".join(f"V({p},VSS) > 0.9" for p in ins)
     return (f".subckt {name} {' '.join(ins)} Y VDD VSS\n"
@@ -44,6 +40,7 @@ def _stand_in(name, k, low_err, high_err):
 
 
 def _run(tmp_path, cells_text):
+    """Run the bench in ngspice on the given cells and return the worst levels printed."""
     deck = tmp_path / "t.sp"
     body = DECK.read_text().split("\n", 1)[1]
     deck.write_text("* test of the logic bench\n.param vdd=1.8\n" + cells_text + body)
@@ -59,7 +56,7 @@ def test_worst_picked_in_both_orders(tmp_path, big_first):
     big = names[0] if big_first else names[-1]
     text = ""
     for c, k in make_logic.CELLS.items():
-        # the big cell: 7 mV off when low; the rest 1 mV off when high
+        # Set the big cell 7 mV off when low and the rest 1 mV off when high
         text += _stand_in(c, k, 0.007 if c == big else 0.0, 0.001)
     out, vals = _run(tmp_path, text)
     assert len(vals) == 1, out.stdout[-2000:]

@@ -1,4 +1,4 @@
-"""The plain netlister: exact device lines, hierarchy order, mult = m, and a parse back to the Subckt."""
+"""Plain netlister."""
 
 from __future__ import annotations
 
@@ -30,7 +30,7 @@ def inv_subckt(name="inv", m=1) -> Subckt:
 
 
 def hierarchy() -> Subckt:
-    """top holds buf and inv; buf holds two inv: inv is used at two levels and must be written once, first."""
+    """Build top over buf and inv, with buf over two inv, so that inv is used at two levels."""
     inv = inv_subckt()
     buf = Subckt("buf", ["A", "Y", "VDD", "VSS"])
     buf.add(Instance("I0", inv, {"A": "A", "Y": "mid", "VDD": "VDD", "VSS": "VSS"}))
@@ -42,10 +42,10 @@ def hierarchy() -> Subckt:
     return top
 
 
-# ---- a small SPICE reader, independent of the netlister ----
+# SPICE reader apart from the netlister
 
 def parse_spice(text: str) -> dict:
-    """{subckt: {"ports": [...], "devices": {name: (model, nets, params)}, "instances": {name: (subckt, nets)}}}"""
+    """Return the ports, devices and instances of every subckt, by name."""
     out: dict = {}
     cur = None
     for raw in text.splitlines():
@@ -84,7 +84,7 @@ def parse_spice(text: str) -> dict:
 
 
 def expected(top: Subckt) -> dict:
-    """What parse_spice must give for top, straight from the Subckt objects."""
+    """Return what parse_spice must give for top, from the Subckt objects."""
     out = {}
     for s in top.children() + [top]:
         devs = {}
@@ -101,7 +101,7 @@ def kit_device_lines(text: str) -> list[str]:
     return [l for l in text.splitlines() if l.startswith("X") and " sky130_fd_pr__" in l]
 
 
-# ---- tests ----
+# Tests
 
 def test_one_device_line_exact():
     d = mos("M1", "nfet", "Y", "A", "VSS", "VSS", 0.42, 0.15, 2)
@@ -123,7 +123,7 @@ def test_hierarchy_children_before_parents():
     text = plain.netlist(hierarchy(), SKY)
     heads = re.findall(r"^\.subckt (\S+)", text, re.M)
     assert heads == ["inv", "buf", "top"]
-    # every subckt call refers to one defined above it
+    # Check that every call follows its subckt
     defined: set[str] = set()
     for line in text.splitlines():
         if line.startswith(".subckt"):

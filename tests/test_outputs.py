@@ -1,4 +1,4 @@
-"""Output errors: each is one clear line, and nothing is half-written (no temporary file, no final file)."""
+"""Output errors."""
 
 from __future__ import annotations
 
@@ -17,6 +17,7 @@ INV_ARGS = ["prim", "inv", "--wn", "0.42", "--wp", "0.84", "--l", "0.15", "--fin
 
 
 def refused(r, tmp_path, left: list[str]):
+    """Expect status 2, one line on stderr and only the files in left."""
     assert r.returncode == 2, r.stderr
     assert len(r.stderr.splitlines()) == 1, f"stderr is not one line:\n{r.stderr}"
     assert r.stdout == ""
@@ -36,7 +37,10 @@ def test_missing_parent_write(tmp_path):
 
 
 def _unwritable(tmp_path: Path) -> Path:
-    """An -o that cannot be written: a read-only folder, or, as root (chmod stops no write), a regular file."""
+    """Return an -o that cannot be written.
+
+    Use a regular file as root, because chmod does not stop root from writing.
+    """
     if os.geteuid() == 0:
         out = tmp_path / "out"
         out.write_text("a file, not a folder\n")
@@ -60,7 +64,7 @@ def test_unwritable_out_cli(tmp_path):
 
 
 def test_out_is_a_file_cli(tmp_path):
-    # as well as the chmod case when not root: a regular file is never a folder
+    # Check a file -o also when not root
     out = tmp_path / "out"
     out.write_text("keep me\n")
     r = run_natep(INV_ARGS + ["-o", str(out)], cwd=tmp_path)
@@ -79,7 +83,7 @@ def test_out_is_a_file_write(tmp_path):
 
 
 def test_failure_while_writing_leaves_nothing(tmp_path, monkeypatch):
-    """The disk fills while the JSON is written: the GDS and SPICE already written under temporary names go too."""
+    """Fill the disk during the JSON write and expect the temporary GDS and SPICE gone too."""
     real = Path.write_text
 
     def full(self, text, *a, **k):
@@ -104,7 +108,7 @@ def test_rewrite_replaces_all_three(tmp_path):
     assert "l=1 " in (out / "c.spice").read_text()
 
 
-# ---- garbled circuit JSON files ----
+# Garbled circuit JSON
 
 def _garbled_files(tmp_path: Path) -> dict[str, Path]:
     good = Nand(inputs=3).circuit().to_json()
@@ -132,7 +136,7 @@ def _garbled_files(tmp_path: Path) -> dict[str, Path]:
     d = json.loads(good)
     d["subckts"][0]["devices"][0]["params"]["m"] = 0
     put("m zero", json.dumps(d))
-    assert data  # the unbroken file is valid JSON, so each case above is a garble, not a typo
+    assert data  # valid JSON, so each case above is a garble, not a typo
     return files
 
 

@@ -1,10 +1,4 @@
-"""natep.tech.sky130 against the kit's own files: layer numbers and rule values.
-
-Layers: the metals and vias from the kit's KLayout layer map, the front-end
-layers from the layer definitions of the kit's KLayout deck. Rules: each value
-must be one of the numbers that Magic's tech file or a KLayout deck of the kit
-gives under the same rule name (Magic in nm, the decks in um).
-"""
+"""Kit layers and rules."""
 
 from __future__ import annotations
 
@@ -19,16 +13,17 @@ LIBS = t.kit_dir() / "libs.tech"
 MAGIC = LIBS / "magic" / "sky130A.tech"
 DECKS = [LIBS / "klayout" / "drc" / "sky130A_mr.drc", LIBS / "klayout" / "drc" / "sky130A.lydrc"]
 
-# our name -> the names the kit's files use for the same rule
+# Kit aliases of our rule names
 ALIASES = {
     "ct.1": ["ct.1_a"],
     "nsd.1": ["nsdm.1"],
     "nsd.2": ["nsdm.2"],
     "licon.9+psd.5a": ["licon.9 + psdm.5a"],
 }
-# front-end layers: our name -> the deck's variable
+# Layers defined in the KLayout deck
 DECK_LAYERS = {"diff": "diff", "tap": "tap", "nwell": "nwell", "poly": "poly", "licon": "licon",
                "npc": "npc", "nsdm": "nsdm", "psdm": "psdm", "li": "li", "mcon": "mcon", "via": "via", "via2": "via2"}
+# Layers in the layer map
 MAP_LAYERS = {"met1": "met1", "met2": "met2", "met3": "met3"}
 
 
@@ -45,7 +40,10 @@ def _names(rule):
 
 
 def kit_values(rule):
-    """Every number the kit's files give for a rule, in nm (areas in nm^2)."""
+    """Return every number the kit's files give for a rule, in nm or nm^2.
+
+    Magic's tech file gives nm and the KLayout decks give um, so a deck value is scaled.
+    """
     found = set()
     for name in _names(rule):
         for line in _magic_lines():

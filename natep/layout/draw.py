@@ -1,4 +1,4 @@
-"""A thin drawing surface over one klayout.db cell, in nm, on the technology's layers."""
+"""Drawing surface."""
 
 from __future__ import annotations
 
@@ -6,6 +6,8 @@ import klayout.db as kdb
 
 
 class Drawer:
+    """Boxes and labels in nm on one klayout.db cell, by layer name."""
+
     def __init__(self, layout: kdb.Layout, cell: kdb.Cell, tech):
         self.layout = layout
         self.cell = cell
@@ -30,7 +32,10 @@ class Drawer:
         return box
 
     def rect_c(self, name: str, xc: int, yc: int, w: int, h: int) -> kdb.Box:
-        """A box of size w x h centred on (xc, yc); w and h must be even multiples of the grid."""
+        """Draw a w by h box centred on (xc, yc).
+
+        Give w and h as even multiples of the grid, so the half sizes stay on it.
+        """
         return self.rect(name, xc - w // 2, yc - h // 2, xc + w // 2, yc + h // 2)
 
     def label(self, name: str, text: str, x: int, y: int) -> None:
@@ -51,8 +56,8 @@ def new_layout(top: str, tech) -> tuple[kdb.Layout, Drawer]:
 
 
 def write_gds(layout: kdb.Layout, path: str) -> None:
-    """Write GDS with a fixed time stamp so the same parameters give the same bytes."""
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"
+    # Turn the time stamps off, so the same parameters give the same bytes.
     opt.gds2_write_timestamps = False
     layout.write(path, opt)

@@ -1,13 +1,4 @@
-"""nfet_01v8 and pfet_01v8 drawn by NATEP: diffusion, poly fingers, licon and li on the strips.
-
-The diffusion runs along x; the gates are vertical poly fingers. Strip i
-(i = 0 .. nf) is the source/drain strip left of finger i. End strips are
-SD_END long (poly.7: 250 nm of diffusion past the gate, and room for a licon
-55 nm from the gate by licon.11 and 60 nm inside the diffusion by licon.5c);
-inner strips are SD_MID long (a licon with licon.11 on both sides). Implants
-and wells are the enclosing cell's, drawn over whole regions, so that
-neighbouring devices share them.
-"""
+"""MOS device drawing."""
 
 from __future__ import annotations
 
@@ -16,14 +7,23 @@ from dataclasses import dataclass, field
 from natep.layout import via
 from natep.layout.tap import TAP_H, TAP_Y0, tap_rail
 
+# Source and drain strip lengths
+# An end strip holds poly.7 (250 nm of diffusion past the gate) and a licon
+# 55 nm from the gate (licon.11) and 60 nm inside the diffusion (licon.5c).
+# An inner strip holds a licon with licon.11 on both sides.
 SD_END = 290
 SD_MID = 280
-CONTACT_EDGE = 60       # licon.5c: licon 60 nm inside the diffusion along the strip too
-LI_MIN_LEN = 350        # li.6: a 170 nm wide li strip needs 330 nm; 350 keeps it clear of the bound
+CONTACT_EDGE = 60       # licon.5c, along the strip too
+LI_MIN_LEN = 350        # li.6 needs 330 nm at 170 nm wide; 20 nm spare
 
 
 @dataclass
 class MosCore:
+    """The coordinates of one device, with diffusion along x and vertical gates.
+
+    Strip i, for i from 0 to nf, is the source or drain strip left of finger i.
+    """
+
     kind: str
     w: int
     l: int
@@ -44,7 +44,7 @@ class MosCore:
         return self.y0 + self.w
 
     def strip_x(self, i: int) -> int:
-        """The x centre of strip i's contact column."""
+        """Return the x centre of strip i's contact column."""
         a, b = self.strips[i]
         if i == 0:
             return b - SD_END // 2
@@ -58,7 +58,7 @@ class MosCore:
 
 
 def layout_core(kind: str, w: int, l: int, nf: int, x0: int = 0, y0: int = 0) -> MosCore:
-    """The coordinates of a device, without drawing it."""
+    """Place the strips and fingers of a device without drawing it."""
     m = MosCore(kind, w, l, nf, x0, y0)
     x = x0
     for i in range(nf + 1):
@@ -72,9 +72,10 @@ def layout_core(kind: str, w: int, l: int, nf: int, x0: int = 0, y0: int = 0) ->
 
 
 def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int | None = None) -> MosCore:
-    """Draw diffusion, poly fingers and the licon/li columns of the strips in `contacted`.
+    """Draw the diffusion, the poly fingers and the contacts of the strips in contacted.
 
-    Poly runs from poly_lo to poly_hi (default: the end caps of poly.8 only).
+    Implants and wells are left to the caller, so that neighbouring devices can
+    share them.
     """
     r = d.tech.RULES
     d.rect("diff", m.x0, m.y0, m.x1, m.y1)
@@ -93,6 +94,7 @@ def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int
         m.contacts[i] = ys
         ya = ys[0] - half - r["li.5"]
         yb = ys[-1] + half + r["li.5"]
+        # Lengthen a short li strip
         if yb - ya < LI_MIN_LEN:
             grow = (LI_MIN_LEN - (yb - ya) + 9) // 10 * 5
             ya, yb = ya - grow, yb + grow
@@ -101,39 +103,36 @@ def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int
     return m
 
 
-# ---- a whole device: the core, its gate contact, its body tap, implants and well ----
+# Whole device
 
-STRAP_W = 230           # met1 over an mcon column: m1.4 (30 nm) each side
-DIFF_TO_TAP = 300       # difftap.3 is 270; 30 nm margin
-EDGE = 135              # diffusion to the cell's side: half of difftap.3, so that neighbours may abut
-PAD_M1 = (290, 350)     # met1 pad over an mcon: m1.5 (60 nm) across, 90 nm along; 0.1015 um^2 > m1.6
-POLY_BAR_H = 330        # licon plus licon.8a (80 nm) above and below
+STRAP_W = 230           # met1 over an mcon column, m1.4 each side
+DIFF_TO_TAP = 300       # difftap.3 (270 nm) and 30 nm spare
+EDGE = 135              # half of difftap.3, so that neighbouring cells can abut
+PAD_M1 = (290, 350)     # m1.5 across, 90 nm along, 0.1015 um^2 over m1.6
+POLY_BAR_H = 330        # licon with licon.8a above and below
 
 
 def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
-    """A complete nfet_01v8 or pfet_01v8 with terminals D, G, S, B on metal.
-
-    From the bottom: the body tap and its met1 rail (B); the diffusion with a
-    licon column on every strip; above it the drains' via1 pads joined on met2
-    (D), the sources' met1 bar (S), and the poly bar that joins the fingers
-    with a poly contact on each finger and the met1 pad G. Returns the label
-    positions by terminal.
-    """
+    """Draw a whole nfet_01v8 or pfet_01v8 and return its pin positions by terminal."""
     r = d.tech.RULES
     half = r["licon.1"] // 2
     tap = (TAP_Y0, TAP_Y0 + TAP_H)
     y0 = tap[1] + DIFF_TO_TAP
     m = layout_core(kind, w, l, nf, 0, y0)
-    y_vd = m.y1 + 250                  # drain via pads; poly licons stay far above (licon.14)
-    y_s = y_vd + 450                   # via pad (160) + m1.2 (140) + half the bar (145) + 5
-    y_g = y_s + 460                    # half the bar (145) + m1.2 (140) + half the G pad (175)
+
+    # Stack the drain pads, the source bar and the gate pad above the diffusion.
+    # Each gap holds the two half heights with m1.2 (140 nm) between them.
+    y_vd = m.y1 + 250                  # drain via pads, poly licons far above (licon.14)
+    y_s = y_vd + 450                   # half a via pad (160), half the bar (145), 5 spare
+    y_g = y_s + 460                    # half the bar (145), half the G pad (175)
     draw_core(d, m, set(range(nf + 1)), m.y0 - r["poly.8"], y_g + POLY_BAR_H // 2)
     x_l, x_r = -EDGE, m.x1 + EDGE
 
+    # Body tap and rail
     tap_rail(d, x_l, x_r, tap[0])
     yc = (tap[0] + tap[1]) // 2
 
-    # sources and drains
+    # Drains to met2, sources to a met1 bar
     sw = STRAP_W // 2
     drains = [i for i in range(nf + 1) if i % 2 == 1]
     sources = [i for i in range(nf + 1) if i % 2 == 0]
@@ -151,7 +150,7 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
     d.rect("met2", min(xs_d) - sw, y_vd - sw, max(xs_d) + sw, y_vd + sw)
     d.rect("met1", min(xs_s) - sw, y_s - PAD_M1[0] // 2, max(xs_s) + sw, y_s + PAD_M1[0] // 2)
 
-    # gate: a poly bar over the finger tops, a licon on each finger, li over them, one mcon and pad
+    # Gate bar with a licon on every finger
     fx = [m.finger_x(i) for i in range(nf)]
     ext = half + r["licon.8a"]
     d.rect("poly", min(fx) - ext, y_g - POLY_BAR_H // 2, max(fx) + ext, y_g + POLY_BAR_H // 2)
@@ -164,7 +163,7 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
     e = half + r["licon.15"]
     d.rect("npc", min(fx) - e, y_g - e, max(fx) + e, y_g + e)
 
-    # implants and well
+    # Implants and well
     imp = r["nsd.5a"]
     mid = (tap[1] + m.y0) // 2
     mid -= mid % d.tech.GRID

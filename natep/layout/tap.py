@@ -1,16 +1,16 @@
-"""A body tap strip with licons, li, mcons and the met1 rail over it."""
+"""Body tap and rail."""
 
 from __future__ import annotations
 
 from natep.layout import via
 
-TAP_Y0 = 100            # a cell's bottom tap starts here: its implant reaches 25 nm below the origin
-TAP_H = 410             # a licon with licon.7 (120 nm) above and below
+TAP_Y0 = 100            # bottom tap, whose implant reaches 25 nm below the origin
+TAP_H = 410             # licon with licon.7 above and below
 RAIL_H = 480            # met1 rail height
 
 
 def tap_rail(d, x0: int, x1: int, y0: int) -> tuple[int, int]:
-    """Tap [x0, x1] x [y0, y0 + TAP_H] with its rail; returns the y span of the tap's li bar."""
+    """Draw a tap from (x0, y0) with its met1 rail and return the y span of its li bar."""
     r = d.tech.RULES
     y1 = y0 + TAP_H
     d.rect("tap", x0, y0, x1, y1)

@@ -1,14 +1,10 @@
-"""Cuts: rows of licon and mcon, and via1 pads with their metal."""
+"""Contacts and vias."""
 
 from __future__ import annotations
 
 
 def fit(a: int, b: int, size: int, space: int, grid: int = 5) -> list[int]:
-    """Centres of as many cuts of `size` with `space` between them as fit in [a, b], centred.
-
-    The span [a, b] is what is left after the enclosure margins; an empty list
-    means that not even one cut fits.
-    """
+    """Return the centres of as many cuts as fit in [a, b], centred, or [] when none fits."""
     room = b - a
     if room < size:
         return []
@@ -20,7 +16,7 @@ def fit(a: int, b: int, size: int, space: int, grid: int = 5) -> list[int]:
 
 
 def licon_column(d, xc: int, y0: int, y1: int) -> list[int]:
-    """Licons centred on x = xc, spread over [y0, y1]; returns their y centres."""
+    """Draw licons at x = xc over [y0, y1] and return their y centres."""
     r = d.tech.RULES
     ys = fit(y0, y1, r["licon.1"], r["licon.2"])
     for y in ys:
@@ -52,11 +48,11 @@ def mcon_row(d, yc: int, x0: int, x1: int) -> list[int]:
     return xs
 
 
-VIA_PAD = 320   # via1 150 nm plus 85 nm (via.5a, m2.5) on every side
+VIA_PAD = 320   # via1 with via.5a and m2.5 on every side
 
 
 def via1_pad(d, xc: int, yc: int) -> None:
-    """One via1 with a met1 and a met2 pad that enclose it by via.5a / m2.5 on all sides."""
+    """Draw one via1 with its met1 and met2 pads."""
     r = d.tech.RULES
     d.rect_c("via", xc, yc, r["via.1a"], r["via.1a"])
     d.rect_c("met1", xc, yc, VIA_PAD, VIA_PAD)

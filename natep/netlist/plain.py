@@ -1,10 +1,4 @@
-"""SPICE from a Subckt, in pure Python.
-
-Every kit device is written as a subcircuit call of the kit's model with w, l
-in um, `m` (the multiplier that LVS counts and ngspice applies) and `mult`
-equal to it, because the kit scales mismatch by 1/sqrt(l*w*mult) and a copy
-with mult=1 would draw one mismatch value for all m copies (design review DR5).
-"""
+"""Plain SPICE netlister."""
 
 from __future__ import annotations
 
@@ -25,6 +19,8 @@ def device_line(dev, tech) -> str:
     m = int(p.pop("m"))
     words = [f"w={_num(p.pop('w'))}", f"l={_num(p.pop('l'))}"]
     words += [f"{k}={_num(v)}" for k, v in sorted(p.items())]
+    # Write mult equal to m, because the kit scales mismatch by 1/sqrt(l*w*mult)
+    # and mult=1 would draw one mismatch value for all m copies.
     words += [f"m={m}", f"mult={m}"]
     return f"X{dev.name} {nets} {model} " + " ".join(words)
 
@@ -41,7 +37,7 @@ def subckt_text(s: Subckt, tech) -> str:
 
 
 def netlist(top: Subckt, tech=None, header: str | None = None) -> str:
-    """The SPICE text of `top` and every subcircuit below it, children first."""
+    """Return the SPICE of top and every subcircuit below it, children first."""
     tech = tech or techs.get("sky130")
     head = header or f"* {top.name}: written by natep.netlist.plain"
     parts = [head]

@@ -1,4 +1,4 @@
-"""A primitive cell: one object yields its circuit and its layout, so a parameter has one home."""
+"""Primitive cell base."""
 
 from __future__ import annotations
 
@@ -12,11 +12,11 @@ from natep.netlist import plain
 
 
 class ParamError(ValueError):
-    """A parameter outside what the cell can be drawn with; the message is one line."""
+    """A parameter the cell cannot be drawn with, in a one-line message."""
 
 
 def check_length(name: str, v_um: float, lo: float, hi: float, step_nm: int = 5) -> int:
-    """v in um -> nm, refused outside [lo, hi] um or off the step."""
+    """Convert um to nm, refusing a value outside [lo, hi] um or off the step."""
     try:
         v = float(v_um)
     except (TypeError, ValueError):
@@ -45,6 +45,8 @@ def check_name(name: str) -> str:
 
 
 class Cell:
+    """One object that gives both the circuit and the layout of a cell."""
+
     kind = "cell"
     ports: list[str] = []
 
@@ -55,7 +57,7 @@ class Cell:
             raise ParamError(str(e)) from None
         self.name = check_name(name or self.kind)
 
-    # subclasses give these
+    # Given by each subclass
     def params(self) -> dict:
         raise NotImplementedError
 
@@ -63,7 +65,7 @@ class Cell:
         raise NotImplementedError
 
     def layout(self):
-        """(klayout.db.Layout, Drawer) of the top cell."""
+        """Return (klayout.db.Layout, Drawer) of the top cell."""
         raise NotImplementedError
 
     def record(self, netlister: str = plain.NETLISTER, drawer=None) -> dict:
@@ -88,35 +90,41 @@ class Cell:
         return plain.netlist(self.circuit(), self.tech)
 
     def write(self, outdir: str) -> list[Path]:
-        """Write OUT/NAME.gds, .spice, .json under temporary names, then rename all three.
+        """Write NAME.gds, NAME.spice and NAME.json into outdir, made if absent.
 
-        The folder is made when its parent exists; a missing parent or an
-        unwritable folder raises OSError before any final name is written.
+        A missing parent or an unwritable folder raises OSError before any
+        output is written.
         """
+        # Check the folder
         out = Path(outdir)
         if not out.parent.is_dir():
             raise OSError(f"the parent of {out} does not exist")
         out.mkdir(exist_ok=True)
         if not os.access(out, os.W_OK):
             raise OSError(f"{out} is not writable")
+
+        # Draw and netlist before writing
         ly, d = self.layout()
         texts = {
             ".spice": self.spice(),
             ".json": json.dumps(self.record(drawer=d), indent=1, sort_keys=True) + "\n",
         }
+
+        # Write under temporary names, then rename
         finals = [out / f"{self.name}{ext}" for ext in (".gds", ".spice", ".json")]
         temps = [f.with_name(f".{f.name}.tmp{os.getpid()}") for f in finals]
         try:
             write_gds(ly, str(temps[0]))
             for t, ext in zip(temps[1:], (".spice", ".json")):
                 t.write_text(texts[ext])
-            # old outputs go first: a crash among the renames leaves files missing, never an old
-            # netlist beside a new GDS
+            # Unlink the old outputs first, so that a crash among the renames leaves
+            # files missing, never an old netlist beside a new GDS.
             for f in finals:
                 f.unlink(missing_ok=True)
             for t, f in zip(temps, finals):
                 os.replace(t, f)
         finally:
+            # Remove any temporary file left
             for t in temps:
                 if t.exists():
                     t.unlink()

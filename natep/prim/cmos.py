@@ -1,24 +1,4 @@
-"""The drawing shared by the static CMOS cells (inverter, NAND).
-
-One NMOS row above a p+ tap with the VSS rail, one PMOS row below an n+ tap
-with the VDD rail, in one n-well. The gates are vertical poly fingers that run
-from the NMOS through the middle to the PMOS, so finger i is the same input in
-both rows. Sources reach their rail through li into the tap; drains rise on
-met1.
-
-Two middle sections:
-- shared input (inverter): every finger is input A; a poly bar in the middle
-  joins the fingers and carries one poly contact at the left, where A's met1
-  pad is. The drains are at the same columns in both rows, so straight met1
-  straps join them, with a met1 bar where there are several.
-- one input per finger (NAND): each finger gets its own poly contact, on a
-  lower or an upper track in turn so that neighbouring pads keep poly.2 and
-  npc.2; the output drains differ between the rows, so each drain strap ends
-  in a via1 pad and met2 joins them.
-
-All y positions are fixed offsets from the rows; the values are kit rules plus
-the margins written next to them.
-"""
+"""Static CMOS cell drawing."""
 
 from __future__ import annotations
 
@@ -31,43 +11,50 @@ from natep.layout.mos import DIFF_TO_TAP, EDGE, PAD_M1, STRAP_W
 from natep.layout.mos import POLY_BAR_H as POLY_PAD_H
 from natep.layout.tap import TAP_H, TAP_Y0, tap_rail
 
-PAD_LI = (230, 350)     # li pad over a poly licon: li.5 (80 nm) along y; 0.0805 um^2 > li.6
+PAD_LI = (230, 350)     # li.5 along y, 0.0805 um^2 over li.6
 
 
 @dataclass
 class GateSpec:
+    """The fingers and strip nets of a cell with one NMOS and one PMOS row."""
+
     name: str
     wn: int
     wp: int
     l: int
     nf: int
-    n_nets: list          # per strip of the NMOS row: net name or None (uncontacted)
-    p_nets: list          # per strip of the PMOS row
-    inputs: list          # per finger: input net
+    n_nets: list          # NMOS strip nets, None where uncontacted
+    p_nets: list          # PMOS strip nets
+    inputs: list          # input net of each finger
     out: str = "Y"
     shared_input: bool = False
 
 
 def draw(spec: GateSpec, tech):
+    """Draw the NMOS row over its VSS tap and the PMOS row under its VDD tap, in one n-well."""
     r = tech.RULES
     ly, d = new_layout(spec.name, tech)
     n = mosl.layout_core("nfet", spec.wn, spec.l, spec.nf, 0, 0)
     x_right = n.x1
 
-    # ---- vertical plan ----
+    # Vertical plan
     tap_n = (TAP_Y0, TAP_Y0 + TAP_H)
     yn0 = tap_n[1] + DIFF_TO_TAP
     ynt = yn0 + spec.wn
     if spec.shared_input:
-        # poly licon to n-diffusion: licon.14 (190) + half a licon + 125 margin
+        # Keep the poly licon licon.14 (190 nm) plus 125 nm from the n-diffusion,
+        # counting half a licon to its centre.
         t_a = ynt + 400
-        # poly licon to p-diffusion: licon.9 + psd.5a (235) + half a licon + 80 margin
+        # Keep the poly licon licon.9 + psd.5a (235 nm) plus 80 nm from the
+        # p-diffusion, counting half a licon to its centre.
         ypb = t_a + 400
         tracks = {}
     else:
         y_vn = ynt + 250                    # via pads on the NMOS drains
-        t1 = y_vn + 480                     # via pad (160) + m1.2 (140) + input pad (175) + 5
-        t2 = t1 + 500                       # pads 350 tall: 150 nm between tracks (m1.2, li.3 diagonally)
+        t1 = y_vn + 480                     # half via pad (160), m1.2 (140), half pad (175), 5
+        # Leave 150 nm between the 350 nm pads of the two tracks, which meets m1.2
+        # and, because neighbouring pads are offset in x, li.3 diagonally.
+        t2 = t1 + 500
         y_vp = t2 + 480
         ypb = y_vp + 250
         tracks = {i: (t1 if i % 2 == 0 else t2) for i in range(spec.nf)}
@@ -80,15 +67,17 @@ def draw(spec: GateSpec, tech):
     poly_hi = ypt + r["poly.8"]
     n_cont = {i for i, net in enumerate(spec.n_nets) if net is not None}
     p_cont = {i for i, net in enumerate(spec.p_nets) if net is not None}
+    # Run every finger through both rows, so that finger i is the same input in each.
+    # The PMOS call draws the same poly boxes a second time, as exact duplicates.
     mosl.draw_core(d, n, n_cont, poly_lo, poly_hi)
-    # the PMOS shares the fingers: draw its diffusion and contacts, not its poly again
     mosl.draw_core(d, p, p_cont, poly_lo, poly_hi)
 
-    # ---- inputs ----
+    # Inputs
     pads = {}
     half = r["licon.1"] // 2
     if spec.shared_input:
-        # the strap of strip 1 starts at strip_x(1) - STRAP_W/2; the pad ends m1.2 before it
+        # Join all fingers with one poly bar and contact it once, left of the drain
+        # strap of strip 1 by m1.2.
         x_pa = p.strip_x(1) - STRAP_W // 2 - r["m1.2"] - PAD_M1[0] // 2
         bar_x0 = x_pa - half - r["licon.8a"]
         d.rect("poly", bar_x0, t_a - POLY_PAD_H // 2, n.fingers[-1][1], t_a + POLY_PAD_H // 2)
@@ -96,6 +85,8 @@ def draw(spec: GateSpec, tech):
         pads[spec.inputs[0]] = (x_pa, t_a)
         npc_boxes = [(x_pa, t_a)]
     else:
+        # Contact each finger on the lower and upper track in turn, so that
+        # neighbouring pads keep poly.2 and npc.2.
         npc_boxes = []
         for i in range(spec.nf):
             xc, yc = n.finger_x(i), tracks[i]
@@ -104,17 +95,19 @@ def draw(spec: GateSpec, tech):
             _poly_contact(d, xc, yc)
             pads[spec.inputs[i]] = (xc, yc)
             npc_boxes.append((xc, yc))
-    # one npc over every poly licon, licon.15 around each (npc.2: neighbours closer than 270 nm must merge)
+    # Cover every poly licon with one npc box, licon.15 around each, because
+    # separate boxes closer than npc.2 (270 nm) would break it.
     e = half + r["licon.15"]
     xs = [b[0] for b in npc_boxes]
     ys = [b[1] for b in npc_boxes]
     d.rect("npc", min(xs) - e, min(ys) - e, max(xs) + e, max(ys) + e)
 
+    # Widen the cell to the left for the input pads
     x_left = min(-EDGE, min(x for x, _ in pads.values()) - PAD_M1[0] // 2 - 60)
     x_left -= (x_left % tech.GRID)
     x_rt = x_right + EDGE
 
-    # ---- taps, rails, implants, well ----
+    # Taps, rails, implants and well
     tap_li_n = tap_rail(d, x_left, x_rt, tap_n[0])
     tap_li_p = tap_rail(d, x_left, x_rt, tap_p[0])
     imp = r["nsd.5a"]
@@ -129,7 +122,7 @@ def draw(spec: GateSpec, tech):
     nw = r["difftap.10"]
     d.rect("nwell", x_left - nw, ypb - 300, x_rt + nw, tap_p[1] + nw)
 
-    # sources into the taps through li
+    # Sources to the taps on li
     for i, net in enumerate(spec.n_nets):
         if net == "VSS":
             xc = n.strip_x(i)
@@ -139,13 +132,14 @@ def draw(spec: GateSpec, tech):
             xc = p.strip_x(i)
             d.rect("li", xc - half, p.li[i][0], xc + half, tap_li_p[1])
 
-    # ---- output ----
+    # Output
     n_out = [i for i, net in enumerate(spec.n_nets) if net == spec.out]
     p_out = [i for i, net in enumerate(spec.p_nets) if net == spec.out]
     sw = STRAP_W // 2
     if spec.shared_input:
         if n_out != p_out:
             raise ValueError("a shared-input cell needs its drains at the same columns")
+        # Join the drains of both rows with straight met1 straps, and the straps with a bar.
         for i in n_out:
             xc = n.strip_x(i)
             lo = _mcons(d, xc, n.li[i])[0] - half - r["m1.5"]
@@ -157,6 +151,8 @@ def draw(spec: GateSpec, tech):
         y_label = (xa, t_a)
         out_layer = "met1"
     else:
+        # End each drain strap in a via1 pad and join the pads on met2, because
+        # the output drains sit at different columns in the two rows.
         for i in n_out:
             xc = n.strip_x(i)
             lo = _mcons(d, xc, n.li[i])[0] - half - r["m1.5"]
@@ -177,7 +173,7 @@ def draw(spec: GateSpec, tech):
         y_label = (x_link, (y_vn + y_vp) // 2 // tech.GRID * tech.GRID)
         out_layer = "met2"
 
-    # ---- pins, labelled on metal in the top cell ----
+    # Pin labels on metal
     d.label(tech.LABEL_OF[out_layer], spec.out, *y_label)
     for net, (x, y) in pads.items():
         d.label("met1_label", net, x, y)
@@ -187,7 +183,7 @@ def draw(spec: GateSpec, tech):
 
 
 def _poly_contact(d, xc, yc):
-    """A poly licon with its li pad, mcon and met1 pad."""
+    """Draw a poly licon with its li pad, mcon and met1 pad."""
     r = d.tech.RULES
     c = r["licon.1"]
     d.rect_c("licon", xc, yc, c, c)

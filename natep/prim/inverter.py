@@ -1,9 +1,4 @@
-"""The inverter: the NOC's delay and driver stages.
-
-wn, wp are the widths of one finger (um), l the gate length, fingers the
-number of parallel fingers; every finger is one copy (m) of the device, so the
-schematic has one NMOS and one PMOS with m = fingers.
-"""
+"""Inverter cell."""
 
 from __future__ import annotations
 
@@ -23,7 +18,8 @@ class Inverter(Cell):
         t = self.tech
         self.wn = check_length("wn", wn, t.MOS_W_MIN, t.MOS_W_MAX)
         self.wp = check_length("wp", wp, t.MOS_W_MIN, t.MOS_W_MAX)
-        # l on 10 nm so that a gate's centre, where its contact sits, is on the 5 nm grid
+        # Keep l on the 10 nm step of the NAND and MOS cells, which need a gate's
+        # centre on the 5 nm grid for its contact. This cell's contact is off the gates.
         self.l = check_length("l", l, t.MOS_L_MIN, t.MOS_L_MAX, step_nm=10)
         self.fingers = check_count("fingers", fingers, 1, MAX_FINGERS)
 
@@ -32,6 +28,7 @@ class Inverter(Cell):
 
     def circuit(self) -> Subckt:
         s = Subckt(self.name, list(self.ports))
+        # Count each finger as one copy in m
         w = {"l": self.l / 1000, "m": self.fingers}
         s.add(Device("MN", "nfet", {"d": "Y", "g": "A", "s": "VSS", "b": "VSS"}, {"w": self.wn / 1000, **w}))
         s.add(Device("MP", "pfet", {"d": "Y", "g": "A", "s": "VDD", "b": "VDD"}, {"w": self.wp / 1000, **w}))
@@ -39,6 +36,7 @@ class Inverter(Cell):
 
     def layout(self):
         nf = self.fingers
+        # Alternate rail and output strips under one shared input
         spec = cmos.GateSpec(
             name=self.name, wn=self.wn, wp=self.wp, l=self.l, nf=nf,
             n_nets=["VSS" if i % 2 == 0 else "Y" for i in range(nf + 1)],

@@ -1,4 +1,4 @@
-"""Technologies known to NATEP. A kit that is not on this machine is an error."""
+"""Process kits."""
 
 from __future__ import annotations
 
@@ -12,7 +12,7 @@ class KitError(ValueError):
 
 
 def get(name: str = "sky130") -> ModuleType:
-    """The technology module for a kit name; the kit must be installed under $PDK_ROOT."""
+    """Return the module of a kit installed under $PDK_ROOT."""
     if name != "sky130":
         raise KitError(f"unknown kit '{name}': this machine has {', '.join(KNOWN)}")
     from natep.tech import sky130

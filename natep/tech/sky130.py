@@ -1,16 +1,4 @@
-"""SKY130 technology: GDS layers, device names and the rules that generators draw to.
-
-Layer numbers are those of the kit's KLayout layer map
-($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map) for the metals and
-vias, and of the layer definitions in the kit's KLayout deck
-(libs.tech/klayout/drc/sky130A_mr.drc) for the front-end layers, which the map
-does not list. tests/test_tech.py reads both files and compares.
-
-Rule values are in database units (1 nm). Each constant is named after the
-kit's rule as Magic's tech file (libs.tech/magic/sky130A.tech) and the KLayout
-deck name it. Where a generator keeps more than the minimum, the margin is
-added where the rule is used, never here.
-"""
+"""SKY130 technology."""
 
 from __future__ import annotations
 
@@ -23,7 +11,11 @@ PDK_VARIANT = "sky130A"
 DBU_UM = 0.001          # 1 database unit = 1 nm
 GRID = 5                # drawing grid, nm
 
-# ---- GDS layers: (layer, datatype) ----
+# GDS layers as (layer, datatype)
+# The metals follow the kit's KLayout layer map (libs.tech/klayout/tech/sky130A.map).
+# The other layers follow the layer definitions of the kit's KLayout DRC deck
+# (libs.tech/klayout/drc/sky130A_mr.drc), because the map does not list the
+# front-end layers.
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -49,22 +41,25 @@ LAYERS = {
     "met3_pin": (70, 16),
 }
 
-# Which label layer goes with which drawing layer.
+# Label and pin layers
 LABEL_OF = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label"}
 PIN_OF = {"met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin"}
 
-# ---- device model names ----
+# Device models
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MODELS = {"nfet": NFET, "pfet": PFET}
 
-# ---- device size limits (um): the kit's model bins for the 1.8 V devices ----
+# 1.8 V device sizes, um
 MOS_W_MIN = 0.42        # difftap.2: least channel width of a 1.8 V device
 MOS_L_MIN = 0.15        # poly.1a: least poly width, the least gate length
 MOS_W_MAX = 100.0       # the models' largest bin width
 MOS_L_MAX = 100.0       # the models' largest bin length
 
-# ---- rules, nm ----
+# Rules, nm
+# Each key names a kit rule as Magic's tech file or a KLayout deck does. Keep
+# the kit's value here and add any margin where the rule is used, so every
+# value can be compared with the kit's files.
 RULES = {
     # diffusion and tap
     "difftap.1": 150,    # diff/tap width
@@ -129,7 +124,7 @@ RULES = {
 
 
 def rule(name: str) -> int:
-    """The value of a kit rule in nm (areas in nm^2)."""
+    """Return a rule in nm, or in nm^2 for an area."""
     return RULES[name]
 
 
@@ -160,7 +155,7 @@ def um(v_nm: int) -> float:
 
 
 def nm(v_um: float) -> int:
-    """um to nm, which must lie on the grid."""
+    """Convert um to nm, refusing a length off the grid."""
     n = int(round(v_um * 1000))
     if abs(n - v_um * 1000) > 1e-6 or n % GRID:
         raise ValueError(f"{v_um} um is not on the {GRID} nm grid")
