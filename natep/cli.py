@@ -1,12 +1,4 @@
-"""The `natep` command.
-
-    natep prim inv  --wn 0.42 --wp 0.84 --l 0.15 --fingers 1 [--name NAME] [--kit sky130] -o DIR
-    natep prim nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15 [--name NAME] [--kit sky130] -o DIR
-    natep prim nfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR   (pfet alike)
-    natep signoff BLOCK
-
-Every error is one line on stderr and exit status 2, with nothing written.
-"""
+"""The natep command"""
 
 from __future__ import annotations
 
@@ -21,12 +13,11 @@ EXIT_USAGE = 2
 
 
 class Usage(Exception):
-    """A bad parameter or output folder; the message is one line."""
+    """A bad parameter, output folder or configuration, told in one line."""
 
 
 class _Parser(argparse.ArgumentParser):
-    """argparse with one-line errors: argparse's own would print the usage first."""
-
+    # argparse prints its usage ahead of an error; print the error alone, on one line
     def error(self, message):
         one = " ".join(str(message).split())
         sys.stderr.write(f"{self.prog}: {one}\n")
@@ -51,19 +42,25 @@ def _out_dir(path: str) -> Path:
     return out
 
 
+def _given(args, *names) -> dict:
+    # pass on only the sizes given, so that the cell's own defaults make the unit cell
+    return {n: getattr(args, n) for n in names if getattr(args, n) is not None}
+
+
 def _cell(args):
-    # imported here so that `natep --help` and usage errors need no klayout
+    # import here, so that `natep --help` and usage errors need no klayout
+    common = dict(name=args.name, tech=args.kit)
     if args.kind in ("nfet", "pfet"):
         from natep.prim.mos import Mos
 
-        return Mos(kind=args.kind, w=args.w, l=args.l, fingers=args.fingers, name=args.name, tech=args.kit)
+        return Mos(kind=args.kind, w=args.w, l=args.l, fingers=args.fingers, **common)
     if args.kind == "inv":
         from natep.prim.inverter import Inverter
 
-        return Inverter(wn=args.wn, wp=args.wp, l=args.l, fingers=args.fingers, name=args.name, tech=args.kit)
+        return Inverter(**_given(args, "wn", "wp", "l", "fingers"), **common)
     from natep.prim.nand import Nand
 
-    return Nand(inputs=args.inputs, wn=args.wn, wp=args.wp, l=args.l, name=args.name, tech=args.kit)
+    return Nand(**_given(args, "inputs", "wn", "wp", "l"), **common)
 
 
 def cmd_prim(args) -> int:
@@ -79,7 +76,7 @@ def cmd_prim(args) -> int:
     try:
         files = cell.write(str(out))
     except BaseException as e:
-        # Cell.write may have made the folder before failing; leave no trace of this run
+        # remove the folder that Cell.write made, if it stayed empty
         if not existed and out.is_dir() and not any(out.iterdir()):
             out.rmdir()
         if isinstance(e, OSError):
@@ -96,10 +93,20 @@ def cmd_prim(args) -> int:
 BLOCK_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
+def known_configurations(root: Path = Path(".")) -> list[str]:
+    """Blocks with a sign-off configuration signoff/BLOCK.toml; limits and crossing files are not blocks."""
+    return sorted(p.stem for p in (root / "signoff").glob("*.toml") if BLOCK_NAME.fullmatch(p.stem))
+
+
 def cmd_signoff(args) -> int:
     block = args.block
     if not BLOCK_NAME.fullmatch(block):
         raise Usage(f"block name {block!r} must start with a letter and hold only letters, digits and _")
+    known = known_configurations()
+    if block not in known:
+        names = ", ".join(known) or "none (run natep from the project's root)"
+        raise Usage(f"no configuration signoff/{block}.toml; known: {names}")
+
     try:
         made = subprocess.run(["make", block])
     except FileNotFoundError:
@@ -107,6 +114,8 @@ def cmd_signoff(args) -> int:
     if made.returncode != 0:
         sys.stderr.write(f"natep signoff: make {block} failed with status {made.returncode}; signoff was not run\n")
         return made.returncode
+
+    # flush before exec, or buffered lines of ours are lost
     sys.stdout.flush()
     sys.stderr.flush()
     try:
@@ -114,7 +123,7 @@ def cmd_signoff(args) -> int:
     except FileNotFoundError:
         sys.stderr.write("natep signoff: signoff is not on PATH\n")
         return 127
-    return 0  # not reached: execvp replaces this process
+    return 0
 
 
 def parser() -> argparse.ArgumentParser:
@@ -124,28 +133,33 @@ def parser() -> argparse.ArgumentParser:
     prim = sub.add_parser("prim", help="build one primitive cell: GDS, SPICE and JSON")
     kinds = prim.add_subparsers(dest="kind", required=True, metavar="KIND")
 
-    def common(k, widths=True):
-        if widths:
-            k.add_argument("--wn", type=float, required=True, help="NMOS width of one finger, um")
-            k.add_argument("--wp", type=float, required=True, help="PMOS width of one finger, um")
-        k.add_argument("--l", type=float, required=True, help="gate length, um")
+    def common(k):
         k.add_argument("--name", default=None, help="cell name (default: the kind)")
         k.add_argument("--kit", default="sky130", help="process kit (default sky130)")
         k.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder; its parent must exist")
 
-    inv = kinds.add_parser("inv", help="inverter")
+    # gates: every size defaults to the unit cell's
+    inv = kinds.add_parser("inv", help="inverter (default: the unit cell inv_1)")
+    inv.add_argument("--wn", type=float, help="NMOS width of one finger, um (default 0.42)")
+    inv.add_argument("--wp", type=float, help="PMOS width of one finger, um (default 0.84)")
+    inv.add_argument("--l", type=float, help="gate length, um (default 0.15)")
+    inv.add_argument("--fingers", type=int, help="parallel fingers, 1 .. 32 (default 1)")
     common(inv)
-    inv.add_argument("--fingers", type=int, required=True, help="parallel fingers, 1 .. 32")
 
-    nand = kinds.add_parser("nand", help="NAND2 or NAND3")
-    nand.add_argument("--inputs", type=int, required=True, help="2 or 3")
+    nand = kinds.add_parser("nand", help="NAND2 or NAND3 (default: the unit cell nand2_1 or nand3_1)")
+    nand.add_argument("--inputs", type=int, help="2 or 3 (default 2)")
+    nand.add_argument("--wn", type=float, help="NMOS width, um (default 0.84 for 2 inputs, 1.26 for 3)")
+    nand.add_argument("--wp", type=float, help="PMOS width, um (default 0.84)")
+    nand.add_argument("--l", type=float, help="gate length, um (default 0.15)")
     common(nand)
 
+    # single devices: no unit size, so every size is asked for
     for kind in ("nfet", "pfet"):
         mos = kinds.add_parser(kind, help=f"one {kind}_01v8 with gate contact and body tap: D G S B")
         mos.add_argument("--w", type=float, required=True, help="width of one finger, um")
-        common(mos, widths=False)
+        mos.add_argument("--l", type=float, required=True, help="gate length, um")
         mos.add_argument("--fingers", type=int, required=True, help="fingers, 1 .. 32")
+        common(mos)
 
     so = sub.add_parser("signoff", help="make BLOCK, then signoff run signoff/BLOCK.toml")
     so.add_argument("block", metavar="BLOCK")

@@ -1,4 +1,4 @@
-"""`natep signoff BLOCK` on a copy of the project: a failing make stops it before signoff; a good make execs signoff."""
+"""natep signoff on a copy of the project"""
 
 from __future__ import annotations
 
@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, natep_env, run_natep
+from natep.cli import BLOCK_NAME, known_configurations
 
 BROKEN = "generator broken on purpose by test_natep_signoff"
 
@@ -23,19 +24,21 @@ def script(path: Path, text: str) -> None:
 
 @pytest.fixture
 def project(tmp_path):
-    """A copy with Makefile, natep/ and pyproject.toml, a stand-in .venv that runs the copy's natep,
-    and a fake `signoff` first on PATH that leaves a marker when it runs."""
     copy = tmp_path / "project"
     copy.mkdir()
     shutil.copy2(ROOT / "Makefile", copy)
     shutil.copy2(ROOT / "pyproject.toml", copy)
     shutil.copytree(ROOT / "natep", copy / "natep", ignore=shutil.ignore_patterns("__pycache__"))
-    # the real .venv would run /work's natep (an editable install); this one runs the copy's
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+
+    # The real .venv is an editable install of this checkout; give the copy a stand-in
+    # that runs the copy's natep, and a fake signoff that leaves a marker.
     bin_ = copy / ".venv" / "bin"
     bin_.mkdir(parents=True)
     script(bin_ / "natep", f'#!/bin/sh\nPYTHONPATH="{copy}" exec "{sys.executable}" -m natep.cli "$@"\n')
     script(bin_ / "python", f'#!/bin/sh\nPYTHONPATH="{copy}" exec "{sys.executable}" "$@"\n')
-    (copy / ".venv" / ".stamp").touch()  # newer than the copied pyproject.toml, so make keeps this venv
+    # touch the stamp after copying pyproject.toml, so make keeps this venv
+    (copy / ".venv" / ".stamp").touch()
     fake = tmp_path / "fakebin"
     fake.mkdir()
     marker = tmp_path / "signoff-ran"
@@ -60,31 +63,58 @@ def test_failing_make_stops_before_signoff(project):
     assert len(ours) == 1, f"natep printed {len(ours)} lines:\n{r.stderr}"
     assert r.stderr.splitlines()[-1] == ours[0], "the last line is not natep's own"
     assert "prims" in ours[0], f"the line does not name the target: {ours[0]}"
-    # no half-written cell: .DELETE_ON_ERROR and the temporary names leave no file of the failed cell
-    # (cells drawn by other, unbroken generators may stand complete beside them)
+    # Expect no file of the broken cells. Cells of the unbroken generators may stand
+    # complete beside them, because make built them first.
     left = [p for p in (copy / "build").rglob("inv_*") if p.is_file()] if (copy / "build").exists() else []
     assert left == [], f"files left by the failed build: {left}"
-    # natep's status is make's own
+    # compare with make's own status
     made = subprocess.run(["make", "prims"], cwd=copy, env=env, capture_output=True, text=True, timeout=120)
     assert made.returncode != 0
     assert r.returncode == made.returncode
 
 
-def test_unknown_target_stops_before_signoff(project):
+def test_configuration_without_make_target_stops_before_signoff(project):
     copy, env, marker = project
-    r = run_natep(["signoff", "nosuchblock"], cwd=copy, env=env)
+    (copy / "signoff" / "orphan.toml").write_text("")
+    r = run_natep(["signoff", "orphan"], cwd=copy, env=env)
     assert r.returncode != 0
     assert not marker.exists()
-    assert "nosuchblock" in r.stderr.splitlines()[-1]
+    assert "orphan" in r.stderr.splitlines()[-1]
+
+
+@pytest.mark.parametrize("block", ["nokit", "prims_crossings", "prims-crossings", "nosuchblock"])
+def test_unknown_configuration_refused(project, block):
+    copy, env, marker = project
+    (copy / "signoff" / "prims-crossings.toml").write_text("")
+    r = run_natep(["signoff", block], cwd=copy, env=env)
+    print(f"natep signoff {block}:", r.stderr.strip())
+    assert r.returncode == 2
+    assert r.stdout == ""
+    assert len(r.stderr.splitlines()) == 1, r.stderr
+    assert not marker.exists()
+    assert not (copy / "build").exists(), "make ran"
+    if BLOCK_NAME.fullmatch(block):
+        known = known_configurations(copy)
+        assert "prims" in known
+        assert r.stderr.strip().endswith("known: " + ", ".join(known)), r.stderr
+
+
+def test_known_configurations_listed(tmp_path):
+    assert known_configurations(tmp_path) == []
+    (tmp_path / "signoff").mkdir()
+    for name in ("prims.toml", "prims.limits.toml", "prims-crossings.toml", "noc.toml", "pending"):
+        (tmp_path / "signoff" / name).write_text("")
+    assert known_configurations(tmp_path) == ["noc", "prims"]
 
 
 def test_good_make_replaces_itself_with_signoff(project):
     copy, env, marker = project
     with open(copy / "Makefile", "a") as f:
         f.write("\nquick:\n\t@echo made quick\n")
+    (copy / "signoff" / "quick.toml").write_text("")
     r = run_natep(["signoff", "quick"], cwd=copy, env=env)
     assert marker.read_text().split() == ["run", "signoff/quick.toml"]
-    # exec: the fake signoff's status and last line are the command's
+    # expect the fake signoff's status and last line, as after an exec
     assert r.returncode == 3
     assert r.stdout.splitlines()[-1] == "SIGNOFF PASS"
 

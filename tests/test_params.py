@@ -1,6 +1,8 @@
-"""Parameter limits: a value just past each limit is refused with one line; the limit itself is drawn."""
+"""Parameter limits and unit cells"""
 
 from __future__ import annotations
+
+import json
 
 import pytest
 
@@ -86,7 +88,7 @@ CLI_BAD = {
     "nand inputs 1": swap(NAND_ARGS, "--inputs", "1"),
     "nand wn 0.415": swap(NAND_ARGS, "--wn", "0.415"),
     "nand kit nokit": NAND_ARGS + ["--kit", "nokit"],
-    # argparse's own errors
+    # argparse errors
     "inv wn not a number": swap(INV_ARGS, "--wn", "wide"),
     "inv fingers not whole": swap(INV_ARGS, "--fingers", "1.5"),
     "inv unknown option": INV_ARGS + ["--colour", "red"],
@@ -120,7 +122,7 @@ def test_cli_limit_accepted(tmp_path):
     assert r.stdout.splitlines() == [f"wrote {out / n}" for n in ("inv.gds", "inv.spice", "inv.json")] + ["netlister: plain"]
 
 
-# ---- the single device ----
+# single device
 from natep.prim.mos import Mos  # noqa: E402
 
 MOS = dict(kind="nfet", w=1.0, l=0.15, fingers=2)
@@ -151,3 +153,46 @@ def test_mos_cli_refuses_narrow_w(tmp_path):
     assert r.returncode == 2
     assert len(r.stderr.strip().splitlines()) == 1
     assert not out.exists()
+
+
+# unit cells
+UNIT_CELLS = {
+    "inv_1": ["prim", "inv"],
+    "nand2_1": ["prim", "nand"],
+    "nand3_1": ["prim", "nand", "--inputs", "3"],
+}
+
+
+@pytest.mark.parametrize("unit", list(UNIT_CELLS))
+def test_no_sizes_build_the_unit_cell(unit, cells, tmp_path):
+    sized = tmp_path / "sized"
+    bare = tmp_path / "bare"
+    r = run_natep(["prim", *cells[unit], "--name", unit, "-o", str(sized)], cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    r = run_natep([*UNIT_CELLS[unit], "--name", unit, "-o", str(bare)], cwd=tmp_path)
+    print(f"{' '.join(UNIT_CELLS[unit])}:", r.stdout.splitlines()[0] if r.stdout else r.stderr)
+    assert r.returncode == 0, r.stderr
+    for ext in (".gds", ".spice", ".json"):
+        assert (bare / f"{unit}{ext}").read_bytes() == (sized / f"{unit}{ext}").read_bytes(), ext
+
+
+def test_unit_nand3_is_wider():
+    assert Nand(inputs=3).params()["wn"] == 1.26
+    assert Nand(inputs=2).params()["wn"] == 0.84
+    assert Nand(inputs=3, wn=0.84).params()["wn"] == 0.84
+
+
+def test_one_size_given_keeps_the_others(tmp_path):
+    out = tmp_path / "out"
+    r = run_natep(["prim", "inv", "--l", "1.0", "-o", str(out)], cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    params = json.loads((out / "inv.json").read_text())["params"]
+    assert params == {"wn": 0.42, "wp": 0.84, "l": 1.0, "fingers": 1}
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_single_device_asks_for_sizes(kind, tmp_path):
+    r = run_natep(["prim", kind, "-o", str(tmp_path / "out")], cwd=tmp_path)
+    assert r.returncode == 2
+    assert len(r.stderr.splitlines()) == 1, r.stderr
+    assert tree(tmp_path) == []

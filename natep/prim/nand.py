@@ -1,10 +1,4 @@
-"""NAND2 and NAND3.
-
-The NMOS stack runs VSS - A - B (- C) - Y: the last input is the device next
-to the output, whose gate sees no series stack below its source's charge
-being shared, so it is the fast input; a late-arriving signal goes there.
-The PMOS devices are in parallel, sources on VDD at the even strips.
-"""
+"""NAND2 and NAND3"""
 
 from __future__ import annotations
 
@@ -14,18 +8,23 @@ from natep.prim.cell import Cell, ParamError, check_length
 
 INPUT_NAMES = "ABC"
 
+# Unit cells (nand2_1, nand3_1). The stack of three is 1.5 times wider, so its pull-down
+# matches that of the stack of two.
+UNIT_WN = {2: 0.84, 3: 1.26}
+UNIT_WP = 0.84
+
 
 class Nand(Cell):
     kind = "nand"
 
-    def __init__(self, inputs=2, wn=0.84, wp=0.84, l=0.15, name=None, tech="sky130"):
+    def __init__(self, inputs=2, wn=None, wp=UNIT_WP, l=0.15, name=None, tech="sky130"):
         if isinstance(inputs, bool) or inputs not in (2, 3):
             raise ParamError(f"a NAND has 2 or 3 inputs, not {inputs!r}")
         self.inputs = int(inputs)
         self.kind = f"nand{self.inputs}"
         super().__init__(name, tech)
         t = self.tech
-        self.wn = check_length("wn", wn, t.MOS_W_MIN, t.MOS_W_MAX)
+        self.wn = check_length("wn", UNIT_WN[self.inputs] if wn is None else wn, t.MOS_W_MIN, t.MOS_W_MAX)
         self.wp = check_length("wp", wp, t.MOS_W_MIN, t.MOS_W_MAX)
         self.l = check_length("l", l, t.MOS_L_MIN, t.MOS_L_MAX, step_nm=10)
         self.ports = list(INPUT_NAMES[: self.inputs]) + ["Y", "VDD", "VSS"]
@@ -37,10 +36,16 @@ class Nand(Cell):
         s = Subckt(self.name, list(self.ports))
         k = self.inputs
         ins = INPUT_NAMES[:k]
+
+        # Stack the NMOS from VSS up: the last input drives the device next to Y, which
+        # switches first because the charge of the stack below it is already gone, so it
+        # is the fast input for a late signal.
         chain = ["VSS"] + [f"n{i + 1}" for i in range(k - 1)] + ["Y"]
         for i, a in enumerate(ins):
             s.add(Device(f"MN{a}", "nfet", {"d": chain[i + 1], "g": a, "s": chain[i], "b": "VSS"},
                          {"w": self.wn / 1000, "l": self.l / 1000, "m": 1}))
+
+        # PMOS in parallel
         for a in ins:
             s.add(Device(f"MP{a}", "pfet", {"d": "Y", "g": a, "s": "VDD", "b": "VDD"},
                          {"w": self.wp / 1000, "l": self.l / 1000, "m": 1}))
