@@ -1,41 +1,142 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases from the second review of the plan (issue "Cases from a second review of
-the plan") that held for the plan. Each entry says what fails, how the project
-takes it up, and its state.
+Each finding of the Design review of the NATEP plan (DR1 to DR13, and DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser) and case 1 of the second review of the plan has one row below.
+A finding stays open until the test or run that covers it exists and passes.
 
-Case 1: EN rising just before a CLKIN edge loses the non-overlap gap
---------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 24 18 10
 
-What fails. In the plan's NOC (The NOC circuit), EN goes straight into both
-NAND3 gates. Both phases rest low with both chain outputs (FB_A, FB_B) high.
-If EN rises while CLKIN is high and CLKIN falls less than one chain delay
-later, the CLK side's NAND has already sent a short low pulse into its chain,
-while FB_A is still high. The CLKB side's NAND then fires at once. Both pulses
-travel down their chains together, so CLKB rises about one driver delay after
-CLK falls: the gap is near 0 ns instead of at least 1.5 ns, and a runt pulse
-can follow. A CLKIN rise does the same with the sides swapped. The brown-out
-monitor drives EN with no relation to CLKIN, so a start-up can land in this
-window. Bench tran holds EN high and bench disable holds it low, so no planned
-row sees it.
-
-Held for the plan: yes, by reading the circuit of The NOC circuit against the
-case's timing (chain delay 1.4 ns, EN at 0 ns, CLKIN falling at 0.75 ns).
-Nothing was simulated: the NOC is not built yet.
-
-Rule for the NOC (issue "NOC schematic, Hdl21 netlister, benches ..."). EN
-reaches the NAND3 gates only through a two-flop synchroniser clocked by CLKIN
-and cleared at once (asynchronously) when EN is low. A released EN then
-changes just after a CLKIN edge, half a period (25 ns at 20 MHz) before the
-next one, which is far longer than the chain delay. EN low still forces both
-phases low at once through the clear. The flops are our own transistor cells,
-signed off in signoff/prims.toml like the inverter and NAND.
-
-Bench. A bench that steps EN's rise across one CLKIN period (a fixed count of
-steps) and prints the least gap of every step, both gaps, as a row of the
-project's own configuration: ``noc:spec:gap_en_step``, with the
-specification's 1.5 ns as its bound.
-
-State: not built yet. The row stands in signoff/pending as
-``noc:spec:gap_en_step``.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State today
+   * - DR1, locked prims rows without a bench
+     - Four locked rows of the prims configuration had no bench to print their figures, so the prims sign-off could never meet them.
+     - medium
+     - ``benches/prims/logic.sp``, ``pair.sp`` and ``mirror.sp`` print exactly the locked figures, and ``signoff/prims.toml`` lists the cells they measure.
+     - ``signoff run signoff/prims.toml`` measuring logic_levels, pair_offset_layout, pair_offset_sigma and mirror_ratio_error, with ``tests/test_logic_bench.py::test_every_logic_cell_of_prims_is_benched``
+     - Partly closed. logic_levels is measured and met at tt, ss and ff. The pair and mirror benches wait for the analog primitives.
+   * - DR2, delay fault aimed at the wrong gap
+     - A short inverter in the CLK side's chain moves only the CLKB-to-CLK gap, so the row it named still passed, and an ff margin padded past one stage's delay would hide the fault anyway.
+     - high
+     - The fault shortens a CLKB-side chain inverter and must fail spec:gap_clk_clkb. The ff margin covers 4 sigma of mismatch plus 0.1 ns for extraction and no more. A fault that still escapes stays a listed miss.
+     - The patched schematic run at ff -40 C with its loss of gap recorded, and the ``[[fault]]`` of ``tests/faults/delay_min_l.patch`` caught in ``signoff run signoff/noc.toml``
+     - Open. The run waits for the NOC schematic, the fault entry for the NOC layout.
+   * - DR3, a ring adds a second body port
+     - Ringing a pair that already has a ring gives two p+ rings on one substrate, which Magic extracts as one net against two schematic ports, so LVS fails.
+     - medium
+     - A ring ties to the enclosed body net of its kind and adds a port only where there is none. A ring that would join two different ports is refused with one line.
+     - LVS of pair_gr built by ``natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair`` and ``natep prim ring --around build/pair --kind p+ -o build/pair_gr``, and a test that a ring joining two ports is refused
+     - Open. Waits for the analog primitives.
+   * - DR4, jitter sources sized once and placed by schematic names
+     - One fixed set of trnoise amplitudes is wrong at every other corner, and sources named after schematic nodes land on nodes of their own in the flat extracted netlist.
+     - high
+     - The jitter bench runs ``.noise`` at its own corner, sizes the sources there and attaches them to the stage nets found in the extracted netlist. An absent stage net is an error.
+     - A test that a netlist without one stage net gives a non-zero exit, and the jitter run log with NA per stage kind at each corner
+     - Open. Waits for the jitter bench.
+   * - DR5, multiplier in m only
+     - A kit device with m = 4 and mult = 1 draws one mismatch value for all four copies, so the schematic pair showed about twice the offset sigma of its drawn devices.
+     - high
+     - Both netlisters write mult equal to m on every kit device.
+     - ``tests/test_netlist.py::test_mult_equals_m_on_every_kit_device``, ``tests/test_netlist.py::test_mult_equals_m_in_hierarchy``, and a test that the schematic pair (w 4, l 0.5, m 4) gives an offset sigma over 30 samples within 25% of the kit's formula, failed by a deliberate-bug patch with mult=1
+     - Partly closed. The plain netlister's tests exist. The Hdl21 netlister and the pair mismatch test wait for the NOC schematic.
+   * - DR6, wildcard pending rows
+     - A wildcard row kept for undrawn cells also covers a met row that breaks later, so the run ends OPEN and CI passes.
+     - high
+     - Once ``signoff/NAME.toml`` exists, its pending rows are itemised from that run's report.json and carry no wildcard.
+     - ``tests/test_hygiene.py::test_no_wildcard_for_an_existing_configuration``, ``tests/test_hygiene.py::test_the_wildcard_check_catches_one``, ``tests/test_hygiene.py::test_missing_pending_fails``
+     - Closed.
+   * - DR7, silent fallback from Hdl21
+     - An interrupted install leaves a venv without hdl21 that is never rebuilt, every build falls back to the plain netlister, and the equivalence test compares plain with plain.
+     - medium
+     - ``--netlister hdl21|plain|auto``, where only auto falls back and says so. The venv's stamp is written only after hdl21 and sky130_hdl21 import. The equivalence test runs hdl21 against plain and fails when Hdl21 cannot run.
+     - The hdl21-against-plain equivalence test, and a test that ``--netlister hdl21`` with a broken venv exits 2 with one line
+     - Open. Waits for the Hdl21 netlister of the NOC schematic.
+   * - DR8, sign-off of a stale build
+     - After a failed make, ``natep signoff`` went on to sign off the last good GDS, and a crash between two writes could leave a new GDS beside an old netlist.
+     - high
+     - ``natep signoff`` stops with make's status. Generators write under temporary names and rename at the end, and the Makefile sets ``.DELETE_ON_ERROR``.
+     - ``tests/test_natep_signoff.py::test_failing_make_stops_before_signoff``, ``tests/test_outputs.py::test_failure_while_writing_leaves_nothing``
+     - Closed.
+   * - DR9, jitter run of 20 minutes
+     - Breakpoints every 10 ps over 26 periods gave over 500,000 points, 12 to 19 minutes per run on the extracted netlist and about 2 GB of saved nodes.
+     - low
+     - NT is the largest step that passes the static case (about 20 ps), K = 24, the floor runs over 3 periods, only v(clk) and v(clkb) are saved, and the bench's minutes come from a timed run.
+     - ``signoff sim signoff/noc.toml jitter --corner ff``, timed
+     - Open. Waits for the jitter bench.
+   * - DR10, CI past 60 minutes on 2 cores
+     - The planned runs came to 61 to 83 minutes on 2 cores, with the three sign-offs run one after another.
+     - low
+     - Budgets are kept in core-minutes with 50 minutes on 2 cores, tran and disable measure 3 periods, and the three sign-offs start together.
+     - ``taskset -c 0,1 make test``, timed when the NOC's corners close and recorded in this row
+     - Open. Waits for the NOC layout.
+   * - DR11, jitter row failing at random
+     - Fresh trnoise on every run and 24 periods leave a 15% standard error, so a true 2.5 ps prints above 3 ps in about one run in eleven.
+     - medium
+     - The design targets 2.0 ps at every corner with wider delay stages. This is margin, not a new limit.
+     - The jitter figure at each corner in the sign-off table, and the hand estimate of sigma_t within a factor of 1.5 of it
+     - Open. Waits for the jitter bench.
+   * - DR12, ``natep sim`` example too long
+     - The example ran the jitter bench inside the 40-sample mismatch loop, about 400 minutes on 8 cores.
+     - low
+     - Jitter runs once per corner and temperature outside the loop, one process per corner loops temperatures and samples, and the planned core-minutes are printed first.
+     - The example run as written, with its time in the README
+     - Open. Waits for ``natep sim`` in the NOC schematic.
+   * - DR13, GDS and waveforms as fixtures
+     - The plan let GDS and .raw test inputs be forced into git, which the specification rules out.
+     - low
+     - Tests make their GDS and .raw inputs in a temporary folder and cut the truncated and garbled cases from them.
+     - ``tests/test_hygiene.py::test_no_generated_files_tracked``
+     - Closed.
+   * - Case 1, EN rising just before a CLKIN edge
+     - With EN wired straight to both NAND3s, a rise less than one chain delay before a CLKIN edge fires both NANDs together, so the gap falls to near 0 ns and a runt can follow.
+     - high
+     - EN reaches the NANDs only through a two-flop synchroniser clocked by CLKINB rising (moved from CLKIN by DR14) and cleared at once while EN is low.
+     - ``en_step`` with its placed cases (row gap_en_step, pending as noc:spec:gap_en_step), and its deliberate-bug patch with EN straight to the NANDs, run at ff -40 C, which must fail it
+     - Open. Waits for the synchroniser cells (flop, sync2) and the NOC schematic.
+   * - DR14, synchroniser on CLKIN races the input inverter
+     - Where the flop's clock-to-Q delay is shorter than the input inverter's delay, the CLKB side sees ENS high while the old CLKINB is still high and sends a runt down its chain.
+     - high
+     - The flops are clocked by CLKINB rising, so ENS rises while CLKIN is low and only the CLKB side fires, 25 ns before the next edge.
+     - ``en_step``'s runt count (row runts_en_step) at every corner, and its cases on a CLKINB rising edge
+     - Open. Waits for the synchroniser cells and the NOC schematic.
+   * - DR15, ``en_step`` steps that miss the hazard
+     - Sixteen uniform steps 3.125 ns apart miss both 1.2 ns windows of each period, so en_step passed with EN wired straight to the NANDs, and a runt threshold at 50% missed pulses that reach only 10%.
+     - high
+     - Rises are placed 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge, on a CLKINB edge and mid-phase. A runt is any pulse above 10% of VDD that lasts under 10 ns or never reaches 90%.
+     - Rows gap_en_step and runts_en_step, and the deliberate-bug patch run at ff -40 C, which must fail en_step
+     - Open. Waits for the NOC schematic.
+   * - DR16, ``en_step`` missing from the CI budget
+     - A uniform grid fine enough to see the hazard costs about 100 core-minutes over nine corner and temperature pairs and takes CI on 2 cores past 60 minutes.
+     - low
+     - One run per corner at its own temperature with 18 placed cases (about 15 core-minutes). The total is restated at 111 core-minutes with an order of cuts for a timed run past 50 minutes.
+     - ``taskset -c 0,1 make test``, timed when the NOC's corners close
+     - Open. Waits for the NOC layout.
+   * - DR17, falling EN never simulated
+     - A clear on the master alone leaves CLK at 1.8 V with EN low once CLKIN stops high, and a clear on the slave alone passes a stale master to ENS when EN returns while CLKINB is high.
+     - high
+     - The clear forces every latch whatever the clock does. The flop bench clears with the clock stopped at each level, and en_step adds EN falls, short EN low pulses and the row disabled_en_fall.
+     - Rows flop_function (``benches/prims/flop.sp``) and disabled_en_fall (``en_step``)
+     - Open. flop_function waits for the synchroniser cells, disabled_en_fall for the NOC schematic.
+   * - DR18, flop state left to the operating point
+     - With EN high from t = 0 each flop starts in the state DC picks, so where ENS starts low a gap reads about -50 ns and the jitter rms reaches nanoseconds, at some corners and samples only.
+     - medium
+     - tran and jitter hold EN low for 20 ns, raise it 5 ns before a CLKINB rising edge, and count one settling period from ENS rising.
+     - The tran and jitter benches at every corner and mismatch sample
+     - Open. tran waits for the NOC schematic, jitter for the jitter bench.
+   * - DR19, passive crossings that vary nothing
+     - The kit's res and cap corners change neither its transistors nor the extracted wiring, so the NOC's passive crossings would repeat plain ss and ff under another name in its datasheet.
+     - medium
+     - Blocks without a kit passive run only the transistor crossings (ss -40 C, ff 125 C at 1.6 V) and their datasheets say why. The NOC's crossing bench is tran.
+     - ``signoff/prims-crossings.toml`` run with ``signoff sim`` and its note in ``doc/prims.md``, and for the NOC ``signoff/noc-crossings.toml`` and the NOC datasheet's crossing table
+     - Partly closed. The cells' crossings and their note exist. ``signoff/noc-crossings.toml`` and the NOC's crossing table wait for the NOC layout and its datasheet.
+   * - EN review, ``m`` on kit subcircuit devices
+     - The kit's nfet_01v8 and pfet_01v8 are subcircuits, so a device's m holds only while ngspice honours m on an instance line, and a change of kit or simulator could drop it unseen.
+     - high
+     - Kit devices keep m with mult equal to it, and the drain current is compared in ngspice.
+     - ``tests/test_multiplier.py``, which compares one device at m = 4 and mult = 4 with four repeated instances and with one device, within 1%
+     - Closed.
