@@ -1,23 +1,76 @@
 # NATEP
 
-NATEP is a Python library of layout primitives for the SKY130 analog process kit.
-Each primitive is one generator object that yields both its circuit (a SPICE
+NATEP is a Python library of layout primitives for the SKY130 analog PDK.
+Each primitive is one generator object that gives both its circuit (a SPICE
 netlist) and its layout (GDS drawn with klayout.db), so a parameter has one home.
 Every cell is signed off by the machine's `signoff` command: Magic DRC, Netgen
-LVS, Magic extraction and ngspice benches at every corner.
-Its first blocks are to be a non-overlapping clock generator (NOC) and a
-brown-out monitor (BMON).
+LVS, Magic RC extraction and ngspice testbenches at every corner.
+The first blocks are to be a non-overlapping clock generator (NOC) for an EEPROM
+charge pump and a brown-out monitor (BMON) that holds both clock phases low while
+the supply is invalid.
 
 ## What is built
 
 | part | state |
 |---|---|
 | nfet_01v8, pfet_01v8 (`natep prim nfet`, `natep prim pfet`) | drawn; DRC, LVS and PEX pass in `signoff run signoff/prims.toml` |
-| inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row is met at tt, ss and ff |
-| pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
+| inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
+| D flop and EN synchroniser, pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
 | NOC, BMON | not built (signoff/pending) |
 
-The cells signed off, as `make` builds them into `build/prims/NAME/`:
+The datasheet of the cells is [doc/prims.md](doc/prims.md). It gives each cell's
+command, ports, area, logic levels and delays at every corner and at the corner
+crossings. The design review table, with the test or run that covers each finding,
+is [doc/design_review.rst](doc/design_review.rst).
+
+## The two commands
+
+    make
+    make test
+
+| command | does |
+|---|---|
+| `make` | creates `.venv` when it is absent, then builds every GDS and netlist into `build/` |
+| `make test` | runs pytest, then `signoff run signoff/prims.toml`, then prints `signoff/pending` |
+
+Times measured at commit 5c6d473, with the venv already made:
+
+| command | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `make` from an empty `build/` | 2.2 s | not measured |
+| `make test` | 27 s | 42 s |
+| `signoff run signoff/prims.toml` alone | 7.3 s | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | CITIME | not measured |
+
+## Building one primitive
+
+    natep prim inv  [--wn 0.42] [--wp 0.84] [--l 0.15] [--fingers 1] [--name NAME] [--kit sky130] -o DIR
+    natep prim nand [--inputs 2] [--wn 0.84] [--wp 0.84] [--l 0.15] [--name NAME] [--kit sky130] -o DIR
+    natep prim nfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
+    natep prim pfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
+
+Each command writes `DIR/NAME.gds`, `DIR/NAME.spice` and `DIR/NAME.json`.
+`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2` or `nand3`).
+The JSON holds the parameters, the ports, the bounding box in um and the netlister that ran.
+Sizes are in um, and the parent of `DIR` must exist.
+
+When you give no sizes, `natep prim inv` and `natep prim nand` build the unit cells
+of the datasheet: `natep prim inv -o build/inv` gives inv_1, `natep prim nand -o
+build/nand` gives nand2_1, and `--inputs 3` gives nand3_1 (NMOS 1.26 um wide, so
+that the stack of three pulls down as hard as the stack of two). A size that you
+give replaces only its own default. A single device has no unit size, so
+`natep prim nfet` and `natep prim pfet` ask for every size.
+
+| parameter | range |
+|---|---|
+| `--w`, `--wn`, `--wp` | 0.42 .. 100 um, on the 5 nm grid |
+| `--l` | 0.15 .. 100 um, on a 10 nm step |
+| `--fingers` | 1 .. 32 |
+| `--inputs` | 2 or 3 |
+
+A bad parameter or output folder gives one line on stderr and exit status 2, and nothing is written.
+
+The cells that the sign-off judges are built by `make` into `build/prims/NAME/`:
 
 | cell | command |
 |---|---|
@@ -29,28 +82,24 @@ The cells signed off, as `make` builds them into `build/prims/NAME/`:
 | nand2_1 | `natep prim nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15` |
 | nand3_1 | `natep prim nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15` |
 
-## The two commands
+## Signing off
 
-    make
-    make test
+    natep signoff BLOCK
 
-| command | does |
-|---|---|
-| `make` | creates `.venv` when absent, then builds every GDS and netlist into `build/` |
-| `make test` | runs pytest, then `signoff run signoff/prims.toml`, then prints `signoff/pending` |
+This runs `make BLOCK`, then replaces itself with `signoff run signoff/BLOCK.toml`.
+BLOCK must have a configuration `signoff/BLOCK.toml` (today only `prims`). An
+unknown BLOCK gives one line that names the known configurations, exit status 2,
+and nothing is run. When `make BLOCK` fails, the command exits with make's status
+and one line naming the target, and signoff is not run.
 
-Times, measured at commit 1239fde with the venv already made:
+Only the last line `SIGNOFF PASS` of `signoff run` means signed off.
+`SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`,
+the one list of unmet items.
 
-| command | 8 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| `make` from an empty build/ | 1.3 s | not measured |
-| `make test` | 10.7 s | 14.0 s |
-| `signoff run signoff/prims.toml` alone | 3.9 s | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | 27 s | not measured |
-
-Only the last line `SIGNOFF PASS` from `signoff run` means signed off.
-`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
-`signoff/pending` is the one list of unmet items.
+The corner crossings (ss at -40 C, ff at 125 C and 1.6 V) are kept apart from CI
+in `signoff/prims-crossings.toml`. You run them one bench at a time, for example
+`signoff sim signoff/prims-crossings.toml delay --corner CORNER`, and the datasheet
+gives the corner names and the figures.
 
 ## Tools the project needs
 
@@ -58,35 +107,8 @@ Only the last line `SIGNOFF PASS` from `signoff run` means signed off.
 |---|---|---|
 | Python | 3.11 | natep itself; `make` creates `.venv` with `python3 -m venv` |
 | KLayout's Python module | from PyPI (`klayout`), installed into `.venv` by `make` | drawing and writing GDS |
-| ngspice | 45 | benches |
+| ngspice | 45 | testbenches |
 | Magic | 8.3 (seen: 8.3.629) | DRC and extraction |
 | Netgen | 1.5 (seen: 1.5.321) | LVS |
-| sky130A kit | under `$PDK_ROOT` (default `/opt/pdk`) | layers, rules and models |
+| sky130A PDK | under `$PDK_ROOT` (default `/opt/pdk`) | layers, rules and models |
 | `signoff` | the machine's sign-off command | `signoff run signoff/NAME.toml` |
-
-## Building one primitive
-
-    natep prim inv --wn 0.42 --wp 0.84 --l 0.15 --fingers 1 [--name NAME] [--kit sky130] -o DIR
-    natep prim nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15 [--name NAME] [--kit sky130] -o DIR
-    natep prim nfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
-    natep prim pfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
-
-Each writes `DIR/NAME.gds`, `DIR/NAME.spice` and `DIR/NAME.json`.
-`NAME` defaults to the kind: `nfet`, `pfet`, `inv`, `nand2` or `nand3`.
-The JSON holds the parameters, the ports, the bounding box in um and the netlister that ran.
-Sizes are in um.
-The parent of `DIR` must exist.
-
-| parameter | range |
-|---|---|
-| `--w`, `--wn`, `--wp` | 0.42 .. 100 um, on the 5 nm grid |
-| `--l` | 0.15 .. 100 um, on a 10 nm step |
-| `--fingers` | 1 .. 32 |
-| `--inputs` | 2 or 3 |
-
-A bad parameter or output folder gives one line on stderr, exit status 2, and writes nothing.
-
-    natep signoff BLOCK
-
-This runs `make BLOCK`, then replaces itself with `signoff run signoff/BLOCK.toml`.
-When `make BLOCK` fails, it exits with make's status and one line naming the target, and signoff is not run.
