@@ -138,5 +138,5 @@ A finding stays open until the test or run that covers it exists and passes.
      - The kit's nfet_01v8 and pfet_01v8 are subcircuits, so a device's m holds only while ngspice honours m on an instance line, and a change of kit or simulator could drop it unseen.
      - high
      - Kit devices keep m with mult equal to it, and the drain current is compared in ngspice.
-     - ``tests/test_multiplier.py``, which compares one device at m = 4 and mult = 4 with four repeated instances and with one device, within 1%
+     - ``tests/test_multiplier.py::test_m4_equals_the_current_seen``, ``::test_m4_equals_four_repeated_instances`` and ``::test_one_device``, which compare one device at m = 4 and mult = 4 (1.902 mA at tt) with four repeated instances and with one device (0.476 mA), within 1%
      - Closed.

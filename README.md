@@ -40,7 +40,7 @@ Times measured at commit 5c6d473, with the venv already made:
 | `make` from an empty `build/` | 2.2 s | not measured |
 | `make test` | 27 s | 42 s |
 | `signoff run signoff/prims.toml` alone | 7.3 s | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | CITIME | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | 52 s (at commit f3eae84) | not measured |
 
 ## Building one primitive
 
