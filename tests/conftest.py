@@ -42,6 +42,16 @@ def run_natep(args: list[str], cwd: Path, env: dict | None = None, timeout: floa
     )
 
 
+def run_bench_on_stand_ins(tmp_path: Path, deck: Path, cells_text: str, timeout: float) -> subprocess.CompletedProcess:
+    """Run a committed bench in ngspice with stand-in cells in place of the signed-off ones."""
+    body = deck.read_text().split("\n", 1)[1]
+    test_deck = tmp_path / "t.sp"
+    test_deck.write_text(f"* test of {deck.name}\n.param vdd=1.8\n" + cells_text + body)
+    print(f"running ngspice on {test_deck}")
+    return subprocess.run(["ngspice", "-b", str(test_deck)], capture_output=True, text=True, cwd=tmp_path,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=timeout)
+
+
 def tree(folder: Path) -> list[str]:
     """Return every path under folder, relative and sorted."""
     return sorted(str(p.relative_to(folder)) for p in folder.rglob("*"))

@@ -3,12 +3,13 @@
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import run_bench_on_stand_ins
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "prims"))
@@ -59,12 +60,7 @@ def _stuck(name, level):
 
 
 def _run(tmp_path, cells_text):
-    deck = tmp_path / "t.sp"
-    body = DECK.read_text().split("\n", 1)[1]
-    deck.write_text("* test of the delay bench\n.param vdd=1.8\n" + cells_text + body)
-    print(f"running ngspice on {deck}")
-    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                         env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=300)
+    out = run_bench_on_stand_ins(tmp_path, DECK, cells_text, timeout=300)
     values = dict(re.findall(r"(?m)^(tpd_\w+_ns) = (\S+)", out.stdout))
     return out, values
 

@@ -3,12 +3,13 @@
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import run_bench_on_stand_ins
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "prims"))
@@ -41,11 +42,7 @@ def _stand_in(name, k, low_err, high_err):
 
 def _run(tmp_path, cells_text):
     """Run the bench in ngspice on the given cells and return the worst levels printed."""
-    deck = tmp_path / "t.sp"
-    body = DECK.read_text().split("\n", 1)[1]
-    deck.write_text("* test of the logic bench\n.param vdd=1.8\n" + cells_text + body)
-    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                         env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=120)
+    out = run_bench_on_stand_ins(tmp_path, DECK, cells_text, timeout=120)
     vals = re.findall(r"^worst_level_mv = (\S+)", out.stdout, re.M)
     return out, vals
 
