@@ -23,6 +23,11 @@ def test_committed_deck_is_generated():
     assert DECK.read_text() == make_delay.deck()
 
 
+def test_committed_step_deck_is_generated():
+    print("comparing benches/prims/delay_step.sp with make_delay.step_deck()")
+    assert (ROOT / "benches" / "prims" / "delay_step.sp").read_text() == make_delay.step_deck()
+
+
 def test_benched_cells_are_signed_off():
     cfg = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
     assert set(make_delay.CELLS) <= set(cfg["library"]["cells"])
