@@ -13,7 +13,7 @@ NATEP := $(VENV)/bin/natep
 SRC := pyproject.toml $(wildcard natep/*.py natep/*/*.py)
 
 # cells of signoff/prims.toml
-PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1
+PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1 flop sync2
 ARGS_nfet_w1_f2 := nfet --w 1 --l 0.15 --fingers 2
 ARGS_pfet_w1_f2 := pfet --w 1 --l 0.15 --fingers 2
 ARGS_inv_1     := inv --wn 0.42 --wp 0.84 --l 0.15 --fingers 1
@@ -21,6 +21,8 @@ ARGS_inv_delay := inv --wn 0.42 --wp 0.84 --l 1.0 --fingers 1
 ARGS_inv_8     := inv --wn 0.84 --wp 1.68 --l 0.15 --fingers 4
 ARGS_nand2_1   := nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15
 ARGS_nand3_1   := nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15
+ARGS_flop      := flop --wn 0.84 --wp 0.84 --l 0.15
+ARGS_sync2     := sync2 --wn 0.84 --wp 0.84 --l 0.15
 
 all: prims
 

@@ -54,6 +54,10 @@ def _cell(args):
         from natep.prim.mos import Mos
 
         return Mos(kind=args.kind, w=args.w, l=args.l, fingers=args.fingers, **common)
+    if args.kind in ("flop", "sync2"):
+        from natep.prim.flop import Flop, Sync2
+
+        return (Flop if args.kind == "flop" else Sync2)(**_given(args, "wn", "wp", "l"), **common)
     if args.kind == "inv":
         from natep.prim.inverter import Inverter
 
@@ -152,6 +156,15 @@ def parser() -> argparse.ArgumentParser:
     nand.add_argument("--wp", type=float, help="PMOS width, um (default 0.84)")
     nand.add_argument("--l", type=float, help="gate length, um (default 0.15)")
     common(nand)
+
+    # flops: the NAND3s get 1.5 times wn
+    for kind, what in (("flop", "D flop with active-low clear, of six NAND gates"),
+                       ("sync2", "two-flop synchroniser cleared by EN")):
+        f = kinds.add_parser(kind, help=f"{what} (default: unit NAND2 and NAND3)")
+        f.add_argument("--wn", type=float, help="NMOS width of the NAND2s, um, on a 10 nm step (default 0.84)")
+        f.add_argument("--wp", type=float, help="PMOS width, um (default 0.84)")
+        f.add_argument("--l", type=float, help="gate length, um (default 0.15)")
+        common(f)
 
     # single devices: no unit size, so every size is asked for
     for kind in ("nfet", "pfet"):

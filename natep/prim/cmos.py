@@ -28,6 +28,8 @@ class GateSpec:
     inputs: list          # input net of each finger
     out: str = "Y"
     shared_input: bool = False
+    t1_min: int = 0         # least y of the lower input track, to line cells up in a row
+    labels: bool = True
 
 
 def draw(spec: GateSpec, tech):
@@ -51,7 +53,7 @@ def draw(spec: GateSpec, tech):
         tracks = {}
     else:
         y_vn = ynt + 250                    # via pads on the NMOS drains
-        t1 = y_vn + 480                     # half via pad (160), m1.2 (140), half pad (175), 5
+        t1 = max(y_vn + 480, spec.t1_min)   # half via pad (160), m1.2 (140), half pad (175), 5
         # Leave 150 nm between the 350 nm pads of the two tracks, which meets m1.2
         # and, because neighbouring pads are offset in x, li.3 diagonally.
         t2 = t1 + 500
@@ -173,12 +175,20 @@ def draw(spec: GateSpec, tech):
         y_label = (x_link, (y_vn + y_vp) // 2 // tech.GRID * tech.GRID)
         out_layer = "met2"
 
+    # Keep the places that a row of cells routes to
+    d.meta = {
+        "x_left": x_left, "x_right": x_rt, "tap_n": tap_n, "tap_p": tap_p, "pads": pads,
+        "out_x": y_label[0], "out_y": (y_vn, y_vp) if not spec.shared_input else None,
+        "ypb": ypb, "mid_n": mid_n, "mid_p": mid_p,
+    }
+
     # Pin labels on metal
-    d.label(tech.LABEL_OF[out_layer], spec.out, *y_label)
-    for net, (x, y) in pads.items():
-        d.label("met1_label", net, x, y)
-    d.label("met1_label", "VSS", (x_left + x_rt) // 2 // 5 * 5, sum(tap_n) // 2)
-    d.label("met1_label", "VDD", (x_left + x_rt) // 2 // 5 * 5, sum(tap_p) // 2)
+    if spec.labels:
+        d.label(tech.LABEL_OF[out_layer], spec.out, *y_label)
+        for net, (x, y) in pads.items():
+            d.label("met1_label", net, x, y)
+        d.label("met1_label", "VSS", (x_left + x_rt) // 2 // 5 * 5, sum(tap_n) // 2)
+        d.label("met1_label", "VDD", (x_left + x_rt) // 2 // 5 * 5, sum(tap_p) // 2)
     return ly, d
 
 

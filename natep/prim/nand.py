@@ -51,12 +51,13 @@ class Nand(Cell):
                          {"w": self.wp / 1000, "l": self.l / 1000, "m": 1}))
         return s
 
-    def layout(self):
+    def layout(self, t1_min: int = 0, labels: bool = True):
+        """Draw the cell; t1_min raises its input tracks and PMOS row to line it up with a taller cell."""
         k = self.inputs
         spec = cmos.GateSpec(
             name=self.name, wn=self.wn, wp=self.wp, l=self.l, nf=k,
             n_nets=["VSS"] + [None] * (k - 1) + ["Y"],
             p_nets=["VDD" if i % 2 == 0 else "Y" for i in range(k + 1)],
-            inputs=list(INPUT_NAMES[:k]),
+            inputs=list(INPUT_NAMES[:k]), t1_min=t1_min, labels=labels,
         )
         return cmos.draw(spec, self.tech)
