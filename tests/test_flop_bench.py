@@ -1,0 +1,229 @@
+"""Flop and synchroniser bench tests."""
+
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from conftest import run_bench_on_stand_ins, run_natep
+from natep import tech as techs
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "prims"))
+import make_flop  # noqa: E402
+
+FLOP_DECK = ROOT / "benches" / "prims" / "flop.sp"
+SYNC_DECK = ROOT / "benches" / "prims" / "sync.sp"
+FAULTS = ROOT / "tests" / "faults"
+LIBRARY = techs.get("sky130").kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def test_committed_decks_are_generated():
+    print("comparing benches/prims/flop.sp and sync.sp with make_flop")
+    assert FLOP_DECK.read_text() == make_flop.flop_deck()
+    assert SYNC_DECK.read_text() == make_flop.sync_deck()
+
+
+def test_rows_name_the_benches():
+    cfg = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    benches = {b["name"]: b["deck"] for b in cfg["bench"]}
+    rows = {s["name"]: s for s in cfg["spec"]}
+    assert benches["flop"] == "benches/prims/flop.sp"
+    assert benches["sync"] == "benches/prims/sync.sp"
+    assert rows["flop_function"]["figure"] == "flop.errors" and rows["flop_function"]["max"] == 0
+    assert (rows["sync_latency"]["min"], rows["sync_latency"]["max"]) == (2, 2)
+
+
+# Plan of the flop bench
+
+def test_plan_has_sixteen_cycles_and_both_clears():
+    clk, d, clrb = make_flop.flop_waves()
+    assert len(make_flop.rises(clk)) >= 16
+    # D changes while CLK is high and while it is low
+    levels = {make_flop.level(clk, t) for t in make_flop.changes(d)}
+    assert levels == {0, 1}
+    # a clear with the clock stopped high, one stopped low, one released while CLK is high
+    at_fall = [make_flop.level(clk, t) for t in make_flop.falls(clrb)]
+    at_rise = [make_flop.level(clk, t) for t in make_flop.rises(clrb)]
+    assert 0 in at_fall and 1 in at_fall
+    assert 1 in at_rise
+
+
+def test_expected_q_holds_low_after_a_clear_released_while_clk_is_high():
+    clk, d, clrb = make_flop.flop_waves()
+    # released at 252.5 ns with CLK high and D high; Q rises only at the edge at 260 ns
+    assert make_flop.level(clk, 252.5) == 1 and make_flop.level(d, 252.5) == 1
+    assert make_flop.expected_q(clk, d, clrb, 259.0) == 0
+    assert make_flop.expected_q(clk, d, clrb, 261.0) == 1
+
+
+def test_expected_q_changes_only_at_rising_edges():
+    clk, d, clrb = make_flop.flop_waves()
+    for t in make_flop.changes(d):
+        assert make_flop.expected_q(clk, d, clrb, t - 0.1) == make_flop.expected_q(clk, d, clrb, t + 0.9)
+
+
+@pytest.mark.parametrize("margin", [0.9, 0.0])
+def test_plan_refuses_an_event_near_an_edge(margin):
+    clk, d, clrb = make_flop.flop_waves()
+    d = sorted(d + [(40.0 - margin, make_flop.level(d, 40.0))])
+    with pytest.raises(AssertionError, match="within 1 ns"):
+        make_flop.check_flop_plan(clk, d, clrb)
+
+
+def test_plan_refuses_a_clear_with_q_already_low():
+    clk, d, clrb = make_flop.flop_waves()
+    d = [(t, v) for t, v in d if t < 160] + [(167.5, 0)]
+    with pytest.raises(AssertionError, match="not high before the clear"):
+        make_flop.check_flop_plan(clk, d, clrb)
+
+
+# Picking the worse delay, in both orders
+
+def _let(tmp_path, lines):
+    deck = tmp_path / "w.sp"
+    deck.write_text("* worse of two\nV1 a 0 1\nR1 a 0 1\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60,
+                         env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"})
+    return float(re.search(r"(?m)^worst = (\S+)", out.stdout).group(1))
+
+
+@pytest.mark.parametrize("first,second", [(1.2e-10, 1.3e-10), (1.3e-10, 1.2e-10)])
+def test_worse_of_two_delays(tmp_path, first, second):
+    lines = [f"let a = {first}", f"let b = {second}", *make_flop.worse("worst", "a", "b"), "echo worst = $&worst"]
+    assert _let(tmp_path, lines) == pytest.approx(0.13, abs=1e-6)
+
+
+# Runs on the kit's devices at tt
+
+def _cells(tmp_path, cells, kind, patch=None):
+    """Build a cell as make does, with inv_1, and return the netlists, the cell's patched if asked."""
+    text = f".lib {LIBRARY} tt\n.option temp=27\n"
+    for name in dict.fromkeys((kind, "inv_1")):
+        out_dir = tmp_path / name
+        done = run_natep(["prim", *cells[name], "--name", name, "-o", str(out_dir)], cwd=tmp_path)
+        assert done.returncode == 0, done.stderr
+        netlist = out_dir / f"{name}.spice"
+        if patch and name == kind:
+            applied = subprocess.run(["patch", "-s", str(netlist), str(FAULTS / patch)], capture_output=True, text=True)
+            assert applied.returncode == 0, applied.stdout + applied.stderr
+        text += netlist.read_text()
+    return text
+
+
+def _figures(out, names):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", out.stdout):
+        if name in names:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def _flop(tmp_path, cells_text, deck_text=None):
+    deck = FLOP_DECK
+    if deck_text is not None:
+        deck = tmp_path / "flop.sp"
+        deck.write_text(deck_text)
+    out = run_bench_on_stand_ins(tmp_path, deck, cells_text, timeout=300)
+    return out, _figures(out, {"errors", "tcq_ns", "clear_ns"})
+
+
+def _sync(tmp_path, cells_text):
+    out = run_bench_on_stand_ins(tmp_path, SYNC_DECK, cells_text, timeout=300)
+    return out, _figures(out, {"latency_edges", "clear_ns"})
+
+
+def test_flop_at_tt(tmp_path, cells):
+    out, values = _flop(tmp_path, _cells(tmp_path, cells, "flop"))
+    assert out.returncode == 0, out.stdout[-2000:]
+    print(values)
+    assert values["errors"] == [0]
+    assert 0.05 < values["tcq_ns"][0] < 0.5
+    assert 0.05 < values["clear_ns"][0] < 0.5
+
+
+def test_flipped_samples_are_counted(tmp_path, cells):
+    # One sample expected high and one expected low, each flipped: two errors, just past the row's 0
+    samples = make_flop.flop_samples(*make_flop.flop_waves())
+    high = next(k for k, (_, want) in enumerate(samples, 1) if want)
+    low = next(k for k, (_, want) in enumerate(samples, 1) if not want)
+    text = _cells(tmp_path, cells, "flop")
+    for flipped, count in (((high,), 1), ((high, low), 2)):
+        run_dir = tmp_path / f"flip_{len(flipped)}_{flipped[0]}"
+        run_dir.mkdir()
+        out, values = _flop(run_dir, text, make_flop.flop_deck(flipped=flipped))
+        assert out.returncode == 0, out.stdout[-2000:]
+        assert values["errors"] == [count]
+
+
+def test_fault_q_from_master_is_caught(tmp_path, cells):
+    out, values = _flop(tmp_path, _cells(tmp_path, cells, "flop", "flop_q_from_master.patch"))
+    print(out.stdout[-1500:])
+    assert out.returncode == 0
+    assert values["errors"][0] > 0
+
+
+def test_short_run_gives_no_figure(tmp_path, cells):
+    # The run ends before the last samples and the clears: no figure at all
+    out, values = _flop(tmp_path, _cells(tmp_path, cells, "flop"), make_flop.flop_deck(stop=150.0))
+    assert out.returncode != 0
+    assert not values, values
+    assert "not measured" in out.stdout or "no sample" in out.stdout
+
+
+def test_stuck_flop_gives_no_figure(tmp_path, cells):
+    stuck = ".subckt flop D CLK CLRB Q VDD VSS\nRQ Q VSS 1k\n.ends flop\n"
+    out, values = _flop(tmp_path, stuck + _cells(tmp_path, cells, "inv_1"))
+    assert out.returncode != 0
+    assert not values, values
+    assert "no delay" in out.stdout
+
+
+def test_missing_flop_gives_no_figure(tmp_path, cells):
+    out, values = _flop(tmp_path, _cells(tmp_path, cells, "inv_1"))
+    assert out.returncode != 0
+    assert not values
+    assert "unknown subckt" in out.stdout + out.stderr
+
+
+def test_sync2_at_tt(tmp_path, cells):
+    out, values = _sync(tmp_path, _cells(tmp_path, cells, "sync2"))
+    assert out.returncode == 0, out.stdout[-2000:]
+    print(values)
+    assert values["latency_edges"] == [2, 2]
+    assert 0.05 < values["clear_ns"][0] < 0.5
+
+
+def test_fault_sync2_bypass_is_caught(tmp_path, cells):
+    out, values = _sync(tmp_path, _cells(tmp_path, cells, "sync2", "sync2_bypass.patch"))
+    assert out.returncode == 0, out.stdout[-2000:]
+    assert values["latency_edges"] == [1, 1]
+
+
+# A stand-in sync2 of three flops in a chain
+SYNC3 = """.subckt sync2 EN CLK ENS VDD VSS
+XF1 VDD CLK EN a VDD VSS flop
+XF2 a CLK EN b VDD VSS flop
+XF3 b CLK EN ENS VDD VSS flop
+.ends sync2
+"""
+
+
+def test_three_edges_are_counted(tmp_path, cells):
+    # three flops: three rising edges in both cases, just past the row's 2
+    out, values = _sync(tmp_path, SYNC3 + _cells(tmp_path, cells, "flop"))
+    assert out.returncode == 0, out.stdout[-2000:]
+    assert values["latency_edges"] == [3, 3]
+
+
+def test_stuck_sync2_gives_no_figure(tmp_path, cells):
+    stuck = ".subckt sync2 EN CLK ENS VDD VSS\nRQ ENS VSS 1k\n.ends sync2\n"
+    out, values = _sync(tmp_path, stuck + _cells(tmp_path, cells, "inv_1"))
+    assert out.returncode != 0
+    assert not values, values
+    assert "no ENS rise" in out.stdout
