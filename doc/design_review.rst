@@ -97,13 +97,13 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - EN reaches the NANDs only through a two-flop synchroniser clocked by CLKINB rising (moved from CLKIN by DR14) and cleared at once while EN is low.
      - ``en_step`` with its placed cases (row gap_en_step, pending as noc:spec:gap_en_step), and its deliberate-bug patch with EN straight to the NANDs, run at ff -40 C, which must fail it
-     - Open. Waits for the synchroniser cells (flop, sync2) and the NOC schematic.
+     - Partly closed. flop and sync2 are drawn and signed off in ``signoff/prims.toml`` (rows flop_function and sync_latency met at tt, ss and ff, extracted). The en_step bench and its deliberate-bug run wait for the NOC schematic.
    * - DR14, synchroniser on CLKIN races the input inverter
      - Where the flop's clock-to-Q delay is shorter than the input inverter's delay, the CLKB side sees ENS high while the old CLKINB is still high and sends a runt down its chain.
      - high
      - The flops are clocked by CLKINB rising, so ENS rises while CLKIN is low and only the CLKB side fires, 25 ns before the next edge.
      - ``en_step``'s runt count (row runts_en_step) at every corner, and its cases on a CLKINB rising edge
-     - Open. Waits for the synchroniser cells and the NOC schematic.
+     - Open. The synchroniser cells exist; their clock-to-Q delay at each corner is in the primitives datasheet. Clocking them by CLKINB and the runt count wait for the NOC schematic.
    * - DR15, ``en_step`` steps that miss the hazard
      - Sixteen uniform steps 3.125 ns apart miss both 1.2 ns windows of each period, so en_step passed with EN wired straight to the NANDs, and a runt threshold at 50% missed pulses that reach only 10%.
      - high
@@ -120,8 +120,8 @@ A finding stays open until the test or run that covers it exists and passes.
      - A clear on the master alone leaves CLK at 1.8 V with EN low once CLKIN stops high, and a clear on the slave alone passes a stale master to ENS when EN returns while CLKINB is high.
      - high
      - The clear forces every latch whatever the clock does. The flop bench clears with the clock stopped at each level, and en_step adds EN falls, short EN low pulses and the row disabled_en_fall.
-     - Rows flop_function (``benches/prims/flop.sp``) and disabled_en_fall (``en_step``)
-     - Open. flop_function waits for the synchroniser cells, disabled_en_fall for the NOC schematic.
+     - Rows flop_function (``benches/prims/flop.sp``) and disabled_en_fall (``en_step``); ``tests/test_flop_bench.py`` with ``tests/faults/flop_q_from_master.patch``
+     - Partly closed. flop_function is met at tt, ss and ff (extracted) and at the two transistor crossings, with the clock stopped high, stopped low and a clear released while CLK is high. disabled_en_fall waits for the NOC schematic.
    * - DR18, flop state left to the operating point
      - With EN high from t = 0 each flop starts in the state DC picks, so where ENS starts low a gap reads about -50 ns and the jitter rms reaches nanoseconds, at some corners and samples only.
      - medium

@@ -15,7 +15,8 @@ the supply is invalid.
 |---|---|
 | nfet_01v8, pfet_01v8 (`natep prim nfet`, `natep prim pfet`) | drawn; DRC, LVS and PEX pass in `signoff run signoff/prims.toml` |
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
-| D flop and EN synchroniser, pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
+| D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
+| pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
 | NOC, BMON | not built (signoff/pending) |
 
 The datasheet of the cells is [doc/prims.md](doc/prims.md). It gives each cell's
@@ -46,11 +47,13 @@ Times measured at commit 5c6d473, with the venv already made:
 
     natep prim inv  [--wn 0.42] [--wp 0.84] [--l 0.15] [--fingers 1] [--name NAME] [--kit sky130] -o DIR
     natep prim nand [--inputs 2] [--wn 0.84] [--wp 0.84] [--l 0.15] [--name NAME] [--kit sky130] -o DIR
+    natep prim flop  [--wn 0.84] [--wp 0.84] [--l 0.15] [--name NAME] [--kit sky130] -o DIR
+    natep prim sync2 [--wn 0.84] [--wp 0.84] [--l 0.15] [--name NAME] [--kit sky130] -o DIR
     natep prim nfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
     natep prim pfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
 
 Each command writes `DIR/NAME.gds`, `DIR/NAME.spice` and `DIR/NAME.json`.
-`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2` or `nand3`).
+`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2`, `nand3`, `flop` or `sync2`).
 The JSON holds the parameters, the ports, the bounding box in um and the netlister that ran.
 Sizes are in um, and the parent of `DIR` must exist.
 
@@ -60,6 +63,13 @@ build/nand` gives nand2_1, and `--inputs 3` gives nand3_1 (NMOS 1.26 um wide, so
 that the stack of three pulls down as hard as the stack of two). A size that you
 give replaces only its own default. A single device has no unit size, so
 `natep prim nfet` and `natep prim pfet` ask for every size.
+
+The flop is built of six gates: two NAND2s with NMOS `--wn` and four NAND3s with
+NMOS 1.5 times `--wn`, so `--wn` for a flop or sync2 must lie on a 10 nm step
+and at most 66.66 um. The defaults give the NAND2 of nand2_1 and the NAND3 of nand3_1.
+The gates inside a flop are named after it (`flop_nand2`, `flop_nand3`), and the
+flops inside a sync2 likewise (`sync2_flop`), so that two cells never define one
+subcircuit twice.
 
 | parameter | range |
 |---|---|
@@ -81,6 +91,8 @@ The cells that the sign-off judges are built by `make` into `build/prims/NAME/`:
 | inv_8 | `natep prim inv --wn 0.84 --wp 1.68 --l 0.15 --fingers 4` |
 | nand2_1 | `natep prim nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15` |
 | nand3_1 | `natep prim nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15` |
+| flop | `natep prim flop --wn 0.84 --wp 0.84 --l 0.15` |
+| sync2 | `natep prim sync2 --wn 0.84 --wp 0.84 --l 0.15` |
 
 ## Signing off
 

@@ -1,6 +1,6 @@
 # Primitive cells
 
-The primitive library holds two MOS devices, three inverters and two NAND gates, drawn by `natep prim` for the SKY130 PDK.
+The primitive library holds two MOS devices, three inverters, two NAND gates, a D flop with clear and the two-flop EN synchroniser, drawn by `natep prim` for the SKY130 PDK.
 Every cell is one generator that writes its GDS, its SPICE netlist and a JSON record of its parameters and ports.
 `make` builds each cell into `build/prims/NAME/`, and `signoff run signoff/prims.toml` signs them off with DRC, LVS, RC extraction and the benches below, on the extracted netlists.
 Sizes are in um.
@@ -16,9 +16,11 @@ Sizes are in um.
 | inv_8 | inverter, four fingers of wn 0.84 and wp 1.68 | `natep prim inv --wn 0.84 --wp 1.68 --l 0.15 --fingers 4` | A Y VDD VSS | 13.369 | no |
 | nand2_1 | two-input NAND | `natep prim nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15` | A B Y VDD VSS | 9.6034 | yes |
 | nand3_1 | three-input NAND | `natep prim nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15` | A B C Y VDD VSS | 12.843 | yes |
+| flop | positive-edge D flop with active-low clear, six NAND gates in one row | `natep prim flop --wn 0.84 --wp 0.84 --l 0.15` | D CLK CLRB Q VDD VSS | 69.439 | no |
+| sync2 | two flops with a shared clear, the first one's D tied to VDD | `natep prim sync2 --wn 0.84 --wp 0.84 --l 0.15` | EN CLK ENS VDD VSS | 140.86 | no |
 
 The unit cells are what `natep prim inv` and `natep prim nand` build when you give no size options: inv_1 (wn 0.42, wp 0.84, l 0.15, one finger), nand2_1 (wn 0.84, wp 0.84, l 0.15) and nand3_1 (wn 1.26, wp 0.84, l 0.15).
-The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml` at commit 5c6d473.
+The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices and at commit 7e6d765 for flop and sync2.
 
 ## Results
 
@@ -85,3 +87,84 @@ With the same cells and load driven by a 10 ps edge, the delay is 1.41 times the
 The rest of that gap is expected from the Miller charge of the gate-drain capacitances and from the drive current falling once VDS drops below vdsat (0.92 V for the nfet, about half the supply).
 The wiring capacitance of the extracted cell (1.70 fF in all, `inv_delay.wiring_fF`) is not in C_load.
 All three lines come from commit 5c6d473.
+
+## Flop and synchroniser
+
+The flop is the six-NAND edge-triggered D flop with an active-low clear, built of our own NAND gates.
+The NOC takes its EN through sync2, so that EN reaches the NAND3s only as ENS, two flops after EN rises (second review of the plan, case 1).
+
+| gate | kind | inputs | output |
+|---|---|---|---|
+| G1 | NAND2 | n4, n2 | n1 |
+| G2 | NAND3 | CLRB, n1, CLK | n2 |
+| G3 | NAND3 | n4, n2, CLK | n3 |
+| G4 | NAND3 | n3, D, CLRB | n4 |
+| G5 | NAND2 | QB, n2 | Q |
+| G6 | NAND3 | CLRB, Q, n3 | QB |
+
+CLRB low drives n2, n4 and QB high, so every latch of the flop is forced, whatever the clock does (Design review of the NATEP plan, DR17).
+With n2 and QB high and CLRB low, Q is low.
+sync2 is two flops on one CLK with CLRB = EN. The first one's D is tied to VDD and its Q (net meta) is the second one's D, whose Q is ENS.
+EN low clears both at once, and ENS rises at the second rising CLK edge after EN.
+The metastable first flop thus has one whole CLK period to settle before the second one samples it.
+That settling time is not measured yet: no bench drives D into the flop's aperture.
+
+Why this flop: the six-NAND flop is made of the signed-off NAND2 and NAND3 layouts and adds no new device drawing, and CLRB reaches every latch through a gate input.
+A transmission-gate master-slave flop would need a transmission gate and a clocked inverter, which the library does not hold.
+It was not drawn, so it is not shown smaller or faster, and it would be the choice only where it were.
+The gates sit in one row with shared rails and taps and are wired on met2 and met3 above it.
+The flop's NAND2s are drawn at the NAND3's row height, so the flop's gates are the sizes of nand2_1 and nand3_1 (`--wn` is the NAND2's NMOS width; the NAND3's is 1.5 times it).
+Instances of our own cells are repeated and carry no `m`.
+
+### Benches and rows
+
+`benches/prims/flop.sp` runs the flop for 23 rising clock edges, mostly at a 10 ns period, with its Q loaded by four inv_1.
+In the first 16 cycles, D takes the value to be captured 2.5 ns before each rising edge and another value 2.5 ns after it, while CLK is high.
+The bench clears Q with the clock stopped high (released while CLK is still high), with the clock stopped low, and once across a rising edge, released while CLK is high.
+It samples Q 0.25 ns before every clock edge and after every change of D and CLRB, 76 samples in all, and counts each sample more than a tenth of VDD from what an ideal positive-edge flop with clear gives (`flop.errors`).
+`flop.tcq_ns` is the worse of the rising and falling CLK-to-Q delays at 50%.
+`flop.clear_ns` is the slower of the two clears, CLRB at 50% to Q below 10% of VDD.
+`benches/prims/sync.sp` raises EN once while CLK is low and once while it is high, and counts the CLK rising edges between EN and ENS at 50% (`sync.latency_edges`, both cases printed and judged).
+`sync.clear_ns` is the slower of two clears, EN at 50% to ENS below 10% of VDD.
+Both decks are written by `benches/prims/make_flop.py`, whose plan check refuses any D or CLRB change within 1 ns of a rising edge.
+Every source reaches the cell through an inv_1, so that the cell sees a gate's edge.
+
+| row | figure | limit |
+|---|---|---|
+| flop_function (our own) | flop.errors | at most 0 |
+| sync_latency (our own) | sync.latency_edges | exactly 2 edges |
+
+### Results
+
+| corner | process | temp (°C) | VDD (V) | flop.errors | tcq rise (ns) | tcq fall (ns) | flop.clear_ns | sync.latency_edges | sync.clear_ns | command |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 27 | 1.8 | 0 | 0.279 | 0.311 | 0.448 | 2, 2 | 0.498 | `signoff run signoff/prims.toml` |
+| ss | ss | 125 | 1.8 | 0 | 0.329 | 0.387 | 0.555 | 2, 2 | 0.618 | `signoff run signoff/prims.toml` |
+| ff | ff | -40 | 1.8 | 0 | 0.242 | 0.257 | 0.375 | 2, 2 | 0.415 | `signoff run signoff/prims.toml` |
+| ss_cold | ss | -40 | 1.8 | 0 | 0.326 | 0.355 | 0.520 | 2, 2 | 0.588 | `signoff sim signoff/prims-crossings.toml flop --corner ss_cold`, and `sync` |
+| ff_hot_1v6 | ff | 125 | 1.6 | 0 | 0.290 | 0.340 | 0.469 | 2, 2 | 0.512 | `signoff sim signoff/prims-crossings.toml flop --corner ff_hot_1v6`, and `sync` |
+
+All figures come from commit 7e6d765, on the extracted netlists. `flop.tcq_ns` is the larger of the two tcq columns.
+Both rows are met at every corner and at both transistor crossings.
+On the schematic at tt (`signoff sim signoff/prims.toml flop --corner tt --schematic`), tcq is 0.139 ns rising and 0.147 ns falling, and the clear 0.243 ns.
+The extracted wiring thus doubles the flop's delays: each inner net carries 3 to 7 fF of extracted capacitance, as much as the gate inputs it drives.
+Both fault patches of `tests/test_flop_bench.py` are caught at tt on the schematic: Q taken from the master gives `flop.errors` above 0, and sync2 with its second flop bypassed gives `sync.latency_edges` 1.
+
+### Hand estimate of tcq
+
+The estimate uses logical effort with the tt FO4 delay of inv_1, 0.1041 ns, from the delay bench (commit 5c6d473, `signoff run signoff/prims.toml`).
+With a parasitic delay of 1 for the inverter, FO4 = 5 τ, so τ = 0.0208 ns.
+Each gate has the drive of inv_1 (NMOS stacks of 0.84 and 1.26 um for two and three inputs, PMOS 0.84 um), so a stage's effort is its load's gate width over inv_1's 1.26 um, and its parasitic delay is 2 for a NAND2 and 3 for a NAND3.
+An input costs 1.68 um for a NAND2, 2.10 um for a NAND3 and 1.26 um for inv_1.
+
+| edge | stage | load | delay (τ) |
+|---|---|---|---|
+| Q rising (D = 1) | G2 pulls n2 low | G1, G3, G5: 5.46 um | 3 + 4.33 = 7.33 |
+| | G5 pulls Q high | G6 and four inv_1: 7.14 um | 2 + 5.67 = 7.67 |
+| Q falling (D = 0) | G3 pulls n3 low | G4, G6: 4.20 um | 3 + 3.33 = 6.33 |
+| | G6 pulls QB high | G5: 1.68 um | 3 + 1.33 = 4.33 |
+| | G5 pulls Q low | 7.14 um | 7.67 |
+
+The estimate is 15.0 τ = 0.312 ns rising and 18.3 τ = 0.382 ns falling.
+The extracted bench at tt gives 0.279 ns and 0.311 ns, so the estimate of `flop.tcq_ns` (0.382 ns against 0.311 ns) is 1.23 times the bench, within the factor of 1.5 set for it.
+The FO4 figure holds inv_1's own wiring, but the estimate holds none of the flop's; the schematic's 0.147 ns is 2.6 times under the estimate, which shows how much of the flop's delay is wire.
