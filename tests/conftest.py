@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from natep.prim.cell import ParamError
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -50,6 +52,15 @@ def run_bench_on_stand_ins(tmp_path: Path, deck: Path, cells_text: str, timeout:
     print(f"running ngspice on {test_deck}")
     return subprocess.run(["ngspice", "-b", str(test_deck)], capture_output=True, text=True, cwd=tmp_path,
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=timeout)
+
+
+def refused(make, **kw) -> str:
+    """Return the refusal of a cell's parameters, which must be one line."""
+    with pytest.raises(ParamError) as e:
+        make(**kw)
+    msg = str(e.value)
+    assert msg and "\n" not in msg, f"not one line: {msg!r}"
+    return msg
 
 
 def tree(folder: Path) -> list[str]:

@@ -176,14 +176,6 @@ def test_short_run_gives_no_figure(tmp_path, cells):
     assert "not measured" in out.stdout or "no sample" in out.stdout
 
 
-def test_stuck_flop_gives_no_figure(tmp_path, cells):
-    stuck = ".subckt flop D CLK CLRB Q VDD VSS\nRQ Q VSS 1k\n.ends flop\n"
-    out, values = _flop(tmp_path, stuck + _cells(tmp_path, cells, "inv_1"))
-    assert out.returncode != 0
-    assert not values, values
-    assert "no delay" in out.stdout
-
-
 def test_missing_flop_gives_no_figure(tmp_path, cells):
     out, values = _flop(tmp_path, _cells(tmp_path, cells, "inv_1"))
     assert out.returncode != 0
@@ -221,9 +213,17 @@ def test_three_edges_are_counted(tmp_path, cells):
     assert values["latency_edges"] == [3, 3]
 
 
-def test_stuck_sync2_gives_no_figure(tmp_path, cells):
-    stuck = ".subckt sync2 EN CLK ENS VDD VSS\nRQ ENS VSS 1k\n.ends sync2\n"
-    out, values = _sync(tmp_path, stuck + _cells(tmp_path, cells, "inv_1"))
+# Stand-ins whose output never leaves 0 V
+STUCK = {
+    "flop": (_flop, ".subckt flop D CLK CLRB Q VDD VSS\nRQ Q VSS 1k\n.ends flop\n", "no delay"),
+    "sync2": (_sync, ".subckt sync2 EN CLK ENS VDD VSS\nRQ ENS VSS 1k\n.ends sync2\n", "no ENS rise"),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(STUCK))
+def test_stuck_cell_gives_no_figure(tmp_path, cells, cell):
+    run, stuck, says = STUCK[cell]
+    out, values = run(tmp_path, stuck + _cells(tmp_path, cells, "inv_1"))
     assert out.returncode != 0
     assert not values, values
-    assert "no ENS rise" in out.stdout
+    assert says in out.stdout

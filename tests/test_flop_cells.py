@@ -4,10 +4,9 @@ from __future__ import annotations
 
 import pytest
 
-from conftest import run_natep, tree
+from conftest import refused, run_natep, tree
 from natep.circuit import Instance
 from natep.layout.draw import new_layout
-from natep.prim.cell import ParamError
 from natep.prim.flop import GATES, Flop, Sync2
 from natep.prim import row as rows
 
@@ -20,14 +19,6 @@ LIMITS = [
     ("l", 0.155, 0.16),
     ("wn", 66.67, 66.66),       # the NAND3 at 1.5 wn stays under the largest width
 ]
-
-
-def refused(make, **kw) -> str:
-    with pytest.raises(ParamError) as e:
-        make(**kw)
-    msg = str(e.value)
-    assert msg and "\n" not in msg, f"not one line: {msg!r}"
-    return msg
 
 
 @pytest.mark.parametrize("make", [Flop, Sync2], ids=["flop", "sync2"])

@@ -6,8 +6,7 @@ import json
 
 import pytest
 
-from conftest import run_natep, tree
-from natep.prim.cell import ParamError
+from conftest import refused, run_natep, tree
 from natep.prim.inverter import Inverter
 from natep.prim.nand import Nand
 
@@ -28,14 +27,6 @@ NAND_LIMITS = [
     ("l", 0.155, 0.16),
     ("inputs", 4, 3), ("inputs", 1, 2),
 ]
-
-
-def refused(make, **kw) -> str:
-    with pytest.raises(ParamError) as e:
-        make(**kw)
-    msg = str(e.value)
-    assert msg and "\n" not in msg, f"not one line: {msg!r}"
-    return msg
 
 
 @pytest.mark.parametrize("key,bad,limit", INV_LIMITS, ids=[f"{k}={b}" for k, b, _ in INV_LIMITS])
