@@ -34,14 +34,17 @@ is [doc/design_review.rst](doc/design_review.rst).
 | `make` | creates `.venv` when it is absent, then builds every GDS and netlist into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/prims.toml`, then prints `signoff/pending` |
 
-Times measured at commit 5c6d473, with the venv already made:
+Times measured at commit 796ec9b, with the venv already made:
 
 | command | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` from an empty `build/` | 2.2 s | not measured |
-| `make test` | 27 s | 42 s |
-| `signoff run signoff/prims.toml` alone | 7.3 s | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | 52 s (at commit f3eae84) | not measured |
+| `make` from an empty `build/` | 1.6 s | not measured |
+| `make test` | 2 min 8 s | 3 min 4 s |
+| `signoff run signoff/prims.toml` alone | 45 s | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | 2 min 21 s | not measured |
+
+The flop and sync benches take most of the time: pytest runs them on the kit's
+devices, one at a time, and the sign-off runs them at three corners.
 
 ## Building one primitive
 
