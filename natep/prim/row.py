@@ -48,6 +48,7 @@ class Row:
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)      # net -> y
     bands: dict = field(default_factory=dict)       # rail layers' y spans
+    segs: dict = field(default_factory=dict)        # net -> track's x span
     t1: int = 0
 
 
@@ -159,8 +160,7 @@ def place_gates(d, gates: list, layouts: dict) -> Row:
         # Step to the next cell, clear of the gap's via pad on met1 and met2
         step = xg + (EDGE_MARGIN if i == len(gates) - 1 else GAP_TO_NEXT)
         nxt = x + step
-        next_left = min(mm["x_left"] for mm in metas.values())
-        if nxt + next_left < x + m["x_right"]:
+        if nxt + row.x0 < x + m["x_right"]:
             raise ValueError(f"gate {name} overlaps the next one")
         x = nxt
     row.x1 = x + row.x0
@@ -174,7 +174,7 @@ def assign_tracks(row: Row, ports: dict, share: tuple = ()) -> None:
     others both). Nets in share go on one track, in the order given, left to right.
     A net with a pad that may only drop goes on a track below its lowest such pad.
     """
-    half = VIA2 // 2 + (TRACK_W - VIA2) // 2
+    half = TRACK_W // 2
     spans = {}
     limit = {}
     avoid = {}
@@ -312,9 +312,14 @@ def _label_ports(d, row: Row, names: dict) -> None:
         a, b = row.segs[net]
         x = (a + b) // 2 // 5 * 5
         d.label("met3_label", label, x, row.tracks[net])
-    xm = (row.x0 + row.x1) // 2 // 5 * 5
-    d.label("met1_label", "VSS", xm, sum(row.bands["met1_n"]) // 2 // 5 * 5)
-    d.label("met1_label", "VDD", xm, sum(row.bands["met1_p"]) // 2 // 5 * 5)
+    _label_rails(d, row.bands, row.x0, row.x1)
+
+
+def _label_rails(d, bands: dict, x0: int, x1: int) -> None:
+    """Label VSS and VDD mid-way along their rails."""
+    xm = (x0 + x1) // 2 // 5 * 5
+    d.label("met1_label", "VSS", xm, sum(bands["met1_n"]) // 2 // 5 * 5)
+    d.label("met1_label", "VDD", xm, sum(bands["met1_p"]) // 2 // 5 * 5)
 
 
 def draw_sync2(sync):
@@ -347,7 +352,5 @@ def draw_sync2(sync):
     for net, label, x in (("CLRB", "EN", frow.x0 + width), ("CLK", "CLK", frow.x0 + width),
                           ("Q", "ENS", x1 - 400)):
         d.label("met3_label", label, x, frow.tracks[net])
-    xm = (x0 + x1) // 2 // 5 * 5
-    d.label("met1_label", "VSS", xm, sum(frow.bands["met1_n"]) // 2 // 5 * 5)
-    d.label("met1_label", "VDD", xm, sum(frow.bands["met1_p"]) // 2 // 5 * 5)
+    _label_rails(d, frow.bands, x0, x1)
     return ly, d
