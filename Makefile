@@ -2,7 +2,7 @@
 
 # Delete the targets of a failed recipe, so that no new GDS stands beside an old netlist.
 .DELETE_ON_ERROR:
-.PHONY: all prims test clean
+.PHONY: all prims noc test signoffs clean
 
 VENV  := .venv
 STAMP := $(VENV)/.stamp
@@ -24,7 +24,10 @@ ARGS_nand3_1   := nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15
 ARGS_flop      := flop --wn 0.84 --wp 0.84 --l 0.15
 ARGS_sync2     := sync2 --wn 0.84 --wp 0.84 --l 0.15
 
-all: prims
+# the NOC as signed off: --cload 1p gives the default drive of 8
+NOC_ARGS := noc --fclk 20e6 --cload 1p --delay-stages 4
+
+all: prims noc
 
 prims: $(foreach c,$(PRIMS),build/prims/$(c)/$(c).gds build/prims/$(c)/$(c).spice build/prims/$(c)/$(c).json)
 
@@ -34,20 +37,46 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install -e '.[test]'
 	touch $@
 
+# Hdl21 pins pydantic 2.6, so it gets a venv of its own. Remove any old venv first
+# and stamp only after the import works, so that a half-made venv is made again.
+HDL21_VENV  := .venv-hdl21
+HDL21_STAMP := $(HDL21_VENV)/.stamp
+$(HDL21_STAMP):
+	rm -rf $(HDL21_VENV)
+	python3 -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install hdl21==7.0.0 sky130-hdl21==7.0.0
+	$(HDL21_VENV)/bin/python -c "import hdl21, sky130_hdl21"
+	touch $@
+
 # one natep run writes all three files (grouped target)
 define CELL
-build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json &: $(STAMP) $(SRC)
+build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json &: $(STAMP) $(HDL21_STAMP) $(SRC)
 	mkdir -p build/prims
-	$(NATEP) prim $(ARGS_$(1)) --name $(1) -o build/prims/$(1)
+	$(NATEP) prim $(ARGS_$(1)) --name $(1) --netlister hdl21 -o build/prims/$(1)
 endef
 $(foreach c,$(PRIMS),$(eval $(call CELL,$(c))))
 
+noc: build/noc/noc.gds build/noc/noc.spice build/noc/noc.json
+
+build/noc/noc.gds build/noc/noc.spice build/noc/noc.json &: $(STAMP) $(HDL21_STAMP) $(SRC)
+	mkdir -p build
+	$(NATEP) block $(NOC_ARGS) --netlister hdl21 -o build/noc
+
+# sign-offs run together, each one's output kept in one piece
+SIGNOFFS := prims noc
+
+.PHONY: $(addprefix signoff-,$(SIGNOFFS))
+
+# Print the pending list whether or not a sign-off failed
 test: all
 	$(PY) -m pytest -q tests
-	signoff run signoff/prims.toml
-	@echo
-	@echo "== signoff/pending: items not met yet =="
-	@cat signoff/pending
+	@status=0; $(MAKE) --no-print-directory -j -O signoffs || status=$$?; \
+	echo; echo "== signoff/pending: items not met yet =="; cat signoff/pending; exit $$status
+
+signoffs: $(addprefix signoff-,$(SIGNOFFS))
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -67,18 +67,22 @@ def _cell(args):
     return Nand(**_given(args, "inputs", "wn", "wp", "l"), **common)
 
 
-def cmd_prim(args) -> int:
-    from natep.netlist import plain
-    from natep.prim.cell import ParamError
+def _netlister(mode: str):
+    from natep import netlist
 
     try:
-        cell = _cell(args)
-    except ParamError as e:
+        return netlist.choose(mode)
+    except netlist.NetlisterError as e:
         raise Usage(_one_line(e)) from None
+
+
+def _write(cell, args) -> int:
+    """Write the cell's three files into -o, or refuse in one line with nothing written."""
     out = _out_dir(args.out)
+    chosen = _netlister(args.netlister)
     existed = out.exists()
     try:
-        files = cell.write(str(out))
+        files = cell.write(str(out), chosen)
     except BaseException as e:
         # remove the folder that Cell.write made, if it stayed empty
         if not existed and out.is_dir() and not any(out.iterdir()):
@@ -90,8 +94,43 @@ def cmd_prim(args) -> int:
         raise
     for f in files:
         print(f"wrote {f}")
-    print(f"netlister: {plain.NETLISTER}")
+    print(f"netlister: {chosen.label}")
     return 0
+
+
+def cmd_prim(args) -> int:
+    from natep.prim.cell import ParamError
+
+    try:
+        cell = _cell(args)
+    except ParamError as e:
+        raise Usage(_one_line(e)) from None
+    return _write(cell, args)
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SI_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?(f|hz)?", re.I)
+
+
+def si_number(text: str) -> float:
+    """Read a number with an optional SPICE scale and unit (1p, 1pF, 20meg, 20e6, 20MegHz)."""
+    m = SI_NUMBER.fullmatch(text.strip())
+    if not m:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    scale = SI[m.group(2).lower()] if m.group(2) else 1.0
+    return float(m.group(1)) * scale
+
+
+def cmd_block(args) -> int:
+    from natep.blocks.noc import Noc, drive_for
+    from natep.prim.cell import ParamError
+
+    try:
+        drive = args.drive if args.drive is not None else drive_for(args.cload)
+        cell = Noc(delay_stages=args.delay_stages, drive=drive, fclk=args.fclk, name=args.name, tech=args.kit)
+    except ParamError as e:
+        raise Usage(_one_line(e)) from None
+    return _write(cell, args)
 
 
 BLOCK_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -140,6 +179,8 @@ def parser() -> argparse.ArgumentParser:
     def common(k):
         k.add_argument("--name", default=None, help="cell name (default: the kind)")
         k.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+        k.add_argument("--netlister", choices=("hdl21", "plain", "auto"), default="auto",
+                       help="SPICE writer; auto takes plain when Hdl21 cannot run, and says so (default auto)")
         k.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder; its parent must exist")
 
     # gates: every size defaults to the unit cell's
@@ -174,8 +215,29 @@ def parser() -> argparse.ArgumentParser:
         mos.add_argument("--fingers", type=int, required=True, help="fingers, 1 .. 32")
         common(mos)
 
+    block = sub.add_parser("block", help="build one block: GDS, SPICE and JSON")
+    blocks = block.add_subparsers(dest="kind", required=True, metavar="BLOCK")
+    noc = blocks.add_parser("noc", help="non-overlapping clock generator: CLKIN EN CLK CLKB VDD VSS")
+    noc.add_argument("--fclk", type=si_number, default=20e6, help="CLKIN frequency, Hz (default 20e6)")
+    noc.add_argument("--cload", type=si_number, default=1e-12,
+                     help="load on each phase, F; sets the driver unless --drive is given (default 1p)")
+    noc.add_argument("--drive", type=int, default=None, help="driver output fingers, 1 .. 32 (default from --cload)")
+    noc.add_argument("--delay-stages", type=int, default=4, help="inverters in each delay chain, even (default 4)")
+    common(noc)
+
     so = sub.add_parser("signoff", help="make BLOCK, then signoff run signoff/BLOCK.toml")
     so.add_argument("block", metavar="BLOCK")
+
+    sim = sub.add_parser("sim", help="characterise BLOCK over corners, temperatures and mismatch (not a sign-off)")
+    sim.add_argument("block", metavar="BLOCK")
+    sim.add_argument("--corners", help="comma-separated corner names (default: every corner of the block)")
+    sim.add_argument("--temps", help="comma-separated temperatures, C (default: each corner's own)")
+    sim.add_argument("--mc", type=int, default=0, help="mismatch samples; 0 runs the nominal case only (default 0)")
+    sim.add_argument("--seed", type=int, default=1, help="sample k uses ngspice seed SEED + k (default 1)")
+    sim.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: the core count)")
+    sim.add_argument("--bench", help="comma-separated benches to run (default: every bench with a deck)")
+    # Let a value such as -40,27,125 through, which argparse would take for an option
+    sim._negative_number_matcher = re.compile(r"^-\.?\d")
     return p
 
 
@@ -184,6 +246,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command == "prim":
             return cmd_prim(args)
+        if args.command == "block":
+            return cmd_block(args)
+        if args.command == "sim":
+            from natep.sim import command
+
+            return command.main(args)
         return cmd_signoff(args)
     except Usage as e:
         sys.stderr.write(f"natep: {e}\n")

@@ -102,11 +102,12 @@ def test_worse_of_two_delays(tmp_path, first, second):
 # Runs on the kit's devices at tt
 
 def _cells(tmp_path, cells, kind, patch=None):
-    """Build a cell as make does, with inv_1, and return the netlists, the cell's patched if asked."""
+    """Build a cell with make's parameters, with inv_1, and return the netlists, the cell's patched if asked."""
     text = f".lib {LIBRARY} tt\n.option temp=27\n"
     for name in dict.fromkeys((kind, "inv_1")):
         out_dir = tmp_path / name
-        done = run_natep(["prim", *cells[name], "--name", name, "-o", str(out_dir)], cwd=tmp_path)
+        # Build the plain netlist, the one the fault patches are written against
+        done = run_natep(["prim", *cells[name], "--name", name, "--netlister", "plain", "-o", str(out_dir)], cwd=tmp_path)
         assert done.returncode == 0, done.stderr
         netlist = out_dir / f"{name}.spice"
         if patch and name == kind:
@@ -227,3 +228,14 @@ def test_stuck_cell_gives_no_figure(tmp_path, cells, cell):
     assert out.returncode != 0
     assert not values, values
     assert says in out.stdout
+
+
+@pytest.mark.parametrize("deck", [FLOP_DECK, SYNC_DECK])
+def test_pwl_times_rise(deck):
+    text = deck.read_text().replace("\n+", " ")
+    sources = re.findall(r"pwl\(([^)]*)\)", text)
+    assert sources, f"no PWL source in {deck.name}"
+    for points in sources:
+        words = points.split()
+        times = [float(t.rstrip("n")) for t in words[0::2]]
+        assert all(b > a for a, b in zip(times, times[1:])), f"{deck.name}: PWL times do not rise: {times}"

@@ -125,3 +125,21 @@ def test_bad_block_name_refused(project):
     assert r.returncode == 2
     assert len(r.stderr.splitlines()) == 1
     assert not marker.exists()
+
+
+def break_noc(copy: Path) -> None:
+    with open(copy / "natep" / "blocks" / "noc.py", "a") as f:
+        f.write(f"\n\ndef _broken(self):\n    raise RuntimeError({BROKEN!r})\n\n\nNoc.circuit = _broken\n")
+
+
+def test_broken_noc_generator_stops_before_signoff(project):
+    copy, env, marker = project
+    break_noc(copy)
+    r = run_natep(["signoff", "noc"], cwd=copy, env=env, timeout=120)
+    print("natep signoff noc:", r.stderr.strip().splitlines()[-1])
+    assert r.returncode != 0
+    assert BROKEN in r.stderr, "make failed for another reason than the broken generator:\n" + r.stderr
+    assert not marker.exists(), "signoff ran although make failed"
+    assert r.stderr.splitlines()[-1].startswith("natep signoff: make noc failed")
+    left = sorted(p.name for p in (copy / "build" / "noc").glob("*")) if (copy / "build" / "noc").exists() else []
+    assert left == [], f"files left by the failed build: {left}"

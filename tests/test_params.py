@@ -110,11 +110,14 @@ def test_cli_limit_accepted(tmp_path):
     r = run_natep(swap(swap(INV_ARGS, "--wn", "0.42"), "--fingers", "32") + ["-o", str(out)], cwd=tmp_path)
     assert r.returncode == 0, r.stderr
     assert tree(out) == ["inv.gds", "inv.json", "inv.spice"]
-    assert r.stdout.splitlines() == [f"wrote {out / n}" for n in ("inv.gds", "inv.spice", "inv.json")] + ["netlister: plain"]
+    # auto takes Hdl21 where its venv runs, and says which netlister ran
+    label = choose("auto").label
+    assert r.stdout.splitlines() == [f"wrote {out / n}" for n in ("inv.gds", "inv.spice", "inv.json")] + [f"netlister: {label}"]
 
 
 # single device
 from natep.prim.mos import Mos  # noqa: E402
+from natep.netlist import choose
 
 MOS = dict(kind="nfet", w=1.0, l=0.15, fingers=2)
 MOS_LIMITS = [

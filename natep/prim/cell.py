@@ -86,12 +86,16 @@ class Cell:
         ly, _ = self.layout()
         write_gds(ly, path)
 
-    def spice(self) -> str:
-        return plain.netlist(self.circuit(), self.tech)
+    def spice(self, netlister=None) -> str:
+        """Return the SPICE of the cell, from the plain netlister unless another is given."""
+        if netlister is None:
+            return plain.netlist(self.circuit(), self.tech)
+        return netlister.netlist(self.circuit(), self.tech)
 
-    def write(self, outdir: str) -> list[Path]:
+    def write(self, outdir: str, netlister=None) -> list[Path]:
         """Write NAME.gds, NAME.spice and NAME.json into outdir, made if absent.
 
+        netlister is one of natep.netlist.choose(); the plain netlister when None.
         A missing parent or an unwritable folder raises OSError before any
         output is written.
         """
@@ -105,9 +109,10 @@ class Cell:
 
         # Draw and netlist before writing
         ly, d = self.layout()
+        label = plain.NETLISTER if netlister is None else netlister.label
         texts = {
-            ".spice": self.spice(),
-            ".json": json.dumps(self.record(drawer=d), indent=1, sort_keys=True) + "\n",
+            ".spice": self.spice(netlister),
+            ".json": json.dumps(self.record(label, drawer=d), indent=1, sort_keys=True) + "\n",
         }
 
         # Write under temporary names, then rename

@@ -1,0 +1,5 @@
+"""NATEP blocks."""
+
+from natep.blocks.noc import Noc
+
+__all__ = ["Noc"]
