@@ -131,10 +131,15 @@ def pwl(name: str, node: str, wave, stop: float) -> list[str]:
     def volts(v):
         return "0" if v else "{vdd}"
 
+    # Keep the changes that end before the stop time, so the times keep rising
     points = [f"0 {volts(wave[0][1])}"]
+    last = wave[0][1]
     for (t, v), (_, before) in zip(wave[1:], wave):
+        if t + EDGE >= stop:
+            break
         points += [f"{t:g}n {volts(before)}", f"{t + EDGE:g}n {volts(v)}"]
-    points.append(f"{stop:g}n {volts(wave[-1][1])}")
+        last = v
+    points.append(f"{stop:g}n {volts(last)}")
     lines = [f"{name} {node} 0 pwl("]
     for k in range(0, len(points), 6):
         lines.append("+ " + " ".join(points[k:k + 6]))
