@@ -25,7 +25,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - The fault shortens a CLKB-side chain inverter and must fail spec:gap_clk_clkb. The ff margin covers 4 sigma of mismatch plus 0.1 ns for extraction and no more. A fault that still escapes stays a listed miss.
      - The patched schematic run at ff -40 C with its loss of gap recorded, and the ``[[fault]]`` of ``tests/faults/delay_min_l.patch`` caught in ``signoff run signoff/noc.toml``
-     - Open. The run waits for the NOC schematic, the fault entry for the NOC layout.
+     - Partly closed. On the schematic at ff -40 C the patch cuts gap_clk_clkb from 1.699 ns to 1.027 ns and leaves gap_clkb_clk at 1.700 ns (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0`` on a patched copy at commit b6e48bd). The ff margin is 0.199 ns against 4 sigma (about 21 ps) plus 0.1 ns. The ``[[fault]]`` entry waits for the NOC layout.
    * - DR3, a ring adds a second body port
      - Ringing a pair that already has a ring gives two p+ rings on one substrate, which Magic extracts as one net against two schematic ports, so LVS fails.
      - medium
@@ -42,8 +42,8 @@ A finding stays open until the test or run that covers it exists and passes.
      - A kit device with m = 4 and mult = 1 draws one mismatch value for all four copies, so the schematic pair showed about twice the offset sigma of its drawn devices.
      - high
      - Both netlisters write mult equal to m on every kit device.
-     - ``tests/test_netlist.py::test_mult_equals_m_on_every_kit_device``, ``tests/test_netlist.py::test_mult_equals_m_in_hierarchy``, and a test that the schematic pair (w 4, l 0.5, m 4) gives an offset sigma over 30 samples within 25% of the kit's formula, failed by a deliberate-bug patch with mult=1
-     - Partly closed. The plain netlister's tests exist. The Hdl21 netlister and the pair mismatch test wait for the NOC schematic.
+     - ``tests/test_netlist.py::test_mult_equals_m_on_every_kit_device``, ``tests/test_netlist.py::test_mult_equals_m_in_hierarchy``, ``tests/test_hdl21.py::test_pair_offset_sigma_meets_kit`` (the schematic pair w 4, l 0.5, m 4 over 30 samples, within 25% of the kit's formula) and ``::test_pair_offset_sigma_with_mult_one_fails`` (``tests/faults/mult_one.patch``)
+     - Closed. ``tests/test_hdl21.py::test_pair_offset_sigma_meets_kit`` gives 2.016 mV against 1.981 mV from the kit's constants, and ``::test_pair_offset_sigma_with_mult_one_fails`` gives 4.033 mV with ``tests/faults/mult_one.patch``. The Hdl21 netlister writes mult equal to m too (``::test_same_circuit_as_plain``).
    * - DR6, wildcard pending rows
      - A wildcard row kept for undrawn cells also covers a met row that breaks later, so the run ends OPEN and CI passes.
      - high
@@ -54,14 +54,14 @@ A finding stays open until the test or run that covers it exists and passes.
      - An interrupted install leaves a venv without hdl21 that is never rebuilt, every build falls back to the plain netlister, and the equivalence test compares plain with plain.
      - medium
      - ``--netlister hdl21|plain|auto``, where only auto falls back and says so. The venv's stamp is written only after hdl21 and sky130_hdl21 import. The equivalence test runs hdl21 against plain and fails when Hdl21 cannot run.
-     - The hdl21-against-plain equivalence test, and a test that ``--netlister hdl21`` with a broken venv exits 2 with one line
-     - Open. Waits for the Hdl21 netlister of the NOC schematic.
+     - ``tests/test_hdl21.py::test_same_circuit_as_plain`` (every cell of the Makefile and the NOC, hdl21 against plain, parsed back), ``::test_cli_hdl21_broken_venv``, ``::test_cli_auto_broken_venv_writes_plain`` and ``::test_broken_venv``
+     - Closed. The equivalence test errors, never skips, when the venv cannot run. ``make`` builds every cell with ``--netlister hdl21``.
    * - DR8, sign-off of a stale build
      - After a failed make, ``natep signoff`` went on to sign off the last good GDS, and a crash between two writes could leave a new GDS beside an old netlist.
      - high
      - ``natep signoff`` stops with make's status. Generators write under temporary names and rename at the end, and the Makefile sets ``.DELETE_ON_ERROR``.
-     - ``tests/test_natep_signoff.py::test_failing_make_stops_before_signoff``, ``tests/test_outputs.py::test_failure_while_writing_leaves_nothing``
-     - Closed.
+     - ``tests/test_natep_signoff.py::test_failing_make_stops_before_signoff``, ``::test_broken_noc_generator_stops_before_signoff``, ``tests/test_outputs.py::test_failure_while_writing_leaves_nothing``
+     - Closed, for the primitives and the NOC.
    * - DR9, jitter run of 20 minutes
      - Breakpoints every 10 ps over 26 periods gave over 500,000 points, 12 to 19 minutes per run on the extracted netlist and about 2 GB of saved nodes.
      - low
@@ -97,19 +97,19 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - EN reaches the NANDs only through a two-flop synchroniser clocked by CLKINB rising (moved from CLKIN by DR14) and cleared at once while EN is low.
      - ``en_step`` with its placed cases (row gap_en_step, pending as noc:spec:gap_en_step), and its deliberate-bug patch with EN straight to the NANDs, run at ff -40 C, which must fail it
-     - Partly closed. flop and sync2 are drawn and signed off in ``signoff/prims.toml`` (rows flop_function and sync_latency met at tt, ss and ff, extracted). The en_step bench and its deliberate-bug run wait for the NOC schematic.
+     - Partly closed. gap_en_step is met on the schematic at tt, ss and ff (least 1.698 ns, at ff) and waits for the layout. With ``tests/faults/en_direct.patch`` en_step at ff gives 7 runts, so runts_en_step fails, while its least gap (1.697 ns) still meets gap_en_step at ff. That run was made outside CI on a patched copy.
    * - DR14, synchroniser on CLKIN races the input inverter
      - Where the flop's clock-to-Q delay is shorter than the input inverter's delay, the CLKB side sees ENS high while the old CLKINB is still high and sends a runt down its chain.
      - high
      - The flops are clocked by CLKINB rising, so ENS rises while CLKIN is low and only the CLKB side fires, 25 ns before the next edge.
      - ``en_step``'s runt count (row runts_en_step) at every corner, and its cases on a CLKINB rising edge
-     - Open. The synchroniser cells exist; their clock-to-Q delay at each corner is in the primitives datasheet. Clocking them by CLKINB and the runt count wait for the NOC schematic.
+     - Partly closed. The NOC clocks sync2 by CLKINB (``tests/test_noc.py::test_en_reaches_the_nands_only_through_the_synchroniser``), and runts_en_step is 0 on the schematic at tt, ss and ff. The extracted run waits for the layout.
    * - DR15, ``en_step`` steps that miss the hazard
      - Sixteen uniform steps 3.125 ns apart miss both 1.2 ns windows of each period, so en_step passed with EN wired straight to the NANDs, and a runt threshold at 50% missed pulses that reach only 10%.
      - high
      - Rises are placed 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge, on a CLKINB edge and mid-phase. A runt is any pulse above 10% of VDD that lasts under 10 ns or never reaches 90%.
      - Rows gap_en_step and runts_en_step, and the deliberate-bug patch run at ff -40 C, which must fail en_step
-     - Open. Waits for the NOC schematic.
+     - Partly closed. The placed cases are checked against the deck (``tests/test_en_step.py::test_rise_before_clkin_edge`` and the tests after it). The patch run fails runts_en_step at ff with 7 runts. The hazard window seen is 1.2 to 2.0 ns before an edge at ff, not 0.3 to 1.5 ns, probably because this chain (L = 1.09 um) is slower than the plan's spike (L = 1.0 um). Both rows wait for the layout.
    * - DR16, ``en_step`` missing from the CI budget
      - A uniform grid fine enough to see the hazard costs about 100 core-minutes over nine corner and temperature pairs and takes CI on 2 cores past 60 minutes.
      - low
@@ -121,19 +121,19 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - The clear forces every latch whatever the clock does. The flop bench clears with the clock stopped at each level, and en_step adds EN falls, short EN low pulses and the row disabled_en_fall.
      - Rows flop_function (``benches/prims/flop.sp``) and disabled_en_fall (``en_step``); ``tests/test_flop_bench.py`` with ``tests/faults/flop_q_from_master.patch``
-     - Partly closed. flop_function is met at tt, ss and ff (extracted) and at the two transistor crossings, with the clock stopped high, stopped low and a clear released while CLK is high. disabled_en_fall waits for the NOC schematic.
+     - Partly closed. flop_function is met at tt, ss and ff (extracted) and at the two transistor crossings. disabled_en_fall is met on the schematic at tt, ss and ff (at most 5.9 uV) and waits for the layout.
    * - DR18, flop state left to the operating point
      - With EN high from t = 0 each flop starts in the state DC picks, so where ENS starts low a gap reads about -50 ns and the jitter rms reaches nanoseconds, at some corners and samples only.
      - medium
      - tran and jitter hold EN low for 20 ns, raise it 5 ns before a CLKINB rising edge, and count one settling period from ENS rising.
      - The tran and jitter benches at every corner and mismatch sample
-     - Open. tran waits for the NOC schematic, jitter for the jitter bench.
+     - Partly closed. tran holds EN low to 20 ns and measures from 125 ns, one period after ENS rises, at every corner, temperature and the 16 mismatch samples on the schematic. jitter waits for the jitter bench.
    * - DR19, passive crossings that vary nothing
      - The kit's res and cap corners change neither its transistors nor the extracted wiring, so the NOC's passive crossings would repeat plain ss and ff under another name in its datasheet.
      - medium
      - Blocks without a kit passive run only the transistor crossings (ss -40 C, ff 125 C at 1.6 V) and their datasheets say why. The NOC's crossing bench is tran.
      - ``signoff/prims-crossings.toml`` run with ``signoff sim`` and its note in ``doc/prims.md``, and for the NOC ``signoff/noc-crossings.toml`` and the NOC datasheet's crossing table
-     - Partly closed. The cells' crossings and their note exist. ``signoff/noc-crossings.toml`` and the NOC's crossing table wait for the NOC layout and its datasheet.
+     - Partly closed. The cells' crossings and their note exist. ``signoff/noc-crossings.toml`` and the crossing table of ``doc/noc.md`` hold the NOC's schematic figures at commit b6e48bd. The extracted crossings wait for the layout.
    * - EN review, ``m`` on kit subcircuit devices
      - The kit's nfet_01v8 and pfet_01v8 are subcircuits, so a device's m holds only while ngspice honours m on an instance line, and a change of kit or simulator could drop it unseen.
      - high
