@@ -17,9 +17,12 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
-| NOC, BMON | not built (signoff/pending) |
+| NOC (`natep block noc`) | schematic with the tran, disable and en_step benches; every binding row is met on the schematic at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples; the layout is a stub, so the rows wait for it in signoff/pending; the jitter rows wait for their bench |
+| BMON | not built (signoff/pending) |
+| Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it |
 
-The datasheet of the cells is [doc/prims.md](doc/prims.md). It gives each cell's
+The datasheet of the cells is [doc/prims.md](doc/prims.md), that of the NOC
+[doc/noc.md](doc/noc.md). It gives each cell's
 command, ports, area, logic levels and delays at every corner and at the corner
 crossings. The design review table, with the test or run that covers each finding,
 is [doc/design_review.rst](doc/design_review.rst).
@@ -31,8 +34,8 @@ is [doc/design_review.rst](doc/design_review.rst).
 
 | command | does |
 |---|---|
-| `make` | creates `.venv` when it is absent, then builds every GDS and netlist into `build/` |
-| `make test` | runs pytest, then `signoff run signoff/prims.toml`, then prints `signoff/pending` |
+| `make` | creates `.venv` and `.venv-hdl21` when they are absent, then builds every GDS and netlist into `build/` |
+| `make test` | runs pytest, then `signoff run signoff/prims.toml` and `signoff run signoff/noc.toml` side by side, then prints `signoff/pending` |
 
 Times measured at commit 796ec9b, with the venv already made:
 
@@ -97,12 +100,63 @@ The cells that the sign-off judges are built by `make` into `build/prims/NAME/`:
 | flop | `natep prim flop --wn 0.84 --wp 0.84 --l 0.15` |
 | sync2 | `natep prim sync2 --wn 0.84 --wp 0.84 --l 0.15` |
 
+## Building the NOC
+
+    natep block noc --fclk 20e6 --cload 1p --delay-stages 4 -o build/noc
+
+or in Python:
+
+    from natep import prim, blocks
+    noc = blocks.Noc(delay_stages=4, drive=8)
+    noc.gds('build/noc.gds')
+
+Both give the same cell: `--cload` sets the driver's output fingers (8 for 1 pF),
+and `--drive N` sets them directly. `--delay-stages` must be even, and `--fclk` at
+most 25 MHz. The command writes `noc.gds`, `noc.spice` and `noc.json` like `natep
+prim`. The GDS is a stub with the port names only, and the JSON says so. `make noc`
+builds the signed-off cell into `build/noc/`. [doc/noc.md](doc/noc.md) gives the
+circuit, its sizes and its figures.
+
+## Netlisters
+
+Every `natep prim` and `natep block` command takes `--netlister hdl21|plain|auto`:
+
+| netlister | writes the SPICE with |
+|---|---|
+| `hdl21` | Hdl21 7.0.0 and sky130-hdl21 7.0.0, in the venv `.venv-hdl21`; exits 2 with one line when that venv cannot run |
+| `plain` | natep's own writer, pure Python |
+| `auto` (default) | hdl21 where its venv runs, plain otherwise, and then it prints and records `netlister: plain (hdl21 unavailable: REASON)` |
+
+Both write `mult` equal to `m` on every kit device, because the kit scales mismatch
+by `mult` and LVS multiplies by `m`. `make .venv-hdl21/.stamp` makes the venv, and
+its stamp is written only after `import hdl21, sky130_hdl21` works. Set
+`NATEP_HDL21_VENV` to use a venv elsewhere.
+
+## Characterising a block
+
+    natep sim noc --corners tt,ss,ff --temps -40,27,125 --mc 40 --seed 11
+
+`natep sim` runs the benches of `signoff/BLOCK.toml` on the schematic, with the same
+kit files as the sign-off's corners, over the temperatures and mismatch samples you
+give. It starts one ngspice process per corner and bench, which loops the temperatures
+and samples inside it, and prints the planned runs and core-minutes before it starts.
+Its results go to `build/sim/BLOCK/RUN/` (values.csv, summary.md and PNG plots). It is
+characterisation and judges nothing. [doc/sim.md](doc/sim.md) gives the options and
+the outputs.
+
+The line above makes 720 runs of the tran and disable benches, about 116 core-minutes
+by its own estimate. With `--jobs 2` it took 58.8 minutes and 110.7 core-minutes (the
+natep sim of commit b8c8460 on the schematic of commit 6031fb6). Its six processes
+each take 15 to 23 minutes, so on six cores or more it should take about 23 minutes,
+which was not measured. The en_step bench is not run by `natep sim`, because its
+figures come from a post script.
+
 ## Signing off
 
     natep signoff BLOCK
 
 This runs `make BLOCK`, then replaces itself with `signoff run signoff/BLOCK.toml`.
-BLOCK must have a configuration `signoff/BLOCK.toml` (today only `prims`). An
+BLOCK must have a configuration `signoff/BLOCK.toml` (today `prims` and `noc`). An
 unknown BLOCK gives one line that names the known configurations, exit status 2,
 and nothing is run. When `make BLOCK` fails, the command exits with make's status
 and one line naming the target, and signoff is not run.
@@ -112,7 +166,7 @@ Only the last line `SIGNOFF PASS` of `signoff run` means signed off.
 the one list of unmet items.
 
 The corner crossings (ss at -40 C, ff at 125 C and 1.6 V) are kept apart from CI
-in `signoff/prims-crossings.toml`. You run them one bench at a time, for example
+in `signoff/prims-crossings.toml` and `signoff/noc-crossings.toml`. You run them one bench at a time, for example
 `signoff sim signoff/prims-crossings.toml delay --corner CORNER`, and the datasheet
 gives the corner names and the figures.
 
@@ -122,6 +176,8 @@ gives the corner names and the figures.
 |---|---|---|
 | Python | 3.11 | natep itself; `make` creates `.venv` with `python3 -m venv` |
 | KLayout's Python module | from PyPI (`klayout`), installed into `.venv` by `make` | drawing and writing GDS |
+| numpy, matplotlib | from PyPI, installed into `.venv` by `make` | re-measuring waveforms, `natep sim` plots |
+| Hdl21, sky130-hdl21 | 7.0.0 each, from PyPI, installed into `.venv-hdl21` by `make` | the Hdl21 netlister |
 | ngspice | 45 | testbenches |
 | Magic | 8.3 (seen: 8.3.629) | DRC and extraction |
 | Netgen | 1.5 (seen: 1.5.321) | LVS |

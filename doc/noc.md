@@ -76,8 +76,8 @@ a full half period before the next edge. EN low clears both flops at once.
 The ff corner at -40 C gives the least gap. There the gap must cover 4 sigma of the
 mismatch spread plus 0.1 ns that extraction can take from it (slower driver edges
 move CLK's 10% point later), and no more, so that one chain stage at minimum L still
-breaks the row. Mismatch at ff gave a sigma of 14 to 27 ps over 16 samples (about 21 ps
-pooled), so the least nominal gap is 1.5 + 4 x 0.021 + 0.1 = 1.68 ns.
+breaks the row. Mismatch at ff -40 C gives a sigma of 20 to 21 ps over 40 samples (see
+Characterisation below), so the least nominal gap is 1.5 + 4 x 0.021 + 0.1 = 1.68 ns.
 
 | delay L (um) | gap at ff -40 C (ns) |
 |---|---|
@@ -152,6 +152,22 @@ The sign-off simulates mismatch at tt only. At ff, `signoff sim signoff/noc.toml
 The re-measurement agreed with every `.meas` figure of the 28 tran runs of that
 sign-off within 0.089 ps and 0.018%.
 
+## Characterisation
+
+`natep sim noc --corners tt,ss,ff --temps -40,27,125 --mc 40 --seed 11 --jobs 2` ran the
+tran and disable benches 40 times at each corner and temperature, with mismatch, on the
+schematic of commit 6031fb6 (natep sim of commit b8c8460). No run failed.
+
+| corner, temp | gap CLK to CLKB, mean / sigma / least (ns) | gap CLKB to CLK, mean / sigma / least (ns) |
+|---|---|---|
+| tt, 27 C | 2.040 / 0.021 / 1.995 | 2.041 / 0.022 / 2.000 |
+| ss, 125 C | 2.471 / 0.021 / 2.430 | 2.473 / 0.024 / 2.432 |
+| ff, -40 C | 1.697 / 0.020 / 1.651 | 1.698 / 0.021 / 1.659 |
+
+Over the 120 samples of each corner (three temperatures) the least gap is 1.827 ns at tt, 2.036 ns at ss
+and 1.651 ns at ff, each at -40 C. The least duty is 44.02% (CLK, ss), the slowest edge
+0.347 ns (CLKB rise, ss) and the highest current 96.0 uA (ff).
+
 ## Corner crossings
 
 The crossings run the tran bench outside CI with `signoff sim
@@ -193,4 +209,5 @@ before a CLKIN rise, gave with the same patch a gap of -0.105 ns and 3 runts at 
 
 - The layout is a stub, so nothing is extracted, and drc, lvs and pex are not run.
 - The jitter rows wait for the jitter bench.
-- Mismatch is judged at tt only by the sign-off.
+- Mismatch is judged at tt only by the sign-off. The other corners' mismatch figures
+  above come from `natep sim`, which judges nothing.
