@@ -85,7 +85,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - Jitter runs once per corner and temperature outside the loop, one process per corner loops temperatures and samples, and the planned core-minutes are printed first.
      - The example run as written, with its time in the README
-     - Open. Waits for ``natep sim`` in the NOC schematic.
+     - Partly closed. The example ran with ``--jobs 2`` added (58.8 minutes, 110.7 core-minutes against 116 planned, no failed run), so its time on 8 cores is estimated, not measured. It runs no jitter bench yet, because that bench is not written.
    * - DR13, GDS and waveforms as fixtures
      - The plan let GDS and .raw test inputs be forced into git, which the specification rules out.
      - low
