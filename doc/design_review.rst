@@ -60,7 +60,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - After a failed make, ``natep signoff`` went on to sign off the last good GDS, and a crash between two writes could leave a new GDS beside an old netlist.
      - high
      - ``natep signoff`` stops with make's status. Generators write under temporary names and rename at the end, and the Makefile sets ``.DELETE_ON_ERROR``.
-     - ``tests/test_natep_signoff.py::test_failing_make_stops_before_signoff``, ``::test_broken_noc_generator_stops_before_signoff``, ``tests/test_outputs.py::test_failure_while_writing_leaves_nothing``
+     - ``tests/test_natep_signoff.py::test_failing_make_stops_before_signoff`` (prims and noc), ``tests/test_outputs.py::test_failure_while_writing_leaves_nothing``
      - Closed, for the primitives and the NOC.
    * - DR9, jitter run of 20 minutes
      - Breakpoints every 10 ps over 26 periods gave over 500,000 points, 12 to 19 minutes per run on the extracted netlist and about 2 GB of saved nodes.

@@ -54,6 +54,71 @@ def run_bench_on_stand_ins(tmp_path: Path, deck: Path, cells_text: str, timeout:
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1"}, timeout=timeout)
 
 
+
+def run_post(script: Path, folder: Path | None, timeout: float) -> subprocess.CompletedProcess:
+    """Run a bench's post script from the project's root on a run folder, as signoff does."""
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    print(f"running {script.name} on {folder}")
+    return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=timeout)
+
+
+def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
+    """Return the figures a run printed as name = number."""
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+# SPICE reader for both netlisters
+
+def read_spice(text: str) -> dict:
+    """Return the ports, kit devices and instances of every subckt, by name, from plain or Hdl21 SPICE."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            assert lines, f"a continuation opens the netlist: {line}"
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    out: dict = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            assert current is None, f"nested .subckt: {line}"
+            name = words[1]
+            assert name not in out, f"{name} written twice"
+            current = out[name] = {"ports": words[2:], "devices": {}, "instances": {}}
+        elif head == ".ends":
+            assert current is not None and (len(words) == 1 or words[1] == name), f"stray {line}"
+            current = None
+        elif head.startswith("x"):
+            assert current is not None, f"element outside a subckt: {line}"
+            nets = [word for word in words[1:] if "=" not in word]
+            params = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = float(value.strip("'"))
+            element = words[0][1:]
+            if nets[-1].startswith("sky130_fd_pr__"):
+                assert params.get("mult") == params.get("m"), f"mult differs from m: {line}"
+                current["devices"][element] = (nets[-1], tuple(nets[:-1]), params)
+            else:
+                assert not params, f"parameters on a subckt call: {line}"
+                current["instances"][element] = (nets[-1], tuple(nets[:-1]))
+        else:
+            raise AssertionError(f"unexpected line: {line}")
+    assert current is None, "unterminated .subckt"
+    return out
+
+
 def refused(make, **kw) -> str:
     """Return the refusal of a cell's parameters, which must be one line."""
     with pytest.raises(ParamError) as e:

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import natep_env, run_natep
+from conftest import natep_env, printed, run_natep, run_post
 from natep.measure.en_step import Step, measure
 from natep.measure.raw import Raw
 from natep.measure.tran import MeasureError
@@ -421,16 +420,7 @@ def run_ngspice(folder: Path, text: str) -> Path:
 
 
 def post(folder: Path | None) -> subprocess.CompletedProcess:
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    print(f"running en_step_post.py on {folder}")
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
-
-
-def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return run_post(POST, folder, timeout=120)
 
 
 def refused(done: subprocess.CompletedProcess, words: str):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, makefile_cells, natep_env, run_natep, tree
+from conftest import ROOT, makefile_cells, natep_env, read_spice, run_natep, tree
 from natep import cli
 from natep import tech as techs
 from natep.circuit import Device, Instance, Subckt
@@ -50,55 +50,6 @@ def netlister():
     chosen = choose("hdl21")
     print(f"netlister: {chosen.label}")
     return chosen
-
-
-# SPICE reader for both netlisters
-
-def read_spice(text: str) -> dict:
-    """Return the ports, kit devices and instances of every subckt, by name, from plain or Hdl21 SPICE."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            assert lines, f"a continuation opens the netlist: {line}"
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    out: dict = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            assert current is None, f"nested .subckt: {line}"
-            name = words[1]
-            assert name not in out, f"{name} written twice"
-            current = out[name] = {"ports": words[2:], "devices": {}, "instances": {}}
-        elif head == ".ends":
-            assert current is not None and (len(words) == 1 or words[1] == name), f"stray {line}"
-            current = None
-        elif head.startswith("x"):
-            assert current is not None, f"element outside a subckt: {line}"
-            nets = [word for word in words[1:] if "=" not in word]
-            params = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = float(value.strip("'"))
-            element = words[0][1:]
-            if nets[-1].startswith("sky130_fd_pr__"):
-                assert params.get("mult") == params.get("m"), f"mult differs from m: {line}"
-                current["devices"][element] = (nets[-1], tuple(nets[:-1]), params)
-            else:
-                assert not params, f"parameters on a subckt call: {line}"
-                current["instances"][element] = (nets[-1], tuple(nets[:-1]))
-        else:
-            raise AssertionError(f"unexpected line: {line}")
-    assert current is None, "unterminated .subckt"
-    return out
 
 
 def summary(parsed: dict) -> str:

@@ -47,28 +47,40 @@ def project(tmp_path):
     return copy, env, marker
 
 
-def break_inverter(copy: Path) -> None:
-    with open(copy / "natep" / "prim" / "inverter.py", "a") as f:
-        f.write(f"\n\ndef _broken(self):\n    raise RuntimeError({BROKEN!r})\n\n\nInverter.layout = _broken\n")
+# Each generator broken in the copy: its file, the class and method replaced, and the files
+# of the broken cells, which must not be left behind
+BROKEN_GENERATORS = {
+    "prims": ("natep/prim/inverter.py", "Inverter", "layout", "build/prims", "inv_*"),
+    "noc": ("natep/blocks/noc.py", "Noc", "circuit", "build/noc", "*"),
+}
 
 
-def test_failing_make_stops_before_signoff(project):
+def break_generator(copy: Path, block: str) -> None:
+    source, cls, method = BROKEN_GENERATORS[block][:3]
+    with open(copy / source, "a") as f:
+        f.write(f"\n\ndef _broken(self):\n    raise RuntimeError({BROKEN!r})\n\n\n{cls}.{method} = _broken\n")
+
+
+@pytest.mark.parametrize("block", sorted(BROKEN_GENERATORS))
+def test_failing_make_stops_before_signoff(project, block):
     copy, env, marker = project
-    break_inverter(copy)
-    r = run_natep(["signoff", "prims"], cwd=copy, env=env, timeout=120)
+    break_generator(copy, block)
+    r = run_natep(["signoff", block], cwd=copy, env=env, timeout=120)
+    print(f"natep signoff {block}:", r.stderr.strip().splitlines()[-1])
     assert r.returncode != 0
     assert BROKEN in r.stderr, "make failed for another reason than the broken generator:\n" + r.stderr
     assert not marker.exists(), "signoff ran although make failed"
     ours = [l for l in r.stderr.splitlines() if l.startswith("natep")]
     assert len(ours) == 1, f"natep printed {len(ours)} lines:\n{r.stderr}"
     assert r.stderr.splitlines()[-1] == ours[0], "the last line is not natep's own"
-    assert "prims" in ours[0], f"the line does not name the target: {ours[0]}"
+    assert block in ours[0], f"the line does not name the target: {ours[0]}"
     # Expect no file of the broken cells. Cells of the unbroken generators may stand
     # complete beside them, because make built them first.
-    left = [p for p in (copy / "build").rglob("inv_*") if p.is_file()] if (copy / "build").exists() else []
+    folder, pattern = BROKEN_GENERATORS[block][3:]
+    left = [p for p in (copy / folder).rglob(pattern) if p.is_file()] if (copy / folder).exists() else []
     assert left == [], f"files left by the failed build: {left}"
     # compare with make's own status
-    made = subprocess.run(["make", "prims"], cwd=copy, env=env, capture_output=True, text=True, timeout=120)
+    made = subprocess.run(["make", block], cwd=copy, env=env, capture_output=True, text=True, timeout=120)
     assert made.returncode != 0
     assert r.returncode == made.returncode
 
@@ -126,20 +138,3 @@ def test_bad_block_name_refused(project):
     assert len(r.stderr.splitlines()) == 1
     assert not marker.exists()
 
-
-def break_noc(copy: Path) -> None:
-    with open(copy / "natep" / "blocks" / "noc.py", "a") as f:
-        f.write(f"\n\ndef _broken(self):\n    raise RuntimeError({BROKEN!r})\n\n\nNoc.circuit = _broken\n")
-
-
-def test_broken_noc_generator_stops_before_signoff(project):
-    copy, env, marker = project
-    break_noc(copy)
-    r = run_natep(["signoff", "noc"], cwd=copy, env=env, timeout=120)
-    print("natep signoff noc:", r.stderr.strip().splitlines()[-1])
-    assert r.returncode != 0
-    assert BROKEN in r.stderr, "make failed for another reason than the broken generator:\n" + r.stderr
-    assert not marker.exists(), "signoff ran although make failed"
-    assert r.stderr.splitlines()[-1].startswith("natep signoff: make noc failed")
-    left = sorted(p.name for p in (copy / "build" / "noc").glob("*")) if (copy / "build" / "noc").exists() else []
-    assert left == [], f"files left by the failed build: {left}"

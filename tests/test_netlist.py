@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+from conftest import read_spice
 from natep import tech as techs
 from natep.circuit import Device, Instance, Subckt, from_dict
 from natep.netlist import plain
@@ -42,49 +43,8 @@ def hierarchy() -> Subckt:
     return top
 
 
-# SPICE reader apart from the netlister
-
-def parse_spice(text: str) -> dict:
-    """Return the ports, devices and instances of every subckt, by name."""
-    out: dict = {}
-    cur = None
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            assert cur is None, f"nested .subckt: {line}"
-            cur = {"ports": words[2:], "devices": {}, "instances": {}}
-            assert words[1] not in out, f"{words[1]} written twice"
-            out[words[1]] = cur
-            name = words[1]
-        elif head == ".ends":
-            assert cur is not None and (len(words) == 1 or words[1] == name), f"stray {line}"
-            cur = None
-        elif head.startswith("x"):
-            assert cur is not None, f"element outside a subckt: {line}"
-            pos = [w for w in words[1:] if "=" not in w]
-            params = {}
-            for w in words[1:]:
-                if "=" in w:
-                    k, v = w.split("=", 1)
-                    params[k] = float(v)
-            elem = words[0][1:]
-            if pos[-1].startswith("sky130_fd_pr__"):
-                cur["devices"][elem] = (pos[-1], tuple(pos[:-1]), params)
-            else:
-                assert not params, f"parameters on a subckt call: {line}"
-                cur["instances"][elem] = (pos[-1], tuple(pos[:-1]))
-        else:
-            raise AssertionError(f"unexpected line: {line}")
-    assert cur is None, "unterminated .subckt"
-    return out
-
-
 def expected(top: Subckt) -> dict:
-    """Return what parse_spice must give for top, from the Subckt objects."""
+    """Return what read_spice must give for top, from the Subckt objects."""
     out = {}
     for s in top.children() + [top]:
         devs = {}
@@ -161,7 +121,7 @@ def test_mult_equals_m_in_hierarchy():
 ], ids=["hierarchy", "inv_m2", "Inverter_f4", "Nand2", "Nand3"])
 def test_parse_back_matches_subckt(build):
     top = build()
-    assert parse_spice(plain.netlist(top, SKY)) == expected(top)
+    assert read_spice(plain.netlist(top, SKY)) == expected(top)
 
 
 def test_round_trip_through_dict():

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import run_bench_on_stand_ins
+from conftest import printed, run_bench_on_stand_ins, run_post
 from natep.measure import raw as rawfile
 from natep.measure.tran import (GREATEST, LEAST, UNITS, MeasureError, Window, crossings, edge_time, figures, integral,
                                 per_period, worst)
@@ -181,16 +180,7 @@ def hand_figures(run: Run) -> dict[str, float]:
 
 
 def post(folder: Path | None) -> subprocess.CompletedProcess:
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    print(f"running remeasure.py on {folder}")
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-
-
-def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return run_post(SCRIPT, folder, timeout=60)
 
 
 @pytest.fixture(scope="module")
