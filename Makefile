@@ -73,9 +73,10 @@ test: all
 	@status=0; $(MAKE) --no-print-directory -j -O signoffs || status=$$?; \
 	echo; echo "== signoff/pending: items not met yet =="; cat signoff/pending; exit $$status
 
+# A static pattern rule, because make finds no implicit rule for a phony target
 signoffs: $(addprefix signoff-,$(SIGNOFFS))
 
-signoff-%:
+$(addprefix signoff-,$(SIGNOFFS)): signoff-%:
 	signoff run signoff/$*.toml
 
 clean:

@@ -2,12 +2,14 @@
 
 from __future__ import annotations
 
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
+from natep.cli import known_configurations
 
 NEVER_COMMITTED = (".gds", ".raw", ".spef", ".ext")
 
@@ -57,3 +59,13 @@ def test_the_wildcard_check_catches_one(tmp_path):
 def test_missing_pending_fails(tmp_path):
     with pytest.raises(AssertionError):
         pending_keys(tmp_path)
+
+
+def test_make_test_runs_every_signoff():
+    # Ask make what the sign-off step would run, without running it
+    done = subprocess.run(["make", "-n", "signoffs"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    ran = sorted(re.findall(r"(?m)^signoff run (signoff/\w+\.toml)$", done.stdout))
+    configured = sorted(f"signoff/{name}.toml" for name in known_configurations(ROOT))
+    print("make signoffs runs:", ran)
+    assert ran == configured
