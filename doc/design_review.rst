@@ -73,7 +73,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - Budgets are kept in core-minutes with 50 minutes on 2 cores, tran and disable measure 3 periods, and the three sign-offs start together.
      - ``taskset -c 0,1 make test``, timed when the NOC's corners close and recorded in this row
-     - Open. Waits for the NOC layout.
+     - Open. Waits for the NOC layout. With the NOC on the schematic only, ``taskset -c 0,1 make test`` took 17 min 5 s at commit 27c2b1a (pytest 6 min 7 s, the two sign-offs side by side for the rest).
    * - DR11, jitter row failing at random
      - Fresh trnoise on every run and 24 periods leave a 15% standard error, so a true 2.5 ps prints above 3 ps in about one run in eleven.
      - medium

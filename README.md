@@ -37,17 +37,19 @@ is [doc/design_review.rst](doc/design_review.rst).
 | `make` | creates `.venv` and `.venv-hdl21` when they are absent, then builds every GDS and netlist into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/prims.toml` and `signoff run signoff/noc.toml` side by side, then prints `signoff/pending` |
 
-Times measured at commit 796ec9b, with the venv already made:
+Times measured at commit 27c2b1a in a fresh clone, with both venvs already made:
 
 | command | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `make` from an empty `build/` | 1.6 s | not measured |
-| `make test` | 2 min 8 s | 3 min 4 s |
-| `signoff run signoff/prims.toml` alone | 45 s | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venv made from PyPI | 2 min 21 s | not measured |
+| `make` from an empty `build/` | 23 s | not measured |
+| `make test` | 9 min 51 s | 17 min 5 s |
+| `signoff run signoff/noc.toml` alone (commit b6e48bd) | 3 min 18 s | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 11 min 39 s | not measured |
 
-The flop and sync benches take most of the time: pytest runs them on the kit's
-devices, one at a time, and the sign-off runs them at three corners.
+pytest takes about 6 minutes of that, one test at a time. `make` starts the Hdl21
+venv once per cell (it took 1.6 s with the plain netlister, at commit 796ec9b). The
+longest single runs of the NOC's sign-off are its three en_step runs, 2 to 3 minutes
+each.
 
 ## Building one primitive
 
