@@ -264,12 +264,14 @@ def test_missing_raw_is_refused(tmp_path):
 
 # Figures against the hand values and ngspice's meas
 
+def periods_of(run) -> dict[str, list[float]]:
+    return per_period(rawfile.read(run.folder / "tran.raw"), Window(T_START * 1e-9, PERIOD * 1e-9, 3, VDD))
+
+
 @pytest.mark.parametrize("order", ["forward", "reverse"])
 def test_each_period_matches_hand_values(runs, order):
     run = runs[order]
-    raw = rawfile.read(run.folder / "tran.raw")
-    mine = per_period(raw, Window(T_START * 1e-9, PERIOD * 1e-9, 3, VDD))
-    for name, values in mine.items():
+    for name, values in periods_of(run).items():
         print(f"{order} {name}: numpy {np.round(values, 6)}, hand {np.round(run.hand[name], 6)}")
         assert values == pytest.approx(run.hand[name], rel=1e-6, abs=1e-6), name
 
@@ -277,9 +279,7 @@ def test_each_period_matches_hand_values(runs, order):
 @pytest.mark.parametrize("order", ["forward", "reverse"])
 def test_each_period_matches_ngspice_meas(runs, order):
     run = runs[order]
-    raw = rawfile.read(run.folder / "tran.raw")
-    mine = per_period(raw, Window(T_START * 1e-9, PERIOD * 1e-9, 3, VDD))
-    for name, values in mine.items():
+    for name, values in periods_of(run).items():
         print(f"{order} {name}: numpy {np.round(values, 6)}, ngspice {run.ngspice[name]}")
         # ngspice's echo keeps 6 significant digits
         assert values == pytest.approx(run.ngspice[name], rel=2e-5, abs=1e-5), name
