@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from natep import netlist
+
 EXIT_USAGE = 2
 
 
@@ -68,8 +70,6 @@ def _cell(args):
 
 
 def _netlister(mode: str):
-    from natep import netlist
-
     try:
         return netlist.choose(mode)
     except netlist.NetlisterError as e:
@@ -179,7 +179,7 @@ def parser() -> argparse.ArgumentParser:
     def common(k):
         k.add_argument("--name", default=None, help="cell name (default: the kind)")
         k.add_argument("--kit", default="sky130", help="process kit (default sky130)")
-        k.add_argument("--netlister", choices=("hdl21", "plain", "auto"), default="auto",
+        k.add_argument("--netlister", choices=netlist.MODES, default="auto",
                        help="SPICE writer; auto takes plain when Hdl21 cannot run, and says so (default auto)")
         k.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder; its parent must exist")
 
