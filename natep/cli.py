@@ -31,16 +31,14 @@ def _one_line(e: BaseException) -> str:
 
 
 def _out_dir(path: str) -> Path:
-    """Refuse an output folder that cannot be written, before anything is made."""
+    """Refuse an output folder that cannot be made or written, before anything is drawn."""
+    from natep.prim.cell import check_folder
+
     out = Path(path)
-    if out.exists() and not out.is_dir():
-        raise Usage(f"-o {path} is not a folder")
-    parent = out.absolute().parent
-    if not parent.is_dir():
-        raise Usage(f"-o {path}: its parent folder {parent} does not exist")
-    target = out if out.is_dir() else parent
-    if not os.access(target, os.W_OK | os.X_OK):
-        raise Usage(f"-o {path}: {target} is not writable")
+    try:
+        check_folder(out)
+    except OSError as e:
+        raise Usage(f"-o {path}: {_one_line(e)}") from None
     return out
 
 
@@ -80,18 +78,12 @@ def _write(cell, args) -> int:
     """Write the cell's three files into -o, or refuse in one line with nothing written."""
     out = _out_dir(args.out)
     chosen = _netlister(args.netlister)
-    existed = out.exists()
     try:
         files = cell.write(str(out), chosen)
-    except BaseException as e:
-        # remove the folder that Cell.write made, if it stayed empty
-        if not existed and out.is_dir() and not any(out.iterdir()):
-            out.rmdir()
-        if isinstance(e, OSError):
-            raise Usage(f"-o {args.out}: {_one_line(e)}") from None
-        if isinstance(e, ValueError):
-            raise Usage(f"cannot draw {cell.name}: {_one_line(e)}") from None
-        raise
+    except OSError as e:
+        raise Usage(f"-o {args.out}: {_one_line(e)}") from None
+    except ValueError as e:
+        raise Usage(f"cannot draw {cell.name}: {_one_line(e)}") from None
     for f in files:
         print(f"wrote {f}")
     print(f"netlister: {chosen.label}")
@@ -181,7 +173,7 @@ def parser() -> argparse.ArgumentParser:
         k.add_argument("--kit", default="sky130", help="process kit (default sky130)")
         k.add_argument("--netlister", choices=netlist.MODES, default="auto",
                        help="SPICE writer; auto takes plain when Hdl21 cannot run, and says so (default auto)")
-        k.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder; its parent must exist")
+        k.add_argument("-o", "--out", required=True, metavar="DIR", help="output folder, made with its parents where absent")
 
     # gates: every size defaults to the unit cell's
     inv = kinds.add_parser("inv", help="inverter (default: the unit cell inv_1)")

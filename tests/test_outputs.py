@@ -24,15 +24,66 @@ def refused(r, tmp_path, left: list[str]):
     assert tree(tmp_path) == left, "the run left files behind"
 
 
-def test_missing_parent_cli(tmp_path):
-    r = run_natep(INV_ARGS + ["-o", str(tmp_path / "no" / "such" / "out")], cwd=tmp_path)
-    refused(r, tmp_path, [])
-    assert "does not exist" in r.stderr
+NOC_ARGS = ["block", "noc", "--fclk", "20e6", "--cload", "1p", "--delay-stages", "4"]
 
 
-def test_missing_parent_write(tmp_path):
+# Missing parent folders
+
+def test_user_line_makes_build_folder(tmp_path):
+    """Run the user's NOC line from a folder without build/."""
+    r = run_natep(NOC_ARGS + ["-o", "build/noc", "--netlister", "plain"], cwd=tmp_path)
+    print(r.stdout.strip())
+    assert r.returncode == 0, r.stderr
+    assert tree(tmp_path) == ["build", "build/noc", "build/noc/noc.gds", "build/noc/noc.json", "build/noc/noc.spice"]
+
+
+def test_missing_parents_made_cli(tmp_path):
+    out = tmp_path / "new" / "deeper" / "noc"
+    r = run_natep(NOC_ARGS + ["-o", str(out), "--netlister", "plain"], cwd=tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert tree(out) == ["noc.gds", "noc.json", "noc.spice"]
+
+
+def test_missing_parents_made_write(tmp_path):
+    Inverter().write(str(tmp_path / "no" / "out"))
+    assert tree(tmp_path) == ["no", "no/out", "no/out/inv.gds", "no/out/inv.json", "no/out/inv.spice"]
+
+
+def test_file_in_the_way_cli(tmp_path):
+    (tmp_path / "afile").write_text("keep me\n")
+    r = run_natep(INV_ARGS + ["-o", str(tmp_path / "afile" / "new" / "out")], cwd=tmp_path)
+    refused(r, tmp_path, ["afile"])
+    assert "not a folder" in r.stderr
+    assert (tmp_path / "afile").read_text() == "keep me\n"
+
+
+def test_file_in_the_way_write(tmp_path):
+    (tmp_path / "afile").write_text("keep me\n")
     with pytest.raises(OSError):
-        Inverter().write(str(tmp_path / "no" / "out"))
+        Nand().write(str(tmp_path / "afile" / "out"))
+    assert tree(tmp_path) == ["afile"]
+
+
+def test_folder_that_cannot_be_made_cli(tmp_path):
+    """Refuse an -o under /sys, where mkdir fails even for root, who passes every access test."""
+    out = Path("/sys/natep_test_out/new/out")
+    r = run_natep(INV_ARGS + ["-o", str(out)], cwd=tmp_path)
+    print(r.stderr.strip())
+    refused(r, tmp_path, [])
+    assert not Path("/sys/natep_test_out").exists()
+
+
+def test_failure_in_new_parents_leaves_no_folder(tmp_path, monkeypatch):
+    """Fail the GDS write and expect the parents made for it gone too."""
+    import natep.prim.cell as cell
+
+    def full(layout, path):
+        Path(path).write_text("half")
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(cell, "write_gds", full)
+    with pytest.raises(OSError):
+        Inverter().write(str(tmp_path / "a" / "b" / "out"))
     assert tree(tmp_path) == []
 
 

@@ -93,19 +93,14 @@ class Cell:
         return netlister.netlist(self.circuit(), self.tech)
 
     def write(self, outdir: str, netlister=None) -> list[Path]:
-        """Write NAME.gds, NAME.spice and NAME.json into outdir, made if absent.
+        """Write NAME.gds, NAME.spice and NAME.json into outdir, made with its parents if absent.
 
         netlister is one of natep.netlist.choose(); the plain netlister when None.
-        A missing parent or an unwritable folder raises OSError before any
-        output is written.
+        A folder that cannot be made or written raises OSError, and a failure leaves
+        no file and none of the folders that this call made.
         """
-        # Check the folder
         out = Path(outdir)
-        if not out.parent.is_dir():
-            raise OSError(f"the parent of {out} does not exist")
-        out.mkdir(exist_ok=True)
-        if not os.access(out, os.W_OK):
-            raise OSError(f"{out} is not writable")
+        check_folder(out)
 
         # Draw and netlist before writing
         ly, d = self.layout()
@@ -115,10 +110,12 @@ class Cell:
             ".json": json.dumps(self.record(label, drawer=d), indent=1, sort_keys=True) + "\n",
         }
 
-        # Write under temporary names, then rename
+        # Make the folder, then write under temporary names and rename
+        made = [f for f in (out, *out.parents) if not f.exists()]
         finals = [out / f"{self.name}{ext}" for ext in (".gds", ".spice", ".json")]
         temps = [f.with_name(f".{f.name}.tmp{os.getpid()}") for f in finals]
         try:
+            out.mkdir(parents=True, exist_ok=True)
             write_gds(ly, str(temps[0]))
             for t, ext in zip(temps[1:], (".spice", ".json")):
                 t.write_text(texts[ext])
@@ -128,9 +125,26 @@ class Cell:
                 f.unlink(missing_ok=True)
             for t, f in zip(temps, finals):
                 os.replace(t, f)
-        finally:
-            # Remove any temporary file left
+        except BaseException:
+            # Remove any temporary file left, then the folders made here
             for t in temps:
-                if t.exists():
-                    t.unlink()
+                t.unlink(missing_ok=True)
+            remove_made(made)
+            raise
         return finals
+
+
+def check_folder(out: Path) -> None:
+    """Raise OSError where out, or the first of its parents that exists, is no writable folder."""
+    base = next(f for f in (out, *out.absolute().parents) if f.exists())
+    if not base.is_dir():
+        raise OSError(f"{base} is a file, not a folder")
+    if not os.access(base, os.W_OK | os.X_OK):
+        raise OSError(f"{base} is not writable")
+
+
+def remove_made(made: list[Path]) -> None:
+    """Remove the folders of made, deepest first, that exist and hold nothing."""
+    for f in made:
+        if f.is_dir() and not any(f.iterdir()):
+            f.rmdir()
