@@ -37,22 +37,46 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install -e '.[test]'
 	touch $@
 
-# Hdl21 pins pydantic 2.6, so it gets a venv of its own. Remove any old venv first
-# and stamp only after the import works, so that a half-made venv is made again.
-HDL21_VENV  := .venv-hdl21
-HDL21_STAMP := $(HDL21_VENV)/.stamp
+# Hdl21 7.0.0 pins pydantic 2.6 and needs Python 3.12 or older, so it gets a venv of its
+# own. HDL21_PYTHON is the first of python3, python3.12 and python3.11 that runs as 3.11 or
+# 3.12 (natep needs 3.11), else python3, and can be set on the make line.
+HDL21_VENV     := .venv-hdl21
+HDL21_STAMP    := $(HDL21_VENV)/.stamp
+HDL21_REASON   := $(HDL21_VENV)/reason
+HDL21_VERSIONS := 3.11 3.12
+HDL21_RELEASE  := 7.0.0
+hdl21_runs = $(filter $(HDL21_VERSIONS),$(shell $(1) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null))
+HDL21_PYTHON ?= $(or $(firstword $(foreach python,python3 python3.12 python3.11,$(if $(call hdl21_runs,$(python)),$(python)))),python3)
+
+# Remove any old venv first and stamp only after the import works, so that a half-made
+# venv is made again. Where the venv cannot be made, leave no stamp, so that the next make
+# tries again, and leave the reason where natep reads it, so that the cells record it.
+# pip lists every version that it ignored for the Python, and only the release wanted is kept.
 $(HDL21_STAMP):
 	rm -rf $(HDL21_VENV)
-	python3 -m venv $(HDL21_VENV)
-	$(HDL21_VENV)/bin/pip install hdl21==7.0.0 sky130-hdl21==7.0.0
-	$(HDL21_VENV)/bin/python -c "import hdl21, sky130_hdl21"
-	touch $@
+	@python='$(HDL21_PYTHON)'; errors=$$(mktemp); \
+	if ! command -v "$$python" >/dev/null; then \
+	    echo "not found" >$$errors; \
+	elif "$$python" -m venv $(HDL21_VENV) >>$$errors 2>&1 \
+	        && $(HDL21_VENV)/bin/pip install hdl21==$(HDL21_RELEASE) sky130-hdl21==$(HDL21_RELEASE) 2>>$$errors \
+	        && $(HDL21_VENV)/bin/python -c "import hdl21, sky130_hdl21" 2>>$$errors; then \
+	    cat $$errors >&2; rm -f $$errors; touch $@; exit 0; \
+	fi; \
+	reason=$$( { grep -i -m1 'different python' $$errors; grep '^ERROR' $$errors | tail -n1; \
+	             grep . $$errors | tail -n1; echo 'no message'; } | head -n1 \
+	           | sed 's/version: .*\($(HDL21_RELEASE) Requires-Python[^;]*\).*/version: \1/'); \
+	rm -rf $$errors $(HDL21_VENV); mkdir -p $(HDL21_VENV); \
+	echo "HDL21_PYTHON=$$python: $$reason" >$(HDL21_REASON); \
+	echo "$(HDL21_VENV) not made, so the cells use the plain netlister: $$(cat $(HDL21_REASON))" >&2
+
+# hdl21 once the venv is stamped, which never falls back, and auto while it is not
+NETLISTER = $(shell test -f $(HDL21_STAMP) && echo hdl21 || echo auto)
 
 # one natep run writes all three files (grouped target)
 define CELL
 build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json &: $(STAMP) $(HDL21_STAMP) $(SRC)
 	mkdir -p build/prims
-	$(NATEP) prim $(ARGS_$(1)) --name $(1) --netlister hdl21 -o build/prims/$(1)
+	$(NATEP) prim $(ARGS_$(1)) --name $(1) --netlister $$(NETLISTER) -o build/prims/$(1)
 endef
 $(foreach c,$(PRIMS),$(eval $(call CELL,$(c))))
 
@@ -60,7 +84,7 @@ noc: build/noc/noc.gds build/noc/noc.spice build/noc/noc.json
 
 build/noc/noc.gds build/noc/noc.spice build/noc/noc.json &: $(STAMP) $(HDL21_STAMP) $(SRC)
 	mkdir -p build
-	$(NATEP) block $(NOC_ARGS) --netlister hdl21 -o build/noc
+	$(NATEP) block $(NOC_ARGS) --netlister $(NETLISTER) -o build/noc
 
 # sign-offs run together, each one's output kept in one piece
 SIGNOFFS := prims noc

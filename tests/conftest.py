@@ -28,6 +28,15 @@ def makefile_cells() -> dict[str, list[str]]:
     return cells
 
 
+def make_variable(name: str, *assignments: str, cwd: Path = ROOT, env: dict | None = None) -> str:
+    """Return the value that make gives a variable of the Makefile, building nothing."""
+    done = subprocess.run(["make", "-s", "--no-print-directory", f"--eval=print-variable: ; @echo $({name})",
+                           *assignments, "print-variable"], cwd=cwd, env=env, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
 def natep_env(pythonpath: Path = ROOT, **extra) -> dict[str, str]:
     env = dict(os.environ)
     # Put the natep under test ahead of any installed copy

@@ -47,9 +47,16 @@ def noc_circuit() -> Subckt:
 @pytest.fixture(scope="module")
 def netlister():
     """Return the hdl21 netlister, which fails every test that uses it when the venv cannot run."""
-    chosen = choose("hdl21")
-    print(f"netlister: {chosen.label}")
-    return chosen
+    try:
+        chosen = choose("hdl21")
+    except NetlisterError as error:
+        cause = str(error)
+    else:
+        print(f"netlister: {chosen.label}")
+        return chosen
+
+    # Fail outside the except clause, so that pytest prints the one line alone
+    pytest.fail(f"Hdl21 cannot run: {cause}", pytrace=False)
 
 
 def summary(parsed: dict) -> str:
@@ -173,7 +180,7 @@ GARBLED = {
 
 
 @pytest.mark.parametrize("case", list(GARBLED))
-def test_emit_refuses_garbled_input(case):
+def test_emit_refuses_garbled_input(case, netlister):
     run = run_emit(GARBLED[case])
     print(f"{case}: status {run.returncode}, {run.stderr.strip()}")
     assert run.returncode != 0
@@ -181,12 +188,12 @@ def test_emit_refuses_garbled_input(case):
     assert run.stdout == ""
 
 
-def test_emit_refuses_arguments():
+def test_emit_refuses_arguments(netlister):
     run = run_emit("", "--spice")
     assert run.returncode != 0 and len(run.stderr.splitlines()) == 1, run.stderr
 
 
-def test_emit_takes_good_input():
+def test_emit_takes_good_input(netlister):
     run = run_emit(makefile_cell("inv_1").circuit().to_json())
     assert run.returncode == 0, run.stderr
     assert run.stdout.startswith(f"* inv_1: written by natep.netlist.hdl21 through {LABEL}\n")

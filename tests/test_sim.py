@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, run_natep
+from conftest import ROOT, make_variable, run_natep
 from natep.sim import command, deck, report
 from natep.sim.config import SimError
 from natep.sim.run import Job, Row, parse
@@ -188,7 +188,10 @@ def noc_copy(tmp_path_factory) -> Path:
 
     print(f"making build/noc/noc.spice in {copy}", flush=True)
     (copy / "build").mkdir()
-    made = run_natep(["block", *noc_args, *shlex.split(recipe[1]), "-o", "build/noc"], cwd=copy, timeout=300)
+    # Give a make variable in the recipe, such as the netlister, the value that make gives it
+    options = [make_variable(word[2:-1]) if re.fullmatch(r"\$\(\w+\)", word) else word
+               for word in shlex.split(recipe[1])]
+    made = run_natep(["block", *noc_args, *options, "-o", "build/noc"], cwd=copy, timeout=300)
     assert made.returncode == 0, made.stderr
     return copy
 

@@ -15,6 +15,9 @@ NATEP_ROOT = Path(natep.__file__).resolve().parents[1]
 DEFAULT_VENV = NATEP_ROOT / ".venv-hdl21"
 VENV_VARIABLE = "NATEP_HDL21_VENV"
 
+# make leaves this file in place of a venv that it could not make, with the reason in one line
+REASON_FILE = "reason"
+
 # The emitter takes about 1 s for a cell, so this limit only stops a hung one.
 TIMEOUT_S = 300
 
@@ -27,7 +30,7 @@ def _run(args: list[str], stdin: str = "") -> str:
     """Run the emitter in the venv and return its output, raising NetlisterError on any failure."""
     python = venv() / "bin" / "python"
     if not python.exists():
-        raise NetlisterError(f"no Hdl21 venv at {venv()} (make it with make .venv-hdl21/.stamp)")
+        raise NetlisterError(_missing_reason())
 
     # Give the emitter this natep alone. It starts in NATEP_ROOT too, because python -m puts
     # its folder ahead of PYTHONPATH, where another natep could stand.
@@ -48,6 +51,17 @@ def _run(args: list[str], stdin: str = "") -> str:
     if not run.stdout.strip():
         raise NetlisterError("the Hdl21 emitter wrote nothing")
     return run.stdout
+
+
+def _missing_reason() -> str:
+    """Return why the venv has no python, from make's reason file where it left one."""
+    try:
+        lines = (venv() / REASON_FILE).read_text(errors="replace").splitlines()
+    except OSError:
+        lines = []
+    if lines and lines[0].strip():
+        return lines[0].strip()
+    return f"no Hdl21 venv at {venv()} (make it with make .venv-hdl21/.stamp)"
 
 
 def versions() -> str:
