@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the Design review of the NATEP plan (DR1 to DR13, and DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser) and case 1 of the second review of the plan has one row below.
+Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, and DR20 from its Third review) and case 1 of the second review of the plan has one row below.
 A finding stays open until the test or run that covers it exists and passes.
 
 .. list-table::
@@ -21,11 +21,11 @@ A finding stays open until the test or run that covers it exists and passes.
      - ``signoff run signoff/prims.toml`` measuring logic_levels, pair_offset_layout, pair_offset_sigma and mirror_ratio_error, with ``tests/test_logic_bench.py::test_every_logic_cell_of_prims_is_benched``
      - Partly closed. logic_levels is measured and met at tt, ss and ff. The pair and mirror benches wait for the analog primitives.
    * - DR2, delay fault aimed at the wrong gap
-     - A short inverter in the CLK side's chain moves only the CLKB-to-CLK gap, so the row it named still passed, and an ff margin padded past one stage's delay would hide the fault anyway.
+     - A short inverter in the CLK side's chain moves only the CLKB-to-CLK gap, so the row it named still passed, and an ff margin padded past one stage's delay could hide the fault.
      - high
-     - The fault shortens a CLKB-side chain inverter and must fail spec:gap_clk_clkb. The ff margin covers 4 sigma of mismatch plus 0.1 ns for extraction and no more. A fault that still escapes stays a listed miss.
+     - The fault shortens a CLKB-side chain inverter and must fail spec:gap_clk_clkb. The patched schematic is run at ff -40 C on every new chain and its loss recorded. The ff margin is set for the design alone (DR20), and a fault that escapes it stays a listed miss.
      - The patched schematic run at ff -40 C with its loss of gap recorded, and the ``[[fault]]`` of ``tests/faults/delay_min_l.patch`` caught in ``signoff run signoff/noc.toml``
-     - Partly closed. On the schematic at ff -40 C the patch cuts gap_clk_clkb from 1.699 ns to 1.027 ns and leaves gap_clkb_clk at 1.700 ns (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0`` on a patched copy at commit b6e48bd). The ff margin is 0.199 ns against 4 sigma (about 21 ps) plus 0.1 ns. The ``[[fault]]`` entry waits for the NOC layout.
+     - Partly closed. On the chain of L = 1.15 um the patch cuts gap_clk_clkb at ff -40 C from 1.891 ns to 1.133 ns (a loss of 0.759 ns) and leaves gap_clkb_clk at 1.892 ns, so the row catches it (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40`` on a patched copy of commit e342b10). The ``[[fault]]`` entry waits for the NOC layout.
    * - DR3, a ring adds a second body port
      - Ringing a pair that already has a ring gives two p+ rings on one substrate, which Magic extracts as one net against two schematic ports, so LVS fails.
      - medium
@@ -54,8 +54,8 @@ A finding stays open until the test or run that covers it exists and passes.
      - An interrupted install leaves a venv without hdl21 that is never rebuilt, every build falls back to the plain netlister, and the equivalence test compares plain with plain.
      - medium
      - ``--netlister hdl21|plain|auto``, where only auto falls back and says so. The venv's stamp is written only after hdl21 and sky130_hdl21 import. The equivalence test runs hdl21 against plain and fails when Hdl21 cannot run.
-     - ``tests/test_hdl21.py::test_same_circuit_as_plain`` (every cell of the Makefile and the NOC, hdl21 against plain, parsed back), ``::test_cli_hdl21_broken_venv``, ``::test_cli_auto_broken_venv_writes_plain`` and ``::test_broken_venv``
-     - Closed. The equivalence test errors, never skips, when the venv cannot run. ``make`` builds every cell with ``--netlister hdl21``.
+     - ``tests/test_hdl21.py::test_same_circuit_as_plain`` (every cell of the Makefile and the NOC, hdl21 against plain, parsed back), ``::test_cli_hdl21_broken_venv``, ``::test_cli_auto_broken_venv_writes_plain`` and ``::test_broken_venv``, and ``tests/test_make_hdl21.py``
+     - Closed. The equivalence tests fail, never skip, with the one line ``Hdl21 cannot run: REASON`` when the venv cannot run. Once the venv is stamped, ``make`` builds every cell with ``--netlister hdl21``, which never falls back. Where the venv cannot be made (Python 3.13 only, say), ``make`` removes it, writes no stamp and builds with ``--netlister auto``, so every JSON records ``plain (hdl21 unavailable: REASON)`` with the install's own cause (``tests/test_make_hdl21.py::test_make_falls_back_to_plain``, ``::test_stamped_venv_that_breaks_stops_make``).
    * - DR8, sign-off of a stale build
      - After a failed make, ``natep signoff`` went on to sign off the last good GDS, and a crash between two writes could leave a new GDS beside an old netlist.
      - high
@@ -97,7 +97,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - EN reaches the NANDs only through a two-flop synchroniser clocked by CLKINB rising (moved from CLKIN by DR14) and cleared at once while EN is low.
      - ``en_step`` with its placed cases (row gap_en_step, pending as noc:spec:gap_en_step), and its deliberate-bug patch with EN straight to the NANDs, run at ff -40 C, which must fail it
-     - Partly closed. gap_en_step is met on the schematic at tt, ss and ff (least 1.698 ns, at ff) and waits for the layout. With ``tests/faults/en_direct.patch`` en_step at ff gives 7 runts, so runts_en_step fails, while its least gap (1.697 ns) still meets gap_en_step at ff. That run was made outside CI on a patched copy.
+     - Partly closed. gap_en_step is met on the schematic at tt, ss and ff (least 1.891 ns, at ff, commit e342b10) and waits for the layout. With ``tests/faults/en_direct.patch`` en_step at ff gives 7 runts, so runts_en_step fails, while its least gap (1.881 ns) still meets gap_en_step at ff. That run was made outside CI on a patched copy of commit e342b10.
    * - DR14, synchroniser on CLKIN races the input inverter
      - Where the flop's clock-to-Q delay is shorter than the input inverter's delay, the CLKB side sees ENS high while the old CLKINB is still high and sends a runt down its chain.
      - high
@@ -109,7 +109,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - Rises are placed 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge, on a CLKINB edge and mid-phase. A runt is any pulse above 10% of VDD that lasts under 10 ns or never reaches 90%.
      - Rows gap_en_step and runts_en_step, and the deliberate-bug patch run at ff -40 C, which must fail en_step
-     - Partly closed. The placed cases are checked against the deck (``tests/test_en_step.py::test_rise_before_clkin_edge`` and the tests after it). The patch run fails runts_en_step at ff with 7 runts. The hazard window seen is 1.2 to 2.0 ns before an edge at ff, not 0.3 to 1.5 ns, probably because this chain (L = 1.09 um) is slower than the plan's spike (L = 1.0 um). Both rows wait for the layout.
+     - Partly closed. The placed cases are checked against the deck (``tests/test_en_step.py::test_rise_before_clkin_edge`` and the tests after it). The patch run fails runts_en_step at ff with 7 runts, on the chain of L = 1.09 um and again on that of L = 1.15 um (commit e342b10). The hazard window seen is 1.2 to 2.0 ns before an edge at ff, not 0.3 to 1.5 ns, probably because these chains are slower than the plan's spike (L = 1.0 um). Both rows wait for the layout.
    * - DR16, ``en_step`` missing from the CI budget
      - A uniform grid fine enough to see the hazard costs about 100 core-minutes over nine corner and temperature pairs and takes CI on 2 cores past 60 minutes.
      - low
@@ -133,10 +133,16 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - Blocks without a kit passive run only the transistor crossings (ss -40 C, ff 125 C at 1.6 V) and their datasheets say why. The NOC's crossing bench is tran.
      - ``signoff/prims-crossings.toml`` run with ``signoff sim`` and its note in ``doc/prims.md``, and for the NOC ``signoff/noc-crossings.toml`` and the NOC datasheet's crossing table
-     - Partly closed. The cells' crossings and their note exist. ``signoff/noc-crossings.toml`` and the crossing table of ``doc/noc.md`` hold the NOC's schematic figures at commit b6e48bd. The extracted crossings wait for the layout.
+     - Partly closed. The cells' crossings and their note exist. ``signoff/noc-crossings.toml`` and the crossing table of ``doc/noc.md`` hold the NOC's schematic figures at commit e342b10, every row met at both crossings. The extracted crossings wait for the layout.
    * - EN review, ``m`` on kit subcircuit devices
      - The kit's nfet_01v8 and pfet_01v8 are subcircuits, so a device's m holds only while ngspice honours m on an instance line, and a change of kit or simulator could drop it unseen.
      - high
      - Kit devices keep m with mult equal to it, and the drain current is compared in ngspice.
      - ``tests/test_multiplier.py::test_m4_equals_the_current_seen``, ``::test_m4_equals_four_repeated_instances`` and ``::test_one_device``, which compare one device at m = 4 and mult = 4 (1.902 mA at tt) with four repeated instances and with one device (0.476 mA), within 1%
      - Closed.
+   * - DR20, ff gap margin capped for the delay fault
+     - DR2's first fix capped the ff margin at 4 sigma of mismatch plus 0.1 ns so that the fault stays caught, which left the schematic's ff -40 C gap at 1.699 ns and the least of 120 mismatch samples at 1.651 ns before any wiring was added.
+     - high
+     - The cap is withdrawn. The chain is centred so that after extraction every mismatch sample at ff -40 C stays at 1.725 ns or more (15% over the limit), about 1.9 ns on the schematic, traded only against duty, edges, current and jitter. The chain's L went from 1.09 um to 1.15 um.
+     - The sign-off's gap rows at ff -40 C and ``natep sim noc --corners ff --temps -40 --mc 40 --seed 11`` on the schematic, and the same on the extracted netlist
+     - Partly closed. At commit e342b10 ``signoff run signoff/noc.toml`` gives 1.891 and 1.892 ns at ff -40 C on the schematic, and the 40-sample ``natep sim`` gives a least sample of 1.841 ns (CLK to CLKB) and 1.849 ns (CLKB to CLK), with a sigma of 22 ps. The extracted run waits for the NOC layout.

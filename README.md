@@ -19,7 +19,7 @@ the supply is invalid.
 | pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
 | NOC (`natep block noc`) | schematic with the tran, disable and en_step benches; every binding row is met on the schematic at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples; the layout is a stub, so the rows wait for it in signoff/pending; the jitter rows wait for their bench |
 | BMON | not built (signoff/pending) |
-| Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it |
+| Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 
 The datasheet of the cells is [doc/prims.md](doc/prims.md), that of the NOC
 [doc/noc.md](doc/noc.md). It gives each cell's
@@ -63,7 +63,7 @@ each.
 Each command writes `DIR/NAME.gds`, `DIR/NAME.spice` and `DIR/NAME.json`.
 `NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2`, `nand3`, `flop` or `sync2`).
 The JSON holds the parameters, the ports, the bounding box in um and the netlister that ran.
-Sizes are in um, and the parent of `DIR` must exist.
+Sizes are in um. `DIR` and any missing parent folders are made, so `-o build/noc` works in a folder without `build/`.
 
 When you give no sizes, `natep prim inv` and `natep prim nand` build the unit cells
 of the datasheet: `natep prim inv -o build/inv` gives inv_1, `natep prim nand -o
@@ -134,6 +134,16 @@ by `mult` and LVS multiplies by `m`. `make .venv-hdl21/.stamp` makes the venv, a
 its stamp is written only after `import hdl21, sky130_hdl21` works. Set
 `NATEP_HDL21_VENV` to use a venv elsewhere.
 
+Hdl21 7.0.0 needs Python 3.12 or older, so `make` makes the venv with the first of
+`python3`, `python3.12` and `python3.11` that is 3.11 or 3.12, or with the interpreter
+that you give as `make HDL21_PYTHON=/usr/bin/python3.12`. Where the venv cannot be made,
+`make` removes it, leaves the reason in `.venv-hdl21/reason` and prints it in one line
+(`.venv-hdl21 not made, so the cells use the plain netlister: REASON`). It then builds
+every cell with `--netlister auto`, so every JSON records
+`netlister: plain (hdl21 unavailable: REASON)`, and the next `make` tries the venv again.
+Once the venv is stamped, `make` builds with `--netlister hdl21`, which never falls
+back, so a stamped venv that stops working stops `make`.
+
 ## Characterising a block
 
     natep sim noc --corners tt,ss,ff --temps -40,27,125 --mc 40 --seed 11
@@ -147,11 +157,11 @@ characterisation and judges nothing. [doc/sim.md](doc/sim.md) gives the options 
 the outputs.
 
 The line above makes 720 runs of the tran and disable benches, about 116 core-minutes
-by its own estimate. With `--jobs 2` it took 58.8 minutes and 110.7 core-minutes (the
-natep sim of commit b8c8460 on the schematic of commit 6031fb6). Its six processes
-each take 15 to 23 minutes, so on six cores or more it should take about 23 minutes,
-which was not measured. The en_step bench is not run by `natep sim`, because its
-figures come from a post script.
+by its own estimate. On 8 cores it took 21.1 minutes and 109.0 core-minutes at commit
+e342b10, limited by the longest of its six processes, while other runs shared the
+machine. With `--jobs 2` it took 58.8 minutes and 110.7 core-minutes (the natep sim of
+commit b8c8460 on the schematic of commit 6031fb6). The en_step bench is not run by
+`natep sim`, because its figures come from a post script.
 
 ## Signing off
 
@@ -179,9 +189,14 @@ gives the corner names and the figures.
 | Python | 3.11 | natep itself; `make` creates `.venv` with `python3 -m venv` |
 | KLayout's Python module | from PyPI (`klayout`), installed into `.venv` by `make` | drawing and writing GDS |
 | numpy, matplotlib | from PyPI, installed into `.venv` by `make` | re-measuring waveforms, `natep sim` plots |
-| Hdl21, sky130-hdl21 | 7.0.0 each, from PyPI, installed into `.venv-hdl21` by `make` | the Hdl21 netlister |
+| Hdl21, sky130-hdl21 | 7.0.0 each, from PyPI, installed into `.venv-hdl21` by `make` under Python 3.11 or 3.12 | the Hdl21 netlister |
 | ngspice | 45 | testbenches |
 | Magic | 8.3 (seen: 8.3.629) | DRC and extraction |
 | Netgen | 1.5 (seen: 1.5.321) | LVS |
 | sky130A PDK | under `$PDK_ROOT` (default `/opt/pdk`) | layers, rules and models |
 | `signoff` | the machine's sign-off command | `signoff run signoff/NAME.toml` |
+
+On a machine whose `python3` is 3.13 (Debian 13) and that has no Python 3.11 or 3.12,
+`make` builds every GDS and netlist with the plain netlister, and `make test` fails in
+the Hdl21 equivalence tests, each with the line `Hdl21 cannot run: REASON`. Install
+Python 3.12 or 3.11, or give one as `HDL21_PYTHON`, to run them.
