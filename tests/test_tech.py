@@ -16,15 +16,17 @@ DECKS = [LIBS / "klayout" / "drc" / "sky130A_mr.drc", LIBS / "klayout" / "drc" /
 # Kit aliases of our rule names
 ALIASES = {
     "ct.1": ["ct.1_a"],
+    "via3.1": ["via3.1_a"],
     "nsd.1": ["nsdm.1"],
     "nsd.2": ["nsdm.2"],
     "licon.9+psd.5a": ["licon.9 + psdm.5a"],
 }
 # Layers defined in the KLayout deck
 DECK_LAYERS = {"diff": "diff", "tap": "tap", "nwell": "nwell", "poly": "poly", "licon": "licon",
-               "npc": "npc", "nsdm": "nsdm", "psdm": "psdm", "li": "li", "mcon": "mcon", "via": "via", "via2": "via2"}
+               "npc": "npc", "nsdm": "nsdm", "psdm": "psdm", "li": "li", "mcon": "mcon", "via": "via", "via2": "via2",
+               "via3": "via3"}
 # Layers in the layer map
-MAP_LAYERS = {"met1": "met1", "met2": "met2", "met3": "met3"}
+MAP_LAYERS = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 
 
 def _magic_lines():

@@ -39,11 +39,16 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
 }
 
 # Label and pin layers
-LABEL_OF = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label"}
-PIN_OF = {"met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin"}
+LABEL_OF = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label",
+            "met4": "met4_label"}
+PIN_OF = {"met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin", "met4": "met4_pin"}
 
 # Device models
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -120,6 +125,24 @@ RULES = {
     "m2.4": 55,          # met2 enclosure of via
     "m2.5": 85,          # met2 enclosure of via, two adjacent edges
     "m2.6": 67600,       # met2 area, nm^2 (0.0676 um^2)
+    # via2 and met3
+    "via2.1a": 200,      # via2 size
+    "via2.2": 200,       # via2 spacing
+    "via2.4": 40,        # met2 enclosure of via2
+    "via2.5": 85,        # met2 enclosure of via2, two adjacent edges
+    "m3.1": 300,         # met3 width
+    "m3.2": 300,         # met3 spacing
+    "m3.4": 65,          # met3 enclosure of via2
+    "m3.6": 240000,      # met3 area, nm^2 (0.24 um^2)
+    # via3 and met4
+    "via3.1": 200,       # via3 size
+    "via3.2": 200,       # via3 spacing
+    "via3.4": 60,        # met3 enclosure of via3
+    "via3.5": 90,        # met3 enclosure of via3, two adjacent edges
+    "m4.1": 300,         # met4 width
+    "m4.2": 300,         # met4 spacing
+    "m4.3": 65,          # met4 enclosure of via3
+    "m4.4a": 240000,     # met4 area, nm^2 (0.24 um^2)
 }
 
 
