@@ -179,7 +179,7 @@ def draw(spec: GateSpec, tech):
     d.meta = {
         "x_left": x_left, "x_right": x_rt, "tap_n": tap_n, "tap_p": tap_p, "pads": pads,
         "out_x": y_label[0], "out_y": (y_vn, y_vp) if not spec.shared_input else None,
-        "ypb": ypb, "mid_n": mid_n, "mid_p": mid_p,
+        "ypb": ypb, "mid_n": mid_n, "mid_p": mid_p, "out_xs": [n.strip_x(i) for i in n_out],
     }
 
     # Pin labels on metal

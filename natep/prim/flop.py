@@ -85,7 +85,7 @@ class Sync2(Cell):
         s.add(Instance("F2", f, {"D": "meta", "CLK": "CLK", "CLRB": "EN", "Q": "ENS", "VDD": "VDD", "VSS": "VSS"}))
         return s
 
-    def layout(self):
+    def layout(self, labels: bool = True):
         from natep.prim import row
 
-        return row.draw_sync2(self)
+        return row.draw_sync2(self, labels)

@@ -34,13 +34,13 @@ class Inverter(Cell):
         s.add(Device("MP", "pfet", {"d": "Y", "g": "A", "s": "VDD", "b": "VDD"}, {"w": self.wp / 1000, **w}))
         return s
 
-    def layout(self):
+    def layout(self, labels: bool = True):
         nf = self.fingers
         # Alternate rail and output strips under one shared input
         spec = cmos.GateSpec(
             name=self.name, wn=self.wn, wp=self.wp, l=self.l, nf=nf,
             n_nets=["VSS" if i % 2 == 0 else "Y" for i in range(nf + 1)],
             p_nets=["VDD" if i % 2 == 0 else "Y" for i in range(nf + 1)],
-            inputs=["A"] * nf, shared_input=True,
+            inputs=["A"] * nf, shared_input=True, labels=labels,
         )
         return cmos.draw(spec, self.tech)

@@ -322,7 +322,7 @@ def _label_rails(d, bands: dict, x0: int, x1: int) -> None:
     d.label("met1_label", "VDD", xm, sum(bands["met1_p"]) // 2 // 5 * 5)
 
 
-def draw_sync2(sync):
+def draw_sync2(sync, labels: bool = True):
     """Draw two flops side by side, with the first D tied to VDD in a column on the left."""
     tech = sync.tech
     fly, fd = sync.flop.layout(labels=False)
@@ -347,8 +347,13 @@ def draw_sync2(sync):
     via.via1_pad(d, xt, y_rail)
     _fill_rails(d, frow.bands, x0, frow.x0)
 
-    # Label the ports on the tracks of the flops
+    # Keep the places that a block routes to
     x1 = frow.x1 + width
+    d.meta = {"row": frow, "x0": x0, "x1": x1, "width": width}
+    if not labels:
+        return ly, d
+
+    # Label the ports on the tracks of the flops
     for net, label, x in (("CLRB", "EN", frow.x0 + width), ("CLK", "CLK", frow.x0 + width),
                           ("Q", "ENS", x1 - 400)):
         d.label("met3_label", label, x, frow.tracks[net])
