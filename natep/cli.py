@@ -228,6 +228,8 @@ def parser() -> argparse.ArgumentParser:
     sim.add_argument("--seed", type=int, default=1, help="sample k uses ngspice seed SEED + k (default 1)")
     sim.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: the core count)")
     sim.add_argument("--bench", help="comma-separated benches to run (default: every bench with a deck)")
+    sim.add_argument("--extracted", action="store_true",
+                     help="run build/extracted/BLOCK.spice from signoff extract in place of the schematic")
     # Let a value such as -40,27,125 through, which argparse would take for an option
     sim._negative_number_matcher = re.compile(r"^-\.?\d")
     return p

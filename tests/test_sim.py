@@ -164,7 +164,7 @@ def one_line_refusal(r: subprocess.CompletedProcess) -> str:
 
 
 def arguments(block: str, **given) -> argparse.Namespace:
-    defaults = dict(corners=None, temps=None, mc=0, seed=1, jobs=1, bench=None)
+    defaults = dict(corners=None, temps=None, mc=0, seed=1, jobs=1, bench=None, extracted=False)
     return argparse.Namespace(block=block, **{**defaults, **given})
 
 

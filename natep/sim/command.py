@@ -11,9 +11,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from natep.sim import cost, deck, report
+from natep.sim import cost, deck, extracted, report
 from natep.sim.config import Config, SimError, load
-from natep.sim.run import SECONDS_PER_RUN_LIMIT, Job, Progress, run_job, stop_all
+from natep.sim.run import EXTRACTED_SECONDS_PER_RUN_LIMIT, SECONDS_PER_RUN_LIMIT, Job, Progress, run_job, stop_all
 
 EXIT_USAGE = 2
 
@@ -44,22 +44,27 @@ def _name_part(value: float) -> str:
     return f"{value:g}".replace("-", "m")
 
 
-def run_name(corners: list[str], temps: list[float] | None, mc: int, seed: int, benches: list[str] | None) -> str:
+def run_name(corners: list[str], temps: list[float] | None, mc: int, seed: int, benches: list[str] | None,
+             from_extracted: bool = False) -> str:
     """Return the output folder's name, made from the arguments alone."""
     parts = [",".join(corners), "temps_" + (",".join(_name_part(t) for t in temps) if temps else "own"), f"mc{mc}",
              f"seed{seed}"]
     if benches:
         parts.append(",".join(benches))
+    if from_extracted:
+        parts.append("extracted")
     return "-".join(parts)
 
 
-def canonical_command(block, corners, temps, mc, seed, benches) -> str:
+def canonical_command(block, corners, temps, mc, seed, benches, from_extracted: bool = False) -> str:
     words = ["natep sim", block, "--corners", ",".join(corners)]
     if temps:
         words += ["--temps", ",".join(f"{t:g}" for t in temps)]
     words += ["--mc", str(mc), "--seed", str(seed)]
     if benches:
         words += ["--bench", ",".join(benches)]
+    if from_extracted:
+        words.append("--extracted")
     return " ".join(words)
 
 
@@ -82,16 +87,24 @@ def read_benches(config: Config, chosen: list[str] | None) -> tuple[dict, list]:
 
 
 def plan_jobs(config: Config, corners: list[str], temps: list[float] | None, mc: int, seed: int,
-              texts: dict, out: Path) -> list[Job]:
+              texts: dict, out: Path, netlist: extracted.Netlist | None = None) -> list[Job]:
     seeds = (0,) if mc == 0 else tuple(seed + k for k in range(1, mc + 1))
     init = deck.spiceinit(config.root)
 
     # Copy the schematics, so that a rebuild during the run cannot mix two versions
     folder = out / "work" / "schematics"
     shutil.rmtree(folder, ignore_errors=True)
+    shutil.rmtree(out / "work" / "extracted", ignore_errors=True)
     folder.mkdir(parents=True)
+    top = dict(config.cells).get(config.block)
     schematics = []
     for k, source in enumerate(config.schematics):
+        # Put the extracted netlist, as read and checked, in place of the block's schematic
+        if netlist is not None and netlist.kind == "extracted" and source == top:
+            schematics.append(out / "work" / "extracted" / f"{config.block}.spice")
+            schematics[-1].parent.mkdir()
+            schematics[-1].write_text(netlist.text)
+            continue
         schematics.append(folder / f"{k}_{source.name}")
         shutil.copyfile(source, schematics[-1])
 
@@ -106,7 +119,7 @@ def plan_jobs(config: Config, corners: list[str], temps: list[float] | None, mc:
     return jobs
 
 
-def execute(args, root: Path = Path("."), limit_per_run: float = SECONDS_PER_RUN_LIMIT) -> int:
+def execute(args, root: Path = Path("."), limit_per_run: float | None = None) -> int:
     root = root.absolute()
     config = load(root, args.block)
 
@@ -131,26 +144,32 @@ def execute(args, root: Path = Path("."), limit_per_run: float = SECONDS_PER_RUN
             raise SimError(f"unknown bench {name}; block {config.block} has {', '.join(runnable)}")
     texts, skipped = read_benches(config, chosen)
     benches = list(texts)
+    netlist = extracted.load(config) if args.extracted else extracted.schematic(config)
+    if limit_per_run is None:
+        limit_per_run = EXTRACTED_SECONDS_PER_RUN_LIMIT if args.extracted else SECONDS_PER_RUN_LIMIT
 
-    command = canonical_command(config.block, corners, temps, args.mc, args.seed, chosen)
-    out = root / "build" / "sim" / config.block / run_name(corners, temps, args.mc, args.seed, chosen)
+    command = canonical_command(config.block, corners, temps, args.mc, args.seed, chosen, args.extracted)
+    out = root / "build" / "sim" / config.block / run_name(corners, temps, args.mc, args.seed, chosen, args.extracted)
 
     # Clear the folder's own outputs, so no plot of an earlier run stays beside the new ones
     out.mkdir(parents=True, exist_ok=True)
     for old in [*out.glob("*.png"), out / "values.csv", out / "summary.md"]:
         old.unlink(missing_ok=True)
-    jobs = plan_jobs(config, corners, temps, args.mc, args.seed, texts, out)
+    jobs = plan_jobs(config, corners, temps, args.mc, args.seed, texts, out, netlist)
 
     # Print the plan and its estimate
     per_bench = {b: sum(j.runs for j in jobs if j.bench == b) for b in benches}
     planned = sum(per_bench.values())
     temps_said = ",".join(f"{t:g}" for t in temps) if temps else "each corner's own"
     print(f"{command}")
+    print(f"netlist: {netlist.describe()}")
+    for instance, copies in netlist.split:
+        print(f"  {instance}: m={copies} written as {copies} instances, one mismatch draw each")
     print(f"planned runs: {len(corners)} corners x temperatures {temps_said} x {max(1, args.mc)} "
           f"{'samples' if args.mc else 'nominal'}, per bench", flush=True)
     estimate, unknown = 0.0, []
     for bench, runs in per_bench.items():
-        seconds = cost.estimate(config.block, bench)
+        seconds = cost.estimate(config.block, bench, netlist.kind)
         if seconds is None:
             unknown.append(bench)
             print(f"  {bench}: {runs} runs, no measured time")
@@ -185,9 +204,10 @@ def execute(args, root: Path = Path("."), limit_per_run: float = SECONDS_PER_RUN
     rows = [row for outcome in outcomes for row in outcome.rows]
     order = report.Order(corners, benches, {j.bench: j.figures for j in jobs})
     rows = order.sort(rows)
-    report.write_values(out / "values.csv", rows, command)
+    report.write_values(out / "values.csv", rows, command, netlist)
     timing = report.Timing(wall, cpu, sum(o.seconds for o in outcomes), estimate, planned, workers)
-    report.write_summary(out / "summary.md", rows, order, command, config, skipped, jobs, outcomes, timing, args.mc)
+    report.write_summary(out / "summary.md", rows, order, command, config, skipped, jobs, outcomes, timing, args.mc,
+                         netlist)
     plots = report.write_plots(out, rows, order, args.mc)
 
     errors = sum(1 for row in rows if row.value is None)

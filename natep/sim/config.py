@@ -45,6 +45,7 @@ class Config:
     skipped: tuple           # (bench name, reason) of the benches that are not run
     options: str = ""
     includes: tuple = ()
+    cells: tuple = ()        # (cell, schematic) of every cell in [library]
 
 
 def _read_toml(path: Path, what: str) -> dict:
@@ -142,7 +143,7 @@ def load(root: Path, block: str) -> Config:
     cells, pattern = library.get("cells", []), library.get("schematic", "")
     if not cells or not isinstance(pattern, str) or not pattern:
         raise SimError(f"signoff/{block}.toml needs [library] cells and schematic")
-    schematics = []
+    schematics, cell_schematics = [], []
     for cell in cells:
         file = root / pattern.replace("{cell}", cell)
         if not file.is_file():
@@ -150,6 +151,7 @@ def load(root: Path, block: str) -> Config:
                            f" (make {block} builds it)")
         if file not in schematics:
             schematics.append(file)
+        cell_schematics.append((cell, file))
 
     # Sort the benches into decks to run and command benches to name
     benches, skipped = [], []
@@ -170,4 +172,4 @@ def load(root: Path, block: str) -> Config:
         raise SimError(f"block {block} has no bench with a deck")
 
     return Config(block, root, tuple(schematics), tuple(corners), tuple(benches), tuple(skipped),
-                  str(spice.get("options", "")), includes)
+                  str(spice.get("options", "")), includes, tuple(cell_schematics))

@@ -13,5 +13,7 @@ SECONDS_PER_RUN = {
 }
 
 
-def estimate(block: str, bench: str) -> float | None:
-    return SECONDS_PER_RUN.get((block, bench))
+# Leave the extracted netlist out, because its RC network makes a run many times longer
+# (a tran run of the NOC took 207 s on a layout in progress against 13.5 s on the schematic, at tt).
+def estimate(block: str, bench: str, netlist: str = "schematic") -> float | None:
+    return SECONDS_PER_RUN.get((block, bench)) if netlist == "schematic" else None

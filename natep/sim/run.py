@@ -19,6 +19,9 @@ from natep.sim.deck import MARK, Plan
 # A run that hangs is stopped after this many seconds per planned run of its process.
 # The slowest bench of the NOC takes about ten seconds per run, so this is generous.
 SECONDS_PER_RUN_LIMIT = 300
+# A tran run of the NOC's extracted netlist (a layout in progress) took 207 to 244 s at tt, ss and ff,
+# too near the limit above, so the extracted netlist gets a limit of its own.
+EXTRACTED_SECONDS_PER_RUN_LIMIT = 1800
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error"

@@ -163,6 +163,11 @@ machine. With `--jobs 2` it took 58.8 minutes and 110.7 core-minutes (the natep 
 commit b8c8460 on the schematic of commit 6031fb6). The en_step bench is not run by
 `natep sim`, because its figures come from a post script.
 
+With `--extracted`, the same runs use the netlist that `signoff extract signoff/BLOCK.toml BLOCK`
+writes to `build/extracted/BLOCK.spice` in place of the schematic. A missing or stale netlist
+(older than `build/BLOCK/BLOCK.gds`), or one whose ports differ from the schematic's, is refused
+before anything runs.
+
 ## Signing off
 
     natep signoff BLOCK

@@ -32,8 +32,11 @@ Each process uses one thread (`set num_threads=1`, `OMP_NUM_THREADS=1`), and up 
 | `--seed` | 1 | sample k uses seed `--seed` + k |
 | `--jobs` | core count | ngspice processes at a time |
 | `--bench` | all benches with a deck | benches to run, with commas between them |
+| `--extracted` | off | run the extracted netlist in place of the schematic |
 
 An unknown block, corner or bench, a number that cannot be read, or a missing schematic or deck stops the command with one line on stderr and exit status 2, before anything runs.
+
+With `--extracted`, the decks include build/extracted/BLOCK.spice, which `signoff extract signoff/BLOCK.toml BLOCK` writes, in place of the block's schematic, and the folder name of the run ends in `-extracted`. That netlist is refused in the same way when it is missing, older than build/BLOCK/BLOCK.gds, unreadable, or without a subcircuit BLOCK that has the schematic's ports. Every instance in it with `m` above 1 is written once per copy, because ngspice gives all copies of one instance a single mismatch draw and the kit scales that draw by `mult` only.
 
 ## Output
 
@@ -47,14 +50,14 @@ The results are written to build/sim/BLOCK/RUN/, where RUN is made from the argu
 | temp_BENCH_FIGURE.png | the figure against temperature, one line per corner |
 | work/CORNER_BENCH/ | the deck, start-up file and ngspice log of each process |
 
-The columns of values.csv are corner, temp, sample, bench, figure, value and status. Its first line names the generator and the command. Two runs of the same command give byte-identical files.
+The columns of values.csv are corner, temp, sample, bench, figure, value and status. Its first line names the generator and the command, and its second the netlist that ran (for example `# netlist: extracted build/extracted/noc.spice`). Two runs of the same command give byte-identical files.
 
-The command prints the planned runs and an estimate in core-minutes before it starts, then the count of finished runs, and at the end the wall time, the ngspice CPU time and the output folder. The estimate comes from the table of measured seconds per run in natep/sim/cost.py. A bench that is missing from that table is left out of the estimate, and the command says so.
+The command prints the planned runs and an estimate in core-minutes before it starts, then the count of finished runs, and at the end the wall time, the ngspice CPU time and the output folder. The estimate comes from the table of measured seconds per run in natep/sim/cost.py. A bench that is missing from that table is left out of the estimate, and the command says so. Runs on the extracted netlist are left out in the same way, because its RC network makes them many times longer (207 s against 13.5 s for a tran run of the NOC at tt, on a layout still being drawn).
 
 ## Failed runs
 
 A run whose analysis or measure fails, or whose bench quits, gives rows with status `error` and an empty value for all figures of that run. The value of an earlier sample cannot be carried over, because the vectors of each run are destroyed before the next one starts. A run that prints an ngspice error line is treated the same way. The summary lists each failed run with its reason.
 
-A process that crashes gives error rows for every run it did not finish. A process is killed after 300 s for each of its planned runs, and the runs it did not finish become error rows in the same way.
+A process that crashes gives error rows for every run it did not finish. A process is killed after 300 s for each of its planned runs (1800 s on the extracted netlist), and the runs it did not finish become error rows in the same way.
 
 The exit status is 0 when every row holds a value, 1 when any row is an error, and 2 for a refusal.
