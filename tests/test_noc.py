@@ -28,7 +28,8 @@ def test_user_line_builds_the_default_block(tmp_path):
     record = json.loads((out / "noc.json").read_text())
     assert record["params"]["drive"] == 8
     assert record["ports"] == ["CLKIN", "EN", "CLK", "CLKB", "VDD", "VSS"]
-    assert record["layout"].startswith("stub")
+    x0, y0, x1, y1 = record["bbox_um"]
+    assert x1 - x0 > 20 and y1 - y0 > 20, "the block is not drawn"
 
     # --drive 8 instead of --cload gives the same files
     again = tmp_path / "again"

@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 
 from natep.circuit import Instance, Subckt
-from natep.layout.draw import new_layout
 from natep.prim.cell import Cell, ParamError, check_count, check_length
 from natep.prim.flop import Sync2
 from natep.prim.inverter import Inverter
@@ -19,6 +18,13 @@ FIRST_WN = 1.0
 FIRST_WP = 2.5
 TAPER = 4
 MAX_DRIVE = 32
+
+# Input inverter: CLKINB's delay behind CLKIN takes twice its value from CLK's duty and gives
+# it to CLKB's, and CLKINB also clocks the synchroniser across the block, so it is four
+# times the unit inverter.
+INPUT_WN = 0.84
+INPUT_WP = 1.68
+INPUT_FINGERS = 2
 
 # One output finger per 125 fF of load gives 10-90% edges near 0.5 ns at ss 125 C.
 FINGERS_PER_PF = 8
@@ -43,7 +49,7 @@ class Noc(Cell):
     kind = "noc"
     ports = ["CLKIN", "EN", "CLK", "CLKB", "VDD", "VSS"]
 
-    def __init__(self, delay_stages=4, drive=8, delay_wn=0.42, delay_wp=0.84, delay_l=1.15,
+    def __init__(self, delay_stages=4, drive=8, delay_wn=0.42, delay_wp=0.84, delay_l=1.05,
                  fclk=20e6, name=None, tech="sky130"):
         super().__init__(name, tech)
         t = self.tech
@@ -72,7 +78,7 @@ class Noc(Cell):
         n, k = self.name, self.tech.NAME
         mid = max(1, round(self.drive / TAPER))
         return {
-            "inv_in": Inverter(name=f"{n}_inv_in", tech=k),
+            "inv_in": Inverter(wn=INPUT_WN, wp=INPUT_WP, fingers=INPUT_FINGERS, name=f"{n}_inv_in", tech=k),
             "nand": Nand(inputs=3, name=f"{n}_nand3", tech=k),
             "delay": Inverter(wn=self.delay_wn / 1000, wp=self.delay_wp / 1000, l=self.delay_l / 1000,
                               name=f"{n}_delay", tech=k),
@@ -108,15 +114,6 @@ class Noc(Cell):
         return s
 
     def layout(self):
-        # Stub until the block is drawn: an empty top cell with its ports named on met1
-        ly, d = new_layout(self.name, self.tech)
-        pitch = 1000
-        for i, port in enumerate(self.ports):
-            d.rect("met1", i * pitch, 0, i * pitch + 500, 500)
-            d.label("met1_label", port, i * pitch + 250, 250)
-        return ly, d
+        from natep.blocks import noc_layout
 
-    def record(self, *args, **kw) -> dict:
-        out = super().record(*args, **kw)
-        out["layout"] = "stub: not drawn yet, only the port names on met1"
-        return out
+        return noc_layout.draw(self)
