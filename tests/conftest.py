@@ -64,12 +64,15 @@ def run_bench_on_stand_ins(tmp_path: Path, deck: Path, cells_text: str, timeout:
 
 
 
-def run_post(script: Path, folder: Path | None, timeout: float) -> subprocess.CompletedProcess:
+def run_post(script: Path, folder: Path | None, timeout: float, corner: str | None = None) -> subprocess.CompletedProcess:
     """Run a bench's post script from the project's root on a run folder, as signoff does."""
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
+    env.pop("SIGNOFF_CORNER", None)
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
+    if corner is not None:
+        env["SIGNOFF_CORNER"] = corner
     print(f"running {script.name} on {folder}")
     return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=timeout)
 
