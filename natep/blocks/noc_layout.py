@@ -27,7 +27,7 @@ FB_RISE = 500           # the feedback leaves the last chain strap above its inp
 CUT_PITCH = 400         # via1, via2 and via3 arrays of a stack
 STACK_PAD = 500         # 0.25 um^2 on a single cut, over m3.6 and m4.4a
 
-# Channel between the sides: met3 tracks at these heights from the axis, nm
+# Channel between the sides, its met3 tracks counted from the axis
 PITCH = 630             # TRACK_W and m3.2
 CHANNEL = 2 * PITCH + TRACK_W // 2 + VIA2_PAD[1] // 2
 
