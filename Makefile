@@ -2,7 +2,7 @@
 
 # Delete the targets of a failed recipe, so that no new GDS stands beside an old netlist.
 .DELETE_ON_ERROR:
-.PHONY: all prims noc test signoffs clean
+.PHONY: all prims noc test pytest signoffs clean
 
 VENV  := .venv
 STAMP := $(VENV)/.stamp
@@ -91,11 +91,14 @@ SIGNOFFS := prims noc
 
 .PHONY: $(addprefix signoff-,$(SIGNOFFS))
 
-# Print the pending list whether or not a sign-off failed
+# Run pytest beside the sign-offs, because it runs one test at a time and would leave a
+# core idle, and print the pending list whether or not anything failed
 test: all
-	$(PY) -m pytest -q tests
-	@status=0; $(MAKE) --no-print-directory -j -O signoffs || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory -j -O pytest signoffs || status=$$?; \
 	echo; echo "== signoff/pending: items not met yet =="; cat signoff/pending; exit $$status
+
+pytest:
+	$(PY) -m pytest -q tests
 
 # A static pattern rule, because make finds no implicit rule for a phony target
 signoffs: $(addprefix signoff-,$(SIGNOFFS))
