@@ -25,13 +25,13 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - The fault shortens a CLKB-side chain inverter and must fail spec:gap_clk_clkb. The patched schematic is run at ff -40 C on every new chain and its loss recorded. The ff margin is set for the design alone (DR20), and a fault that escapes it stays a listed miss.
      - The patched schematic run at ff -40 C with its loss of gap recorded, and the ``[[fault]]`` of ``tests/faults/delay_min_l.patch`` caught in ``signoff run signoff/noc.toml``
-     - Partly closed. On the chain of L = 1.15 um the patch cuts gap_clk_clkb at ff -40 C from 1.891 ns to 1.133 ns (a loss of 0.759 ns) and leaves gap_clkb_clk at 1.892 ns, so the row catches it (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40`` on a patched copy of commit e342b10). The ``[[fault]]`` entry waits for the NOC layout.
+     - Partly closed. On the schematic of the chain of L = 1.05 um the patch cuts gap_clk_clkb at ff -40 C from 1.575 ns to 0.957 ns (a loss of 0.619 ns) and leaves gap_clkb_clk at 1.576 ns (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40`` on copies of commit 5706ae6 with and without the patch). On the chain of L = 1.15 um (commit e342b10) the loss was 0.759 ns. The patch does not touch the layout yet, so the ``[[fault]]`` entry on the extracted block waits for the faults issue.
    * - DR3, a ring adds a second body port
      - Ringing a pair that already has a ring gives two p+ rings on one substrate, which Magic extracts as one net against two schematic ports, so LVS fails.
      - medium
      - A ring ties to the enclosed body net of its kind and adds a port only where there is none. A ring that would join two different ports is refused with one line.
      - LVS of pair_gr built by ``natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair`` and ``natep prim ring --around build/pair --kind p+ -o build/pair_gr``, and a test that a ring joining two ports is refused
-     - Open. Waits for the analog primitives.
+     - Partly closed. In the NOC every ring ties to the body net that it encloses (p+ to VSS, n+ to VDD) and adds no port: ``tests/test_noc_layout.py::test_rings_tie_to_the_body_they_enclose`` checks all eight rings of the default block and of the blocks at each parameter's limits, ``::test_ring_on_the_wrong_net_found`` plants a p+ ring on VDD, and ``::test_every_port_labelled_once`` finds no port but the six of the schematic. LVS of the NOC passes at commit 5706ae6. The pair_gr case waits for the analog primitives.
    * - DR4, jitter sources sized once and placed by schematic names
      - One fixed set of trnoise amplitudes is wrong at every other corner, and sources named after schematic nodes land on nodes of their own in the flat extracted netlist.
      - high
@@ -73,7 +73,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - Budgets are kept in core-minutes with 50 minutes on 2 cores, tran and disable measure 3 periods, and the three sign-offs start together.
      - ``taskset -c 0,1 make test``, timed when the NOC's corners close and recorded in this row
-     - Open. Waits for the NOC layout. With the NOC on the schematic only, ``taskset -c 0,1 make test`` took 17 min 5 s at commit 27c2b1a (pytest 6 min 7 s, the two sign-offs side by side for the rest).
+     - Closed. With the NOC extracted, ``taskset -c 0,1 make test`` took 62 min 17 s at commit 5706ae6 (pytest 6 min 31 s, the prims sign-off 4.5 min, the NOC's 55 min). After the en_step rises were shared out over the corners (DR16), the same make test took 49 min 19 s at commit d0af872 on cores 2 and 3 (``taskset -c 2,3 make test``, cores 0 and 1 being busy with the run before), and with pytest beside the sign-offs 48 min 49 s at commit 03f4188 (``taskset -c 4,5 make test``). Each was run in a fresh clone with both venvs made, while other runs used the other cores. On the schematic only it took 17 min 5 s at commit 27c2b1a.
    * - DR11, jitter row failing at random
      - Fresh trnoise on every run and 24 periods leave a 15% standard error, so a true 2.5 ps prints above 3 ps in about one run in eleven.
      - medium
@@ -96,44 +96,44 @@ A finding stays open until the test or run that covers it exists and passes.
      - With EN wired straight to both NAND3s, a rise less than one chain delay before a CLKIN edge fires both NANDs together, so the gap falls to near 0 ns and a runt can follow.
      - high
      - EN reaches the NANDs only through a two-flop synchroniser clocked by CLKINB rising (moved from CLKIN by DR14) and cleared at once while EN is low.
-     - ``en_step`` with its placed cases (row gap_en_step, pending as noc:spec:gap_en_step), and its deliberate-bug patch with EN straight to the NANDs, run at ff -40 C, which must fail it
-     - Partly closed. gap_en_step is met on the schematic at tt, ss and ff (least 1.891 ns, at ff, commit e342b10) and waits for the layout. With ``tests/faults/en_direct.patch`` en_step at ff gives 7 runts, so runts_en_step fails, while its least gap (1.881 ns) still meets gap_en_step at ff. That run was made outside CI on a patched copy of commit e342b10.
+     - The en_step benches with their placed cases (rows gap_en_step_tt, _ss and _ff), and the deliberate-bug patch with EN straight to the NANDs, run at ff -40 C, which must fail them
+     - Closed. The gap_en_step rows are met on the extracted block at tt, ss and ff (least 2.014 ns, at ff, ``signoff run signoff/noc.toml`` at commit d0af872). With ``tests/faults/en_direct.patch`` en_step_ff gives 6 runts on the schematic, so runts_en_step_ff fails, while its least gap (1.574 ns) still meets gap_en_step_ff. That run was made outside CI on a patched copy of commit d0af872.
    * - DR14, synchroniser on CLKIN races the input inverter
      - Where the flop's clock-to-Q delay is shorter than the input inverter's delay, the CLKB side sees ENS high while the old CLKINB is still high and sends a runt down its chain.
      - high
      - The flops are clocked by CLKINB rising, so ENS rises while CLKIN is low and only the CLKB side fires, 25 ns before the next edge.
      - ``en_step``'s runt count (row runts_en_step) at every corner, and its cases on a CLKINB rising edge
-     - Partly closed. The NOC clocks sync2 by CLKINB (``tests/test_noc.py::test_en_reaches_the_nands_only_through_the_synchroniser``), and runts_en_step is 0 on the schematic at tt, ss and ff. The extracted run waits for the layout.
+     - Closed. The NOC clocks sync2 by CLKINB (``tests/test_noc.py::test_en_reaches_the_nands_only_through_the_synchroniser``), and the runts_en_step rows are 0 on the extracted block at tt, ss and ff (commit d0af872). The case on a CLKINB rising edge is in the tt share.
    * - DR15, ``en_step`` steps that miss the hazard
      - Sixteen uniform steps 3.125 ns apart miss both 1.2 ns windows of each period, so en_step passed with EN wired straight to the NANDs, and a runt threshold at 50% missed pulses that reach only 10%.
      - high
      - Rises are placed 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge, on a CLKINB edge and mid-phase. A runt is any pulse above 10% of VDD that lasts under 10 ns or never reaches 90%.
-     - Rows gap_en_step and runts_en_step, and the deliberate-bug patch run at ff -40 C, which must fail en_step
-     - Partly closed. The placed cases are checked against the deck (``tests/test_en_step.py::test_rise_before_clkin_edge`` and the tests after it). The patch run fails runts_en_step at ff with 7 runts, on the chain of L = 1.09 um and again on that of L = 1.15 um (commit e342b10). The hazard window seen is 1.2 to 2.0 ns before an edge at ff, not 0.3 to 1.5 ns, probably because these chains are slower than the plan's spike (L = 1.0 um). Both rows wait for the layout.
+     - The gap_en_step and runts_en_step rows, and the deliberate-bug patch run at ff -40 C, which must fail them
+     - Closed. The placed cases are checked against the three decks, each case once over the corners (``tests/test_en_step.py::test_rise_before_clkin_edge`` and the tests after it). The patch run failed runts_en_step at ff with 7 runts on the chains of L = 1.09 and 1.15 um with all 18 cases, and with 6 runts on the ff share and the chain of L = 1.05 um (commit d0af872). The hazard window seen is 1.2 to 2.0 ns before an edge at ff, not 0.3 to 1.5 ns, probably because these chains are slower than the plan's spike (L = 1.0 um), so the ff share holds the 1.2 and 2.0 ns cases. The rows are met on the extracted block.
    * - DR16, ``en_step`` missing from the CI budget
      - A uniform grid fine enough to see the hazard costs about 100 core-minutes over nine corner and temperature pairs and takes CI on 2 cores past 60 minutes.
      - low
      - One run per corner at its own temperature with 18 placed cases (about 15 core-minutes). The total is restated at 111 core-minutes with an order of cuts for a timed run past 50 minutes.
      - ``taskset -c 0,1 make test``, timed when the NOC's corners close
-     - Open. Waits for the NOC layout.
+     - Closed. On the extracted NOC one en_step run with all 18 cases took 16 to 17 minutes of one core (49 core-minutes for the three corners, commit 5706ae6), and ``taskset -c 0,1 make test`` took 62 min 17 s. As the plan orders, the nine rises before an edge and on a CLKINB edge were shared out, three to each corner, while every corner keeps the mid-phase steps, the falls and the low pulses. The three decks then took 32.5 core-minutes and make test 49 min 19 s (commit d0af872, DR10). No corner was dropped. A coarser time step (40 ps) was tried first on a copy and stopped ngspice with "timestep too small" at 400 ns, so it was not used.
    * - DR17, falling EN never simulated
      - A clear on the master alone leaves CLK at 1.8 V with EN low once CLKIN stops high, and a clear on the slave alone passes a stale master to ENS when EN returns while CLKINB is high.
      - high
      - The clear forces every latch whatever the clock does. The flop bench clears with the clock stopped at each level, and en_step adds EN falls, short EN low pulses and the row disabled_en_fall.
-     - Rows flop_function (``benches/prims/flop.sp``) and disabled_en_fall (``en_step``); ``tests/test_flop_bench.py`` with ``tests/faults/flop_q_from_master.patch``
-     - Partly closed. flop_function is met at tt, ss and ff (extracted) and at the two transistor crossings. disabled_en_fall is met on the schematic at tt, ss and ff (at most 5.9 uV) and waits for the layout.
+     - Rows flop_function (``benches/prims/flop.sp``) and disabled_en_fall_tt, _ss and _ff (the en_step benches); ``tests/test_flop_bench.py`` with ``tests/faults/flop_q_from_master.patch``
+     - Closed. flop_function is met at tt, ss and ff (extracted) and at the two transistor crossings. The disabled_en_fall rows are met on the extracted NOC at tt, ss and ff (at most 13 uV, at ss, commit d0af872).
    * - DR18, flop state left to the operating point
      - With EN high from t = 0 each flop starts in the state DC picks, so where ENS starts low a gap reads about -50 ns and the jitter rms reaches nanoseconds, at some corners and samples only.
      - medium
      - tran and jitter hold EN low for 20 ns, raise it 5 ns before a CLKINB rising edge, and count one settling period from ENS rising.
      - The tran and jitter benches at every corner and mismatch sample
-     - Partly closed. tran holds EN low to 20 ns and measures from 125 ns, one period after ENS rises, at every corner, temperature and the 16 mismatch samples on the schematic. jitter waits for the jitter bench.
+     - Partly closed. tran holds EN low to 20 ns and measures from 125 ns, one period after ENS rises, at every corner, temperature and the 16 mismatch samples, on the extracted block since commit 5706ae6. jitter waits for the jitter bench.
    * - DR19, passive crossings that vary nothing
      - The kit's res and cap corners change neither its transistors nor the extracted wiring, so the NOC's passive crossings would repeat plain ss and ff under another name in its datasheet.
      - medium
      - Blocks without a kit passive run only the transistor crossings (ss -40 C, ff 125 C at 1.6 V) and their datasheets say why. The NOC's crossing bench is tran.
      - ``signoff/prims-crossings.toml`` run with ``signoff sim`` and its note in ``doc/prims.md``, and for the NOC ``signoff/noc-crossings.toml`` and the NOC datasheet's crossing table
-     - Partly closed. The cells' crossings and their note exist. ``signoff/noc-crossings.toml`` and the crossing table of ``doc/noc.md`` hold the NOC's schematic figures at commit e342b10, every row met at both crossings. The extracted crossings wait for the layout.
+     - Closed for the NOC. The cells' crossings and their note exist. ``signoff sim signoff/noc-crossings.toml tran --corner CORNER --samples 0`` on the extracted block of commit 5706ae6 meets every row at ss -40 C (least gap 2.534 ns, slowest edge 0.567 ns) and at ff 125 C and 1.6 V (least duty 43.07%), in the crossing table of ``doc/noc.md``.
    * - EN review, ``m`` on kit subcircuit devices
      - The kit's nfet_01v8 and pfet_01v8 are subcircuits, so a device's m holds only while ngspice honours m on an instance line, and a change of kit or simulator could drop it unseen.
      - high
@@ -143,6 +143,6 @@ A finding stays open until the test or run that covers it exists and passes.
    * - DR20, ff gap margin capped for the delay fault
      - DR2's first fix capped the ff margin at 4 sigma of mismatch plus 0.1 ns so that the fault stays caught, which left the schematic's ff -40 C gap at 1.699 ns and the least of 120 mismatch samples at 1.651 ns before any wiring was added.
      - high
-     - The cap is withdrawn. The chain is centred so that after extraction every mismatch sample at ff -40 C stays at 1.725 ns or more (15% over the limit), about 1.9 ns on the schematic, traded only against duty, edges, current and jitter. The chain's L went from 1.09 um to 1.15 um.
+     - The cap is withdrawn. The chain is centred so that after extraction every mismatch sample at ff -40 C stays at 1.725 ns or more (15% over the limit), first aimed at about 1.9 ns on the schematic, traded only against duty, edges, current and jitter. The chain's L went from 1.09 um to 1.15 um on the schematic, then to 1.05 um on the extracted block.
      - The sign-off's gap rows at ff -40 C and ``natep sim noc --corners ff --temps -40 --mc 40 --seed 11`` on the schematic, and the same on the extracted netlist
-     - Partly closed. At commit e342b10 ``signoff run signoff/noc.toml`` gives 1.891 and 1.892 ns at ff -40 C on the schematic, and the 40-sample ``natep sim`` gives a least sample of 1.841 ns (CLK to CLKB) and 1.849 ns (CLKB to CLK), with a sigma of 22 ps. The extracted run waits for the NOC layout.
+     - Partly closed. Extraction adds 0.44 ns at ff -40 C, so the chain was centred again on the extracted block: L = 1.05 um gives 2.015 ns there (``signoff run signoff/noc.toml`` at commit 5706ae6), with 3.00 points of duty left at ss 125 C and 1.31 points in the 1.6 V stretch row. L = 1.15 um, chosen on the schematic, gave 2.390 ns after extraction and missed the stretch duty. The 40-sample ``natep sim noc --extracted --corners ff --temps -40 --mc 40 --seed 11`` is recorded in ``doc/noc.md``.

@@ -215,8 +215,8 @@ def draw_side(noc, ly: kdb.Layout, cells: dict, metas: dict, boxes: dict) -> Sid
     side.out = (x_right, y_clk - OUT_M2 // 2, y_clk + OUT_M2 // 2)
 
     # VSS rails inside the rings to the p+ rings
-    for ring, y in ((chain_p, y_chain), (drv_p, y_drv)):
-        lo, hi = metas["delay"]["rail_n"]
+    for ring, y, role in ((chain_p, y_chain, "delay"), (drv_p, y_drv, "drv3")):
+        lo, hi = metas[role]["rail_n"]
         d.rect("met1", ring.inner.left - 100, y + lo, ring.inner.right + 100, y + hi)
 
     # VDD rails inside the rings to the n+ rings over the p+ rings
@@ -323,7 +323,7 @@ def draw(noc):
 
     # Channel tracks
     ens, clkb, fb_a2, fb_b, fb_b2, clkin, fb_a = 0, PITCH, PITCH, 2 * PITCH, -PITCH, -2 * PITCH, -2 * PITCH
-    x_a, y_b = at(side.pads["A"], False)
+    x_a, _ = at(side.pads["A"], False)
     x_b, _ = at(side.pads["B"], False)
     x_c, _ = at(side.pads["C"], False)
     x_fb, _ = at(side.fb, False)

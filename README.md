@@ -17,7 +17,7 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
-| NOC (`natep block noc`) | schematic with the tran, disable and en_step benches; every binding row is met on the schematic at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples; the layout is a stub, so the rows wait for it in signoff/pending; the jitter rows wait for their bench |
+| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows wait for their bench, and the faults for their patches |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 
@@ -37,19 +37,21 @@ is [doc/design_review.rst](doc/design_review.rst).
 | `make` | creates `.venv` and `.venv-hdl21` when they are absent, then builds every GDS and netlist into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/prims.toml` and `signoff run signoff/noc.toml` side by side, then prints `signoff/pending` |
 
-Times measured at commit 27c2b1a in a fresh clone, with both venvs already made:
+Times measured in fresh clones with both venvs already made, while other runs shared
+the machine:
 
-| command | 8 cores | 2 cores (`taskset -c 0,1`) |
+| command | 8 cores | 2 cores (`taskset`) |
 |---|---|---|
-| `make` from an empty `build/` | 23 s | not measured |
-| `make test` | 9 min 51 s | 17 min 5 s |
-| `signoff run signoff/noc.toml` alone (commit b6e48bd) | 3 min 18 s | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 11 min 39 s | not measured |
+| `make` from an empty `build/` | 23 s (commit 27c2b1a) | not measured |
+| `make test` | not measured alone | 48 min 49 s (commit 03f4188, `taskset -c 4,5`) |
+| `signoff run signoff/noc.toml` alone | 18 min 29 s on 6 cores (commit d0af872) | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 21 min 36 s on 6 cores (commit 03f4188) | not measured |
 
-pytest takes about 6 minutes of that, one test at a time. `make` starts the Hdl21
-venv once per cell (it took 1.6 s with the plain netlister, at commit 796ec9b). The
-longest single runs of the NOC's sign-off are its three en_step runs, 2 to 3 minutes
-each.
+pytest takes about 6 minutes of one core, and `make test` runs it beside the two
+sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, so one
+tran or disable run takes about 1 minute of one core and each of the three en_step runs
+10 to 12 minutes. `make` starts the Hdl21 venv once per cell (it took 1.6 s with the
+plain netlister, at commit 796ec9b).
 
 ## Building one primitive
 
@@ -166,7 +168,10 @@ commit b8c8460 on the schematic of commit 6031fb6). The en_step bench is not run
 With `--extracted`, the same runs use the netlist that `signoff extract signoff/BLOCK.toml BLOCK`
 writes to `build/extracted/BLOCK.spice` in place of the schematic. A missing or stale netlist
 (older than `build/BLOCK/BLOCK.gds`), or one whose ports differ from the schematic's, is refused
-before anything runs.
+before anything runs. On the NOC of commit 5706ae6, `natep sim noc --extracted --corners ff
+--temps -40 --mc 40 --seed 11` took 41.9 minutes and 71.8 core-minutes in two ngspice
+processes, one tran or disable run on the extracted block taking about 1 minute of one
+core with the KLU solver.
 
 ## Signing off
 

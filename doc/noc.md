@@ -5,9 +5,11 @@ together. It drives the two clock lines of an EEPROM charge pump, 1 pF each, at
 20 MHz. EN low holds both phases low, so the brown-out monitor can stop the pump
 while the supply is invalid.
 
-The block exists today as a schematic. Its layout is a stub that holds only the port
-names, so every row of the specification is met on the schematic and waits for the
-layout in `signoff/pending`.
+The block is drawn whole from the cells of the primitive library. It is clean in
+Magic's full DRC and the kit's KLayout deck, matches its schematic in Netgen LVS with
+pins and sizes, and meets every binding row of the specification after Magic's RC
+extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples. The
+jitter rows wait for their bench in `signoff/pending`.
 
 ## Ports
 
@@ -58,16 +60,22 @@ ahead of the driver, so the driver's own delay does not add to the gap.
 
 | part | cell | NMOS W/L (um) | PMOS W/L (um) |
 |---|---|---|---|
-| input inverter | `noc_inv_in` | 0.42/0.15 | 0.84/0.15 |
+| input inverter | `noc_inv_in` | 2 x 0.84/0.15 | 2 x 1.68/0.15 |
 | NAND3, one per side | `noc_nand3` | 1.26/0.15 | 0.84/0.15 |
-| delay inverter, 4 per side | `noc_delay` | 0.42/1.15 | 0.84/1.15 |
+| delay inverter, 4 per side | `noc_delay` | 0.42/1.05 | 0.84/1.05 |
 | driver stage 1 | `noc_drv1` | 1.0/0.15 | 2.5/0.15 |
 | driver stage 2 | `noc_drv2` | 2 x 2.0/0.15 | 2 x 5.0/0.15 |
 | driver stage 3 | `noc_drv3` | 8 x 2.0/0.15 | 8 x 5.0/0.15 |
 | EN synchroniser | `noc_sync2` | the sync2 cell of the primitives, unit sizes | |
 
 The late input of each NAND3 (FB) sits next to its output in the NMOS stack, so it
-switches the gate fastest. EN reaches the NANDs only as ENS. The synchroniser is
+switches the gate fastest. CLKINB lags CLKIN by the input inverter's delay, which
+shortens CLK's high time and lengthens CLKB's by the same amount, and CLKINB also
+clocks the synchroniser across the block. The input inverter is therefore four times
+the unit cell. On the extracted block with L = 1.15 um this raised CLK's duty at ss
+125 C and 1.6 V from 39.30% to 39.88% and cut the difference between the two phases'
+duty there from 1.58 to 0.43 points (`signoff sim` runs on the working tree before
+commit 5706ae6, with the unit and with the larger inverter). EN reaches the NANDs only as ENS. The synchroniser is
 clocked by CLKINB rising, so ENS rises while CLKIN is low and only the CLKB side fires,
 a full half period before the next edge. EN low clears both flops at once.
 
@@ -75,141 +83,195 @@ a full half period before the next edge. EN low clears both flops at once.
 
 The ff corner at -40 C gives the least gap, so the chain is centred there. After
 extraction every mismatch sample at ff -40 C should stay at least 15% over the
-specification's 1.5 ns, that is at 1.725 ns or more. Mismatch gives a sigma of about
-22 ps there (40 samples, see Characterisation below), and the wiring that extraction
-adds is not known until the block is drawn, so the schematic aims at about 1.9 ns.
-The gap is traded against duty, edges, current and jitter only:
+specification's 1.5 ns, that is at 1.725 ns or more. The gap is traded against duty,
+edges, current and jitter only. Duty falls by 0.02 points for every 10 ps of gap, and
+the binding duty cases are ss 125 C, at 1.8 V and in the 1.6 V stretch rows.
 
-- Duty falls by about 0.02 points for every 10 ps of gap. At ss 125 C it is 43.57%
-  with L = 1.15 um (44.16% with 1.09 um at commit b6e48bd), and 42.03% in the 1.6 V
-  stretch row at ss.
-- The edges and the current come from the driver and the loads, so the chain hardly
-  moves them (0.3 uA more at ff 125 C).
-- A longer chain adds jitter. The chain delay grows with L squared (the gap grew by
-  11.3% from 1.09 to 1.15 um, and (1.15 / 1.09)^2 is 1.113). Summed over a chain of
-  fixed length, white noise gives an rms jitter that grows as the square root of the
-  delay, or as L^1.5 once the lower drive of the longer gate is counted, so 5% to 8%
-  more jitter is expected than with 1.09 um. The jitter bench has not been run.
+Extraction adds a lot to this chain: at L = 1.05 um the schematic gives 1.575 ns at
+ff -40 C and the extracted block 2.015 ns, 28% more, because the schematic netlist
+carries neither diffusion areas nor wiring and the long-gate stages are weak. The chain
+is therefore centred on the extracted block, not on the schematic.
+
+| delay L (um) | schematic, ff -40 C (ns) | extracted, ff -40 C (ns) | extracted, ss 125 C (ns) | CLK duty, ss 125 C (%) | CLK duty, ss 125 C, 1.6 V (%) |
+|---|---|---|---|---|---|
+| 1.0 | 1.43 | 1.838 | 2.699 | 43.54 | 41.99 |
+| **1.05** | **1.575** | **2.015** | **2.969** | **43.00** | **41.31** |
+| 1.1 | 1.73 | 2.199 | 3.249 | 42.44 | 40.61 |
+| 1.15 | 1.891 | 2.390 | 3.541 | 41.86 | 39.88 |
+
+The extracted figures are the CLK-to-CLKB gap and CLK's duty from `signoff sim
+signoff/noc.toml tran --corner ff --samples 0 --at temp=-40` and `--corner ss
+--at temp=125`, on the layout of commit 5706ae6 built with `Noc(delay_l=L)`. They were
+run on that commit's working tree before it was committed, when the synchroniser's
+supply ties still sat on the spines. The CLKB-to-CLK gap agrees within 1.5 ps. The
+schematic figures are those of the same command with `--schematic`: 1.575 ns at
+commit 5706ae6, 1.891 ns at commit e342b10, and 1.43 and 1.73 ns from runs made before
+commit 6031fb6 while the schematic was being written.
+
+L = 1.15 um, chosen on the schematic, gave 2.390 ns after extraction and missed the
+1.6 V stretch duty (39.88%). L = 1.05 um keeps 0.515 ns over the limit at ff -40 C
+nominal (34%) and 0.290 ns over the 1.725 ns target, more than 9 times the mismatch
+sigma of 27 to 32 ps (Characterisation below). The least of 40 mismatch samples stands
+0.223 ns over the target. It leaves 3.00 points of duty at ss 125 C and 1.31 points in
+the 1.6 V stretch row. L = 1.0 um would leave only 0.113 ns over the target at nominal,
+under 4 sigma. The edges and the current come from the driver and the
+loads, so the chain hardly moves them. A shorter chain also lowers jitter: against
+L = 1.15 um, white noise summed over the chain gives 8% less from the delay ratio
+(0.84, under a square root) and 13% less if the weaker drive of the longer gate is
+counted (L to the power 1.5). The jitter bench has not been run.
 
 The delay fault (one CLKB-side chain inverter at L = 0.15 um) must never set this
-margin. It is run on each new chain and is either caught or listed as a miss.
+margin. It is run on each new chain and is either caught or listed as a miss
+(Hand estimates and planted faults below).
 
-| delay L (um) | gap at ff -40 C (ns) | run |
+## Layout
+
+The block is 65.7 um by 32.1 um (2,110 um^2). Side B, which drives CLKB, lies above a
+horizontal axis and side A, which drives CLK, is its mirror image below it: one side
+cell is placed twice, so every wire of one phase has its twin in the other. CLK and
+CLKB each have 67.2 um of wiring on li and the metals.
+
+| region | contents |
+|---|---|
+| each side, left to right | the NAND3 alone; the four delay inverters abutted inside a p+ ring on VSS and an n+ ring on VDD; the first driver stage alone and the second and third abutted, inside their own pair of rings |
+| channel between the sides | met3 tracks for ENS, CLKIN, CLKINB and the two feedback wires, met2 drops from the NAND inputs |
+| left column | the input inverter and the synchroniser, with ENS leaving on the axis |
+| supplies | met4: a VDD spine at the left edge with straps along the top and bottom edges, a VSS spine with a bus on the axis tied to both sides |
+
+The p+ ring collects the holes that the driver's edges push into the substrate and the
+n+ ring, in its own n-well 840 nm wide, the electrons. Around the delay chain the same
+pair keeps substrate noise off the slow nodes. Each ring ties to the body net that it
+encloses (p+ to VSS, n+ to VDD) and adds no port. Inside the rings the VSS rails run
+on met1 into the p+ ring, and the VDD rails cross the p+ ring on met2 to the n+ ring.
+Every stage drives the next on met1, and the NAND output, the feedback and the driver
+output leave the rings on met2. FB_A and FB_B cross the channel at different points,
+but both run monotonically from the chain to the other side's NAND, so their lengths
+are equal.
+
+| pin | layer | place |
 |---|---|---|
-| 1.0 | 1.43 | before commit 6031fb6 |
-| 1.09 | 1.699 | commit e67805e |
-| 1.1 | 1.73 | before commit 6031fb6 |
-| 1.12 | 1.794 | commit e67805e |
-| 1.13 | 1.826 | commit e67805e |
-| 1.14 | 1.859 | commit e67805e |
-| **1.15** | **1.891** | commit e67805e, repeated by the sign-off at commit e342b10 |
-| 1.16 | 1.925 | commit e67805e |
-| 1.17 | 1.958 | commit e67805e |
-| 1.2 | 2.06 | before commit 6031fb6 |
+| CLKIN, EN | met3 | left edge |
+| CLK, CLKB | met2 | right edge, below and above the axis |
+| VDD, VSS | met4 | VDD spine at the left edge, VSS bus on the axis |
 
-Each figure is the CLK-to-CLKB gap of `signoff sim signoff/noc.toml tran --corner ff
---schematic --samples 0 --at temp=-40` on the schematic built with that L (`Noc(delay_l=L)`
-through the Hdl21 netlister). In the rows of commit e67805e the CLKB-to-CLK gap agrees
-within 0.2 ps. The rows marked
-"before commit 6031fb6" were run while the schematic was being written, and the rows
-marked e67805e on the tree of that commit with only the chain's L changed.
-
-L = 1.15 um gives 1.891 ns nominal, 0.391 ns (26%) over the limit, and the least of 40
-mismatch samples is 1.841 ns, 0.116 ns over the 1.725 ns target.
+`tests/test_noc_layout.py` checks that every port is labelled once in the top cell and
+no label stands in a subcell, that CLK and CLKB have the same wiring within 5%, and that
+each of the eight rings is on the net of the body rail that it encloses, at the default
+sizes and at the limits of each parameter. Only the default block is checked by DRC and
+LVS.
 
 ## Benches
 
 The benches are plain ngspice decks. `benches/noc/make_noc.py` writes tran.sp and
-disable.sp, and `benches/noc/make_en_step.py` writes en_step.sp.
+disable.sp, and `benches/noc/make_en_step.py` writes en_step_tt.sp, en_step_ss.sp and
+en_step_ff.sp.
 
 | bench | stimulus | figures |
 |---|---|---|
 | tran | EN low to 20 ns, CLKIN falling at 25 ns, so ENS rises at 75 ns. One settling period, then 3 measured periods from 125 ns. | gaps, duty, edges, idd_avg, each the worst measured period |
 | disable | EN low throughout, CLKIN running for 4 periods | v_clk_max, v_clkb_max |
-| en_step | 18 EN cases placed against the CLKIN edges (rises 0.4, 0.8, 1.2 and 2.0 ns before each edge, on a CLKINB edge, mid-phase, falls with CLKIN running and stopped, EN low pulses of 1, 3 and 10 ns) | gap_min_ns, runts, v_disabled_max |
+| en_step_tt, en_step_ss, en_step_ff | 18 EN cases placed against the CLKIN edges, 12 at each corner. Every corner has the same 9: the rise and the fall mid-way through each half period, the falls with CLKIN stopped high and low, and the EN low pulses of 1, 3 and 10 ns. The 9 rises 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge and on a CLKINB edge are shared out, three to each corner. | gap_min_ns, runts, v_disabled_max |
+
+Each en_step deck runs at its own corner only, because its rows name that corner. ff
+holds the rises 1.2 ns before both CLKIN edges and 2.0 ns before the rising edge, where
+EN taken straight to the NANDs gave runts, ss the rises 2.0 and 0.8 ns before the falling
+edge and 0.4 ns before the rising edge, and tt the rest. One deck with all 18 cases at
+each corner took 49 core-minutes in the sign-off on the extracted block, which took
+`taskset -c 0,1 make test` past its 50 minutes (Design review, DR16).
 
 The tran bench saves v(clk), v(clkb) and i(vdd) in `tran.raw`. Its post script,
 `benches/noc/remeasure.py`, measures every figure again with numpy and fails when a
 time differs by more than 5 ps or a duty or current by more than 0.5%. The en_step
 figures come from its post script, `benches/noc/en_step_post.py`.
 
-## Figures on the schematic
+## Figures after extraction
 
-All figures below come from `signoff run signoff/noc.toml` at commit e342b10 (the
-schematic through the Hdl21 netlister, 1 pF on each phase, 20 MHz, 1.8 V).
+All figures below come from `signoff run signoff/noc.toml` at commit 5706ae6: the
+layout extracted by Magic with wiring resistance and capacitance, 1 pF on each phase,
+20 MHz, 1.8 V. The sign-off runs ngspice with the KLU solver (`[spice] options` of
+`signoff/noc.toml`), because the extracted block has about 3,600 nodes and one tran
+run took five times as long with the default solver.
 
 | corner | temp (C) | gap CLK to CLKB (ns) | gap CLKB to CLK (ns) | duty CLK (%) | duty CLKB (%) | rise (ns) | fall (ns) | idd_avg (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.094 | 2.094 | 45.16 | 45.54 | 0.304 | 0.207 | 85.8 |
-| tt | 27 | 2.276 | 2.276 | 44.76 | 45.18 | 0.296 | 0.233 | 86.4 |
-| tt | 125 | 2.483 | 2.483 | 44.27 | 44.74 | 0.288 | 0.275 | 88.9 |
-| ss | -40 | 2.334 | 2.334 | 44.57 | 45.06 | 0.344 | 0.229 | 85.6 |
-| ss | 27 | 2.539 | 2.539 | 44.11 | 44.65 | 0.333 | 0.261 | 86.1 |
-| ss | 125 | 2.765 | 2.765 | 43.57 | 44.18 | 0.322 | 0.310 | 87.3 |
-| ff | -40 | 1.891 | 1.892 | 45.66 | 45.97 | 0.268 | 0.188 | 86.0 |
-| ff | 27 | 2.064 | 2.064 | 45.28 | 45.62 | 0.262 | 0.209 | 86.9 |
-| ff | 125 | 2.262 | 2.262 | 44.82 | 45.20 | 0.260 | 0.244 | 95.9 |
+| tt | -40 | 2.254 | 2.253 | 44.61 | 44.86 | 0.518 | 0.322 | 89.9 |
+| tt | 27 | 2.437 | 2.436 | 44.22 | 44.50 | 0.499 | 0.350 | 90.7 |
+| tt | 125 | 2.640 | 2.639 | 43.76 | 44.07 | 0.482 | 0.394 | 93.8 |
+| ss | -40 | 2.535 | 2.534 | 43.95 | 44.25 | 0.567 | 0.346 | 89.8 |
+| ss | 27 | 2.747 | 2.746 | 43.50 | 43.82 | 0.544 | 0.380 | 90.4 |
+| ss | 125 | 2.969 | 2.967 | 43.00 | 43.36 | 0.522 | 0.431 | 92.0 |
+| ff | -40 | 2.015 | 2.014 | 45.17 | 45.39 | 0.471 | 0.299 | 90.2 |
+| ff | 27 | 2.184 | 2.184 | 44.81 | 45.05 | 0.458 | 0.324 | 91.5 |
+| ff | 125 | 2.383 | 2.382 | 44.36 | 44.63 | 0.448 | 0.362 | 101.4 |
 
-Rise and fall are the slower of CLK and CLKB, which agree within 1 ps. With EN low the
-phases stay below 0.22 mV (ff 125 C) in the disable bench.
+Rise and fall are those of CLK; CLKB's agree within 0.2 ps. With EN low the phases stay
+below 0.38 mV (ff 125 C) in the disable bench.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| gap_clk_clkb | at least 1.5 ns | 1.891 ns | ff -40 C | 0.391 ns |
-| gap_clkb_clk | at least 1.5 ns | 1.892 ns | ff -40 C | 0.392 ns |
-| gap_clk_clkb_mismatch | at least 1.5 ns | 2.237 ns | tt, sample 16 of 16 | 0.737 ns |
-| gap_clkb_clk_mismatch | at least 1.5 ns | 2.226 ns | tt, sample 3 of 16 | 0.726 ns |
-| duty_clk | at least 40% | 43.57% | ss 125 C | 3.57 points |
-| duty_clkb | at least 40% | 44.18% | ss 125 C | 4.18 points |
-| rise_clk, rise_clkb | at most 1 ns | 0.344 ns | ss -40 C | 0.66 ns |
-| fall_clk, fall_clkb | at most 1 ns | 0.310 ns | ss 125 C | 0.69 ns |
-| idd_avg | at most 150 uA | 95.9 uA | ff 125 C | 54 uA |
-| disabled_clk, disabled_clkb | at most 0.1 V | 0.21 mV | ff 125 C | 0.1 V |
-| duty_clk_1v6 (stretch) | at least 40% | 42.03% | ss, 1.6 V | 2.03 points |
-| duty_clkb_1v6 (stretch) | at least 40% | 42.76% | ss, 1.6 V | 2.76 points |
-| gap_en_step (own) | at least 1.5 ns | 1.891 ns | ff | 0.391 ns |
-| runts_en_step (own) | exactly 0 | 0 | tt, ss, ff | |
-| disabled_en_fall (own) | at most 0.1 V | 5.9 uV | ss | 0.1 V |
+| gap_clk_clkb | at least 1.5 ns | 2.015 ns | ff -40 C | 0.515 ns |
+| gap_clkb_clk | at least 1.5 ns | 2.014 ns | ff -40 C | 0.514 ns |
+| gap_clk_clkb_mismatch | at least 1.5 ns | 2.375 ns | tt, sample 11 of 16 | 0.875 ns |
+| gap_clkb_clk_mismatch | at least 1.5 ns | 2.385 ns | tt, sample 4 of 16 | 0.885 ns |
+| duty_clk | at least 40% | 43.00% | ss 125 C | 3.00 points |
+| duty_clkb | at least 40% | 43.36% | ss 125 C | 3.36 points |
+| rise_clk, rise_clkb | at most 1 ns | 0.567 ns | ss -40 C | 0.433 ns |
+| fall_clk, fall_clkb | at most 1 ns | 0.431 ns | ss 125 C | 0.569 ns |
+| idd_avg | at most 150 uA | 101.4 uA | ff 125 C | 48.6 uA |
+| disabled_clk, disabled_clkb | at most 0.1 V | 0.38 mV | ff 125 C | 0.1 V |
+| duty_clk_1v6 (stretch) | at least 40% | 41.31% | ss, 1.6 V | 1.31 points |
+| duty_clkb_1v6 (stretch) | at least 40% | 41.74% | ss, 1.6 V | 1.74 points |
+| gap_en_step_tt, _ss, _ff (own) | at least 1.5 ns | 2.436, 2.967, 2.014 ns | tt, ss, ff | 0.514 ns at ff |
+| runts_en_step_tt, _ss, _ff (own) | exactly 0 | 0 | tt, ss, ff | |
+| disabled_en_fall_tt, _ss, _ff (own) | at most 0.1 V | 5.0, 13, 4.9 uV | tt, ss, ff | 0.1 V |
+
+The en_step rows come from the same command at commit d0af872, which shared the EN
+steps out over the corners and changed nothing else. The tran and disable figures of
+that run equal those above.
 
 The sign-off simulates mismatch at tt only. The ff figures under mismatch come from
-`natep sim` (Characterisation below).
+`natep sim --extracted` (Characterisation below). The re-measurement agreed with every
+`.meas` figure of the 28 tran runs within 0.095 ps and 0.002%.
 
-The re-measurement agreed with every `.meas` figure of the 28 tran runs of that
-sign-off within 0.093 ps and 0.012%.
+Against the schematic of the earlier chain (L = 1.15 um, commit e342b10) the extracted
+edges are about 0.2 ns slower and the current about 5 uA higher, from the wiring and
+diffusion that the schematic leaves out.
 
 ## Characterisation
 
-`natep sim noc --corners tt,ss,ff --temps -40,27,125 --mc 40 --seed 11` ran the tran and
-disable benches 40 times at each corner and temperature, with mismatch, on the schematic
-of commit e342b10 (natep sim of that commit). No run failed. `natep sim noc --corners ff
---temps -40 --mc 40 --seed 11` gives the ff -40 C row alone, with the same figures.
+`natep sim noc --extracted --corners ff --temps -40 --mc 40 --seed 11` ran the tran and
+disable benches 40 times at ff -40 C with mismatch, on the netlist that `signoff
+extract signoff/noc.toml noc` wrote from the layout of commit 5706ae6. No run failed.
+It took 41.9 minutes on two ngspice processes while other runs shared the machine.
 
-| corner, temp | gap CLK to CLKB, mean / sigma / least (ns) | gap CLKB to CLK, mean / sigma / least (ns) |
-|---|---|---|
-| tt, 27 C | 2.275 / 0.023 / 2.225 | 2.276 / 0.024 / 2.232 |
-| ss, 125 C | 2.764 / 0.023 / 2.718 | 2.765 / 0.025 / 2.721 |
-| ff, -40 C | 1.890 / 0.022 / 1.841 | 1.891 / 0.022 / 1.849 |
+| figure | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| gap CLK to CLKB (ns) | 2.019 | 0.027 | 1.967 | 2.082 |
+| gap CLKB to CLK (ns) | 2.025 | 0.032 | 1.948 | 2.100 |
+| duty CLK (%) | 45.14 | 0.09 | 44.92 | 45.42 |
+| rise CLK (ns) | 0.471 | 0.001 | 0.469 | 0.474 |
+| idd_avg (uA) | 90.16 | 0.02 | 90.12 | 90.19 |
 
-Over the 120 samples of each corner (three temperatures) the least gap is 2.037 ns at tt,
-2.270 ns at ss and 1.841 ns at ff, each at -40 C. The least duty is 43.43% (CLK, ss
-125 C), the slowest edge 0.347 ns (CLKB rise, ss -40 C) and the highest current
-96.2 uA (ff 125 C). At ff -40 C the least sample stands 0.116 ns above the 1.725 ns that
-the extracted block must keep.
+Every sample keeps at least 1.948 ns, 0.223 ns over the 1.725 ns that the design aims
+at and 0.448 ns over the specification. The extracted block has one mismatch draw per
+finger, as drawn, and its gap sigma is 27 to 32 ps against 22 ps on the schematic of
+the earlier chain (L = 1.15 um, `natep sim noc --corners ff --temps -40 --mc 40 --seed
+11` at commit e342b10).
 
 ## Corner crossings
 
-The crossings run the tran bench outside CI with `signoff sim
-signoff/noc-crossings.toml tran --corner CORNER --schematic --samples 0`, at commit
-e342b10.
+The crossings run the tran bench on the extracted block outside CI with `signoff sim
+signoff/noc-crossings.toml tran --corner CORNER --samples 0`, at commit 5706ae6.
 
-| crossing | gap (ns) | duty CLK / CLKB (%) | rise / fall (ns) | idd_avg (uA) |
+| crossing | gap CLK to CLKB / CLKB to CLK (ns) | duty CLK / CLKB (%) | rise / fall (ns) | idd_avg (uA) |
 |---|---|---|---|---|
-| ss_cold (ss, -40 C, 1.8 V) | 2.334 | 44.57 / 45.06 | 0.344 / 0.229 | 85.6 |
-| ff_hot_1v6 (ff, 125 C, 1.6 V) | 2.812 | 43.63 / 44.06 | 0.297 / 0.275 | 83.1 |
+| ss_cold (ss, -40 C, 1.8 V) | 2.535 / 2.534 | 43.95 / 44.25 | 0.567 / 0.346 | 89.8 |
+| ff_hot_1v6 (ff, 125 C, 1.6 V) | 2.979 / 2.978 | 43.07 / 43.39 | 0.494 / 0.399 | 87.7 |
 
 Every row holds at both. The passive crossings (ss with low and ff with high resistors
 and capacitors) are not run, because the kit's res and cap corners change only its
-resistors and capacitors and the NOC holds none (Design review of the NATEP plan, DR19).
+resistors and capacitors, not its transistors or the extracted wiring, and the NOC
+holds no kit passive (Design review of the NATEP plan, DR19).
 
 ## Hand estimates and planted faults
 
@@ -220,14 +282,23 @@ nodes come to 385 fF. At tt 27 C this gives 85.9 uA against 86.4 uA simulated, a
 13.9 uA against 14.4 uA for the block's own part (`tests/test_noc_idd.py` at commit e342b10).
 
 With one CLKB-side delay inverter at L = 0.15 um (`tests/faults/delay_min_l.patch`), the
-schematic at ff -40 C gives gap_clk_clkb = 1.133 ns, a loss of 0.759 ns, and leaves
-gap_clkb_clk at 1.892 ns. The run was `signoff sim signoff/noc.toml tran --corner ff
---schematic --samples 0 --at temp=-40` on a copy of commit e342b10 with the patch applied.
-The row catches the fault, with 0.367 ns to spare. On the earlier chain (L = 1.09 um, commit
-b6e48bd) the same fault gave 1.027 ns, a loss of 0.672 ns.
+schematic of the chain of L = 1.05 um at ff -40 C gives gap_clk_clkb = 0.957 ns against
+1.575 ns without the fault, a loss of 0.619 ns, and leaves gap_clkb_clk at 1.576 ns.
+The run was `signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at
+temp=-40` on copies of commit 5706ae6 with and without the patch. The patch changes
+the schematic only, so it is not yet run on the extracted block, where the gap stands
+0.44 ns higher. If the loss grows with the gap as the chain's delay does, the fault
+still takes gap_clk_clkb under 1.5 ns there. On the chain of L = 1.15 um (commit
+e342b10) the same fault gave a loss of 0.759 ns on the schematic, and on that of
+L = 1.09 um (commit b6e48bd) 0.672 ns.
 
-With EN taken straight to the NANDs (`tests/faults/en_direct.patch`), en_step at ff
-gives 7 runts (pulses 1.4 to 2.2 ns wide, where EN rises 1.2 or 2.0 ns before a CLKIN
+With EN taken straight to the NANDs (`tests/faults/en_direct.patch`), the ff share of
+the EN steps (en_step_ff, chain of L = 1.05 um) gives 6 runts on the schematic, after the
+rises 1.2 ns before both CLKIN edges and 2.0 ns before the rising edge and after each of
+the three low pulses, so runts_en_step_ff fails. Its least gap, 1.574 ns, still meets
+gap_en_step_ff on the schematic. The run was `signoff sim signoff/noc.toml en_step_ff
+--corner ff --schematic --samples 0` on a copy of commit d0af872 with the patch applied.
+With all 18 cases in one deck and the chain of L = 1.15 um, en_step at ff gave 7 runts (pulses 1.4 to 2.2 ns wide, where EN rises 1.2 or 2.0 ns before a CLKIN
 edge and after the EN low pulses), so runts_en_step fails. Its least gap, 1.881 ns,
 still meets gap_en_step at ff. The run was `signoff sim signoff/noc.toml en_step --corner
 ff --schematic --samples 0` on a copy of commit e342b10 with the patch applied. On the
@@ -237,7 +308,10 @@ rise, gave with the same patch a gap of -0.105 ns and 3 runts at ss, and 4 runts
 
 ## Not done yet
 
-- The layout is a stub, so nothing is extracted, and drc, lvs and pex are not run.
 - The jitter rows wait for the jitter bench.
-- Mismatch is judged at tt only by the sign-off. The other corners' mismatch figures
-  above come from `natep sim`, which judges nothing.
+- The delay fault and the three layout faults are not planted in the layout, and the
+  guard rings are not checked by a layout check of their own.
+- Mismatch is judged at tt only by the sign-off. The ff mismatch figures above come
+  from `natep sim --extracted`, which judges nothing.
+- DRC and LVS run on the default block only. Other sizes are drawn by the generator's
+  tests, which check their labels, wiring balance and ring ties but not their rules.
