@@ -10,7 +10,7 @@ from natep.layout import via
 from natep.layout.draw import Drawer, new_layout
 from natep.layout.mos import PAD_M1, STRAP_W
 from natep.layout.ring import TAP_W, WELL_OVER, Ring, draw_ring
-from natep.prim.row import DROP_W, PAD_VIA1, TRACK_W, VIA2, VIA2_PAD, _copy_cell
+from natep.prim.row import DROP_W, TRACK_W, VIA2, VIA2_PAD, _copy_cell, pad_via, via2_at
 
 # Rings
 RING_CLEAR = 520        # cell box to the p+ tap, keeping the ring's psdm 380 nm (psdm.1) from the cells' own
@@ -64,17 +64,6 @@ class Side:
 def place(d: Drawer, cell: kdb.Cell, x: int, y: int, mirror: bool = False) -> None:
     trans = kdb.Trans(0, mirror, x, y)
     d.cell.insert(kdb.CellInstArray(cell.cell_index(), trans))
-
-
-def pad_via(d: Drawer, x: int, y: int) -> None:
-    """Draw a via1 on a met1 input pad, with its met2 pad."""
-    d.rect_c("via", x, y, 150, 150)
-    d.rect_c("met2", x, y, *PAD_VIA1)
-
-
-def via2_at(d: Drawer, x: int, y: int) -> None:
-    d.rect_c("met2", x, y, *VIA2_PAD)
-    d.rect_c("via2", x, y, VIA2, VIA2)
 
 
 def drop(d: Drawer, x: int, y0: int, y1: int) -> None:

@@ -55,11 +55,10 @@ def port_problems(gds: str | Path, ports: list[str], tech) -> list[str]:
             problems.append(f"port {port} is labelled {count} times in the top cell")
     for text in sorted(set(texts) - set(ports)):
         problems.append(f"label {text} in the top cell is not a port")
-    for index in top.each_child_cell():
-        child = ly.cell(index)
-        for cell in [child] + [ly.cell(i) for i in child.called_cells()]:
-            for text, layer in labels(ly, cell, tech):
-                problems.append(f"label {text} on {layer} in subcell {cell.name}")
+    for index in top.called_cells():
+        cell = ly.cell(index)
+        for text, layer in labels(ly, cell, tech):
+            problems.append(f"label {text} on {layer} in subcell {cell.name}")
     return sorted(set(problems))
 
 

@@ -248,13 +248,10 @@ def route(d, row: Row) -> None:
     for net, (a, b) in row.segs.items():
         y = row.tracks[net]
         d.rect("met3", a, y - h3, b, y + h3)
-    pw, ph = VIA2_PAD
     for p in row.pins:
         y = row.tracks[p.net]
         if p.kind == "pad":
-            # Keep the met2 pad narrow across, so that a drop's via2 pad one finger away clears it
-            d.rect_c("via", p.x, p.y, 150, 150)
-            d.rect_c("met2", p.x, p.y, *PAD_VIA1)
+            pad_via(d, p.x, p.y)
             if y > p.y:
                 raise ValueError(f"pad of {p.net} at ({p.x}, {p.y}) cannot drop to a track above it")
             _drop(d, p.x, y, p.y, PAD_VIA1[0])
@@ -269,8 +266,20 @@ def route(d, row: Row) -> None:
                 d.rect("met2", p.x - sw, y, p.x + sw, lo)
             elif y > hi:
                 d.rect("met2", p.x - sw, hi, p.x + sw, y)
-        d.rect_c("met2", p.x, y, pw, ph)
-        d.rect_c("via2", p.x, y, VIA2, VIA2)
+        via2_at(d, p.x, y)
+
+
+def pad_via(d, x: int, y: int) -> None:
+    """Draw a via1 on a met1 input pad, with its met2 pad."""
+    # Keep the met2 pad narrow across, so that a drop's via2 pad one finger away clears it
+    d.rect_c("via", x, y, 150, 150)
+    d.rect_c("met2", x, y, *PAD_VIA1)
+
+
+def via2_at(d, x: int, y: int) -> None:
+    """Draw a via2 with its met2 pad, where a drop meets a track."""
+    d.rect_c("met2", x, y, *VIA2_PAD)
+    d.rect_c("via2", x, y, VIA2, VIA2)
 
 
 def _drop(d, x: int, y0: int, y1: int, pad_w: int) -> None:
@@ -341,8 +350,7 @@ def draw_sync2(sync, labels: bool = True):
     y_rail = sum(frow.bands["met1_p"]) // 2 // 5 * 5
     h3 = TRACK_W // 2
     d.rect("met3", xt - h3 - 5, yd - h3, frow.x0, yd + h3)
-    d.rect_c("met2", xt, yd, *VIA2_PAD)
-    d.rect_c("via2", xt, yd, VIA2, VIA2)
+    via2_at(d, xt, yd)
     d.rect("met2", xt - DROP_W // 2, yd, xt + DROP_W // 2, y_rail)
     via.via1_pad(d, xt, y_rail)
     _fill_rails(d, frow.bands, x0, frow.x0)
