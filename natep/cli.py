@@ -161,6 +161,22 @@ def cmd_signoff(args) -> int:
     return 0
 
 
+def cmd_check(args) -> int:
+    from natep.check import rings
+    from natep.check.layout import LayoutError
+
+    try:
+        found, summary = rings.problems(args.gds, args.expect)
+    except (LayoutError, rings.ExpectError) as e:
+        raise Usage(_one_line(e)) from None
+    for line in found:
+        print(line)
+    if found:
+        return 1
+    print(summary)
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     p = _Parser(prog="natep", description="NATEP: layout primitives for SKY130")
     sub = p.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -220,6 +236,13 @@ def parser() -> argparse.ArgumentParser:
     so = sub.add_parser("signoff", help="make BLOCK, then signoff run signoff/BLOCK.toml")
     so.add_argument("block", metavar="BLOCK")
 
+    check = sub.add_parser("check", help="check a layout")
+    checks = check.add_subparsers(dest="kind", required=True, metavar="CHECK")
+    rings = checks.add_parser("rings", help="every MOS device of each group inside a closed tap ring of its kind")
+    rings.add_argument("gds", metavar="GDS")
+    rings.add_argument("--expect", required=True, metavar="FILE",
+                       help="TOML with a [[group]] table per ringed group: name, cells, devices, rings")
+
     sim = sub.add_parser("sim", help="characterise BLOCK over corners, temperatures and mismatch (not a sign-off)")
     sim.add_argument("block", metavar="BLOCK")
     sim.add_argument("--corners", help="comma-separated corner names (default: every corner of the block)")
@@ -242,6 +265,8 @@ def main(argv: list[str] | None = None) -> int:
             return cmd_prim(args)
         if args.command == "block":
             return cmd_block(args)
+        if args.command == "check":
+            return cmd_check(args)
         if args.command == "sim":
             from natep.sim import command
 
