@@ -7,7 +7,9 @@
 VENV  := .venv
 STAMP := $(VENV)/.stamp
 PY    := $(VENV)/bin/python
-NATEP := $(VENV)/bin/natep
+# natep from this tree, ahead of the venv's editable install, which points at the tree
+# that made the venv (a copy of the project would otherwise build from the original)
+NATEP := PYTHONPATH=$(CURDIR) $(VENV)/bin/natep
 
 # every cell depends on every natep source
 SRC := pyproject.toml $(wildcard natep/*.py natep/*/*.py)
@@ -103,8 +105,9 @@ pytest:
 # A static pattern rule, because make finds no implicit rule for a phony target
 signoffs: $(addprefix signoff-,$(SIGNOFFS))
 
+# The venv's bin leads PATH, because a fault of the NOC runs natep check
 $(addprefix signoff-,$(SIGNOFFS)): signoff-%:
-	signoff run signoff/$*.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

@@ -150,6 +150,9 @@ def cmd_signoff(args) -> int:
         sys.stderr.write(f"natep signoff: make {block} failed with status {made.returncode}; signoff was not run\n")
         return made.returncode
 
+    # Put natep's own bin first on PATH, because a fault of the NOC runs natep check
+    os.environ["PATH"] = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
+
     # flush before exec, or buffered lines of ours are lost
     sys.stdout.flush()
     sys.stderr.flush()

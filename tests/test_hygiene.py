@@ -65,7 +65,7 @@ def test_make_test_runs_every_signoff():
     # Ask make what the sign-off step would run, without running it
     done = subprocess.run(["make", "-n", "signoffs"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    ran = sorted(re.findall(r"(?m)^signoff run (signoff/\w+\.toml)$", done.stdout))
+    ran = sorted(re.findall(r"(?m)^(?:PATH=\S+ )?signoff run (signoff/\w+\.toml)$", done.stdout))
     configured = sorted(f"signoff/{name}.toml" for name in known_configurations(ROOT))
     print("make signoffs runs:", ran)
     assert ran == configured
