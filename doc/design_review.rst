@@ -25,13 +25,13 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - The fault shortens a CLKB-side chain inverter and must fail spec:gap_clk_clkb. The patched schematic is run at ff -40 C on every new chain and its loss recorded. The ff margin is set for the design alone (DR20), and a fault that escapes it stays a listed miss.
      - The patched schematic run at ff -40 C with its loss of gap recorded, and the ``[[fault]]`` of ``tests/faults/delay_min_l.patch`` caught in ``signoff run signoff/noc.toml``
-     - Partly closed. On the schematic of the chain of L = 1.05 um the patch cuts gap_clk_clkb at ff -40 C from 1.575 ns to 0.957 ns (a loss of 0.619 ns) and leaves gap_clkb_clk at 1.576 ns (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40`` on copies of commit 5706ae6 with and without the patch). On the chain of L = 1.15 um (commit e342b10) the loss was 0.759 ns. The patch does not touch the layout yet, so the ``[[fault]]`` entry on the extracted block waits for the faults issue.
+     - Closed. The patch now changes the schematic and the layout (side B drawn as a cell of its own). In ``make signoff-noc`` at commit dd128d1 the fault failed the locked row gap_clk_clkb on the extracted block at all three ff temperatures (1.332, 1.411 and 1.495 ns at -40, 27 and 125 C, against 2.015 ns without the fault at ff -40 C), and the faults check passed with all five faults caught. Because the sign-off runs a fault on one core and those nine runs took 10.5 minutes, the fault now names our own row gap_clk_clkb_ff, the locked row at ff -40 C alone (one run), which it fails at 1.332 ns in ``make signoff-noc`` at commit e2a8f57 (faults check 92 s, all five caught). The other gap stays at 2.014 ns. On the schematic of the chain of L = 1.05 um the patch cuts gap_clk_clkb at ff -40 C from 1.575 ns to 0.957 ns (``signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40`` on copies of commit 5706ae6 with and without the patch).
    * - DR3, a ring adds a second body port
      - Ringing a pair that already has a ring gives two p+ rings on one substrate, which Magic extracts as one net against two schematic ports, so LVS fails.
      - medium
      - A ring ties to the enclosed body net of its kind and adds a port only where there is none. A ring that would join two different ports is refused with one line.
      - LVS of pair_gr built by ``natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair`` and ``natep prim ring --around build/pair --kind p+ -o build/pair_gr``, and a test that a ring joining two ports is refused
-     - Partly closed. In the NOC every ring ties to the body net that it encloses (p+ to VSS, n+ to VDD) and adds no port: ``tests/test_noc_layout.py::test_rings_tie_to_the_body_they_enclose`` checks all eight rings of the default block and of the blocks at each parameter's limits, ``::test_ring_on_the_wrong_net_found`` plants a p+ ring on VDD, and ``::test_every_port_labelled_once`` finds no port but the six of the schematic. LVS of the NOC passes at commit 5706ae6. The pair_gr case waits for the analog primitives.
+     - Partly closed. In the NOC every ring ties to the body net that it encloses (p+ to VSS, n+ to VDD) and adds no port: ``tests/test_noc_layout.py::test_rings_tie_to_the_body_they_enclose`` checks all eight rings of the default block and of the blocks at each parameter's limits, ``::test_ring_on_the_wrong_net_found`` plants a p+ ring on VDD, and ``::test_every_port_labelled_once`` finds no port but the six of the schematic. LVS of the NOC passes at commit 5706ae6. ``natep check rings build/noc/noc.gds --expect tests/cases/rings/noc.toml`` finds the eight rings and every one of the 60 gates of the delay chains and drivers inside a ring of its kind, and catches the deleted driver ring (``tests/faults/ring_deleted.patch``, a ``[[fault]]`` caught in ``make signoff-noc`` at commit dd128d1). The pair_gr case waits for the analog primitives.
    * - DR4, jitter sources sized once and placed by schematic names
      - One fixed set of trnoise amplitudes is wrong at every other corner, and sources named after schematic nodes land on nodes of their own in the flat extracted netlist.
      - high

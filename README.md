@@ -17,7 +17,7 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
-| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows wait for their bench, and the faults for their patches |
+| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the five faults of the specification are planted by the sign-off and caught; the jitter rows wait for their bench |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 
@@ -173,6 +173,23 @@ before anything runs. On the NOC of commit 5706ae6, `natep sim noc --extracted -
 processes, one tran or disable run on the extracted block taking about 1 minute of one
 core with the KLU solver.
 
+## Checking guard rings
+
+    natep check rings GDS --expect FILE
+
+This reads the layout alone and finds every closed tap ring: a loop of tap with li and
+met1 closed all round, licon and mcon cuts at most 1 um apart, wholly in psdm (p+) or
+nsdm (n+). FILE lists the ringed groups, each with the GDS cells that hold its devices,
+its count of MOS gates and its count of rings, and every gate of a group must lie with
+its whole diffusion inside a ring of its kind (p+ around NMOS, n+ around PMOS). The
+NOC's groups are in `tests/cases/rings/noc.toml`:
+
+    $ natep check rings build/noc/noc.gds --expect tests/cases/rings/noc.toml
+    8 closed tap rings (4 p+, 4 n+); 2 groups, 60 MOS devices, each inside a ring of its kind
+
+Each problem is one line (a missing ring begins `guard ring missing`) and the exit
+status is 1. An unreadable GDS or FILE gives one line and exit status 2.
+
 ## Signing off
 
     natep signoff BLOCK
@@ -182,6 +199,10 @@ BLOCK must have a configuration `signoff/BLOCK.toml` (today `prims` and `noc`). 
 unknown BLOCK gives one line that names the known configurations, exit status 2,
 and nothing is run. When `make BLOCK` fails, the command exits with make's status
 and one line naming the target, and signoff is not run.
+
+If you run `signoff run signoff/noc.toml` yourself, put `.venv/bin` first on PATH
+(`. .venv/bin/activate`), because the deleted-ring fault runs `natep check`. `make
+test`, `make signoff-noc` and `natep signoff` do this for you.
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off.
 `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`,

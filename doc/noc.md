@@ -9,7 +9,9 @@ The block is drawn whole from the cells of the primitive library. It is clean in
 Magic's full DRC and the kit's KLayout deck, matches its schematic in Netgen LVS with
 pins and sizes, and meets every binding row of the specification after Magic's RC
 extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples. The
-jitter rows wait for their bench in `signoff/pending`.
+five faults that the specification names are planted by the sign-off in copies of the
+project, and each is caught (Planted faults below). The jitter rows wait for their
+bench in `signoff/pending`.
 
 ## Ports
 
@@ -122,7 +124,7 @@ counted (L to the power 1.5). The jitter bench has not been run.
 
 The delay fault (one CLKB-side chain inverter at L = 0.15 um) must never set this
 margin. It is run on each new chain and is either caught or listed as a miss
-(Hand estimates and planted faults below).
+(Planted faults below).
 
 ## Layout
 
@@ -159,6 +161,29 @@ no label stands in a subcell, that CLK and CLKB have the same wiring within 5%, 
 each of the eight rings is on the net of the body rail that it encloses, at the default
 sizes and at the limits of each parameter. Only the default block is checked by DRC and
 LVS.
+
+### Guard-ring check
+
+    natep check rings build/noc/noc.gds --expect tests/cases/rings/noc.toml
+
+The check reads the GDS alone. A ring is a closed loop of tap on which li and met1 are
+closed all round and licon and mcon cuts are never more than 1 um apart, lying wholly
+in psdm (p+) or nsdm (n+). Every MOS gate of a ringed group must lie, with its whole
+diffusion, inside a ring of its kind: p+ around NMOS, n+ around PMOS. The groups are
+written in `tests/cases/rings/noc.toml` from the design, each with its cells, its
+count of gates and its count of rings:
+
+| group | cells | gates | rings |
+|---|---|---|---|
+| delay chain | noc_delay | 2 sides x 4 inverters x 2 = 16 | 2 sides x (p+, n+) = 4 |
+| driver | noc_drv1, noc_drv2, noc_drv3 | 2 sides x (1 + 2 + 8) fingers x 2 = 44 | 4 |
+
+A missing ring gives one line that begins `guard ring missing` and exit status 1, and
+an unreadable GDS or expectation file gives one line and exit status 2. On the default
+block the check prints `8 closed tap rings (4 p+, 4 n+); 2 groups, 60 MOS devices, each
+inside a ring of its kind`, the same counts as those worked out from the generator's
+placement in `tests/test_rings.py::test_noc_rings`. The NAND3, the input inverter and
+the synchroniser have no ring and are not checked.
 
 ## Benches
 
@@ -273,7 +298,7 @@ and capacitors) are not run, because the kit's res and cap corners change only i
 resistors and capacitors, not its transistors or the extracted wiring, and the NOC
 holds no kit passive (Design review of the NATEP plan, DR19).
 
-## Hand estimates and planted faults
+## Hand estimates
 
 The supply current is f x VDD x C, where C is the two 1 pF loads plus the gate and
 overlap capacitance of every switching node, taken from the kit's tt oxide thickness
@@ -281,18 +306,55 @@ and overlap constants, with the drain overlap counted twice (Miller). The block'
 nodes come to 385 fF. At tt 27 C this gives 85.9 uA against 86.4 uA simulated, and
 13.9 uA against 14.4 uA for the block's own part (`tests/test_noc_idd.py` at commit e342b10).
 
-With one CLKB-side delay inverter at L = 0.15 um (`tests/faults/delay_min_l.patch`), the
-schematic of the chain of L = 1.05 um at ff -40 C gives gap_clk_clkb = 0.957 ns against
-1.575 ns without the fault, a loss of 0.619 ns, and leaves gap_clkb_clk at 1.576 ns.
-The run was `signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at
-temp=-40` on copies of commit 5706ae6 with and without the patch. The patch changes
-the schematic only, so it is not yet run on the extracted block, where the gap stands
-0.44 ns higher. If the loss grows with the gap as the chain's delay does, the fault
-still takes gap_clk_clkb under 1.5 ns there. On the chain of L = 1.15 um (commit
-e342b10) the same fault gave a loss of 0.759 ns on the schematic, and on that of
-L = 1.09 um (commit b6e48bd) 0.672 ns.
+## Planted faults
 
-With EN taken straight to the NANDs (`tests/faults/en_direct.patch`), the ff share of
+`signoff run signoff/noc.toml` plants each fault of the specification in a copy of the
+project, remakes the block there with `make noc` and runs the check that must fail.
+Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug.
+
+| fault | patch | caught by | what it gave |
+|---|---|---|---|
+| one inverter of the CLKB side's delay chain at L = 0.15 um, in the schematic and the layout | `delay_min_l.patch` | spec, row gap_clk_clkb_ff | gap_clk_clkb 1.332 ns at ff -40 C, against 2.015 ns without the fault |
+| CLK shorted to CLKB by a met2 bar across the channel | `clk_short.patch` | lvs | `the ports CLK and CLKB are shorted` |
+| FB_A's met3 track cut for 1 um, which leaves side B's NAND input C open | `feedback_open.patch` | lvs | 58 nets in the layout against 57 in the schematic, fb_a and fb_b unmatched |
+| a poly stub 50 nm from the input inverter's diffusion | `poly_diff.patch` | drc | 5 markers of poly.4 (75 nm) from Magic |
+| the driver's p+ ring left out of the side cell, so on both sides | `ring_deleted.patch` | `natep check rings` | `guard ring missing: driver: 11 NMOS outside any closed p+ ring near (58.43, -6.015) um` and the same at +6.015 um |
+
+The figures come from `make signoff-noc` (which runs `signoff run signoff/noc.toml`
+with the venv first on PATH) at commit e2a8f57, where the faults check passed with all
+five caught in 92 s and the whole run took 17 min 6 s on 8 cores. Without the fault,
+gap_clk_clkb_ff is 2.015 ns.
+
+Side B, which drives CLKB, sets the CLK-to-CLKB gap, because FB_A rising releases its
+NAND. The delay fault therefore draws side B as a cell of its own, with its second chain
+stage at L = 0.15 um and the later stages moved up to it inside the rings. The fault
+leaves the other gap alone (gap_clkb_clk 2.014 ns at ff -40 C). At commit dd128d1 the
+fault named the locked row gap_clk_clkb, which it failed at every ff temperature:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 1.509 | 1.593 | 1.669 |
+| ss | 1.726 | 1.823 | 1.904 |
+| ff | 1.332 | 1.411 | 1.495 |
+
+The sign-off runs each fault on one core, and those nine extracted tran runs took 10.5
+minutes, so the faults check took 641 s. The fault now names our own row
+gap_clk_clkb_ff, the locked row at ff -40 C alone, which takes one run (85 s). The
+sign-off runs that row apart from the locked row's ff -40 C point, which costs one more
+tran run of about 1 minute. The loss at ff -40 C is 0.683 ns on the extracted block, so
+the fault is caught with 0.168 ns to spare. Note that at ff 125 C it falls only 5 ps
+under the limit. The same figure came from `signoff sim signoff/noc.toml tran --corner ff
+--samples 0 --at temp=-40` on a copy of commit ff01173 with the patch applied.
+
+On the schematic the same patch gives gap_clk_clkb = 0.957 ns against 1.575 ns without
+the fault at ff -40 C, a loss of 0.619 ns, and leaves gap_clkb_clk at 1.576 ns (`signoff
+sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40` on copies of
+commit 5706ae6 with and without the patch). On the chain of L = 1.15 um (commit e342b10)
+the loss was 0.759 ns on the schematic, and on that of L = 1.09 um (commit b6e48bd)
+0.672 ns.
+
+The EN synchroniser has a fault of its own, outside the specification's five, tested by
+`tests/test_en_step.py`. With EN taken straight to the NANDs (`tests/faults/en_direct.patch`), the ff share of
 the EN steps (en_step_ff, chain of L = 1.05 um) gives 6 runts on the schematic, after the
 rises 1.2 ns before both CLKIN edges and 2.0 ns before the rising edge and after each of
 the three low pulses, so runts_en_step_ff fails. Its least gap, 1.574 ns, still meets
@@ -309,8 +371,6 @@ rise, gave with the same patch a gap of -0.105 ns and 3 runts at ss, and 4 runts
 ## Not done yet
 
 - The jitter rows wait for the jitter bench.
-- The delay fault and the three layout faults are not planted in the layout, and the
-  guard rings are not checked by a layout check of their own.
 - Mismatch is judged at tt only by the sign-off. The ff mismatch figures above come
   from `natep sim --extracted`, which judges nothing.
 - DRC and LVS run on the default block only. Other sizes are drawn by the generator's
