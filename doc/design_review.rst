@@ -73,7 +73,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - Budgets are kept in core-minutes with 50 minutes on 2 cores, tran and disable measure 3 periods, and the three sign-offs start together.
      - ``taskset -c 0,1 make test``, timed when the NOC's corners close and recorded in this row
-     - Closed. With the NOC extracted, ``taskset -c 0,1 make test`` took 62 min 17 s at commit 5706ae6 (pytest 6 min 31 s, the prims sign-off 4.5 min, the NOC's 55 min). After the en_step rises were shared out over the corners (DR16), the same make test took 49 min 19 s at commit d0af872 on cores 2 and 3 (``taskset -c 2,3 make test``, cores 0 and 1 being busy with the run before), and with pytest beside the sign-offs 48 min 49 s at commit 03f4188 (``taskset -c 4,5 make test``). Each was run in a fresh clone with both venvs made, while other runs used the other cores. On the schematic only it took 17 min 5 s at commit 27c2b1a.
+     - Closed. With the NOC extracted, ``taskset -c 0,1 make test`` took 62 min 17 s at commit 5706ae6 (pytest 6 min 31 s, the prims sign-off 4.5 min, the NOC's 55 min). After the en_step rises were shared out over the corners (DR16), the same make test took 49 min 19 s at commit d0af872 on cores 2 and 3 (``taskset -c 2,3 make test``, cores 0 and 1 being busy with the run before), and with pytest beside the sign-offs 48 min 49 s at commit 03f4188 (``taskset -c 4,5 make test``). With the five faults planted by the NOC's sign-off (92 s of one core after its spec runs) it took 50 min 2 s at commit 251d0a0 (``taskset -c 0,1 make test``, pytest 13 min 42 s of it, while a clean-clone CI ran on cores 2 to 7), 2 s over the 50 minutes planned and within the specification's 60. Each was run in a fresh clone with both venvs made, while other runs used the other cores. On the schematic only it took 17 min 5 s at commit 27c2b1a.
    * - DR11, jitter row failing at random
      - Fresh trnoise on every run and 24 periods leave a 15% standard error, so a true 2.5 ps prints above 3 ps in about one run in eleven.
      - medium

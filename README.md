@@ -43,11 +43,11 @@ the machine:
 | command | 8 cores | 2 cores (`taskset`) |
 |---|---|---|
 | `make` from an empty `build/` | 23 s (commit 27c2b1a) | not measured |
-| `make test` | not measured alone | 48 min 49 s (commit 03f4188, `taskset -c 4,5`) |
-| `signoff run signoff/noc.toml` alone | 18 min 29 s on 6 cores (commit d0af872) | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 21 min 36 s on 6 cores (commit 03f4188) | not measured |
+| `make test` | not measured alone | 50 min 2 s (commit 251d0a0, `taskset -c 0,1`) |
+| `signoff run signoff/noc.toml` alone | 17 min 6 s (commit e2a8f57, `make signoff-noc`) | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 22 min 14 s on 6 cores (commit 251d0a0, `taskset -c 2-7`) | not measured |
 
-pytest takes about 6 minutes of one core, and `make test` runs it beside the two
+pytest takes about 10 minutes of one core (599 s in the clean-clone run of commit 251d0a0), and `make test` runs it beside the two
 sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, so one
 tran or disable run takes about 1 minute of one core and each of the three en_step runs
 10 to 12 minutes. `make` starts the Hdl21 venv once per cell (it took 1.6 s with the
