@@ -51,9 +51,8 @@ class Loop:
 
 @dataclass
 class Device:
-    """One gate and the diffusion polygon that holds it."""
+    """One gate, known by the diffusion polygon that holds it."""
 
-    gate: kdb.Polygon
     diff: kdb.Polygon
     kind: str | None
     rings: list[int] = field(default_factory=list)
@@ -274,7 +273,7 @@ def problems(gds: str | Path, expect: str | Path, tech=sky130) -> tuple[list[str
                     placed = gate.transformed(trans)
                     diff = diffs.holder(placed)
                     if diff is not None:
-                        devices.append(Device(placed, diff, diffs.kind(diff)))
+                        devices.append(Device(diff, diffs.kind(diff)))
         for name in absent:
             out.append(f"{group.name}: no cell {name} in the layout")
         if absent:
