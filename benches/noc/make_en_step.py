@@ -11,7 +11,9 @@ HALF = PERIOD / 2
 EDGE = 0.1
 FIRST_CLKIN_RISE = 25.0
 STEP = "1p"
-MAX_STEP = "10p"
+# Largest internal step. Against 10 ps, 50 ps moved the least gap by 2 ps at ff -40 C and
+# ran in a fifth of the time.
+MAX_STEP = "50p"
 LOAD = "1p"
 RAW = "en_step.raw"
 SAVED = ("v(clk)", "v(clkb)", "v(en)", "v(vdd)")

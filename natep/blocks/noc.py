@@ -49,7 +49,7 @@ class Noc(Cell):
     kind = "noc"
     ports = ["CLKIN", "EN", "CLK", "CLKB", "VDD", "VSS"]
 
-    def __init__(self, delay_stages=4, drive=8, delay_wn=0.42, delay_wp=0.84, delay_l=1.05,
+    def __init__(self, delay_stages=4, drive=8, delay_wn=0.84, delay_wp=1.68, delay_l=1.05,
                  fclk=20e6, name=None, tech="sky130"):
         super().__init__(name, tech)
         t = self.tech

@@ -1,0 +1,1 @@
+"""Transient noise sources sized from .noise."""

@@ -1,0 +1,123 @@
+"""trnoise sources on the stage nets of an extracted or schematic netlist."""
+
+from __future__ import annotations
+
+import math
+import re
+
+from natep.noise.density import NoiseError
+
+# Stage kinds that set a gap. The input inverter and the synchroniser settle long before
+# either gap starts, so their noise does not reach it.
+STAGE_KINDS = ("nand", "delay", "drv1", "drv2", "drv3")
+
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "q": 3}
+
+
+def stage_nets(block) -> dict[str, str]:
+    """Return the output net of every stage of the block that sets a gap, with its kind."""
+    kinds = {cell.name: role for role, cell in block.parts().items() if role in STAGE_KINDS}
+    nets: dict[str, str] = {}
+    for instance in block.circuit().instances:
+        kind = kinds.get(instance.subckt.name)
+        if kind:
+            nets[instance.conns["Y"]] = kind
+    missing = [kind for kind in STAGE_KINDS if kind not in nets.values()]
+    if missing:
+        raise NoiseError(f"block {block.name} has no stage of kind {', '.join(missing)}")
+    return nets
+
+
+def amplitude(density: float, nt: float) -> float:
+    """Return trnoise's NA for a one-sided white density in A^2/Hz and a sample time in s."""
+    if not (math.isfinite(density) and density > 0):
+        raise NoiseError(f"noise density {density!r} A^2/Hz is not a positive number")
+    if not (math.isfinite(nt) and nt > 0):
+        raise NoiseError(f"trnoise sample time {nt!r} s is not a positive number")
+    return math.sqrt(density / (2 * nt))
+
+
+def largest(amplitudes: dict[str, float]) -> tuple[str, float]:
+    """Return the stage kind with the largest NA, and the NA."""
+    if not amplitudes:
+        raise NoiseError("no trnoise amplitudes")
+    kind = max(amplitudes, key=lambda name: amplitudes[name])
+    return kind, amplitudes[kind]
+
+
+def _lines(text: str) -> list[str]:
+    """Return the netlist's lines with continuation lines joined and comments dropped."""
+    joined: list[str] = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def _body(text: str, cell: str) -> list[str]:
+    """Return the element lines of one subcircuit."""
+    body: list[str] | None = None
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if body is not None:
+                raise NoiseError(f"subcircuit {cell} is defined twice")
+            body = [" ".join(words[2:])]
+        elif head == ".ends" and body is not None and not body[-1].startswith(".ends"):
+            body.append(".ends")
+        elif body is not None and body[-1] != ".ends":
+            body.append(line)
+    if body is None:
+        raise NoiseError(f"no subcircuit {cell} in the netlist")
+    if body[-1] != ".ends":
+        raise NoiseError(f"subcircuit {cell} has no .ends")
+    return body[:-1]
+
+
+def nodes(text: str, cell: str) -> set[str]:
+    """Return the node names of a subcircuit, its ports included, in lower case."""
+    body = _body(text, cell)
+    found = {word.lower() for word in body[0].split() if "=" not in word}
+    for line in body[1:]:
+        words = line.split()
+        letter = words[0][0].lower()
+        if letter == "x":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+        elif letter in ELEMENT_NODES:
+            terminals = words[1:1 + ELEMENT_NODES[letter]]
+        else:
+            continue
+        found.update(word.lower() for word in terminals)
+    return found
+
+
+def find_nets(text: str, cell: str, nets: list[str]) -> None:
+    """Refuse a netlist in which a stage net is absent from the cell."""
+    present = nodes(text, cell)
+    missing = [net for net in nets if net.lower() not in present]
+    if missing:
+        raise NoiseError(f"stage net {', '.join(missing)} not found in subcircuit {cell}")
+
+
+def with_sources(text: str, cell: str, amplitudes: dict[str, float], nt: float) -> str:
+    """Return the netlist with a trnoise current source from ground into each net of the cell."""
+    find_nets(text, cell, list(amplitudes))
+    sources = [f"Inoise_{net.lower()} 0 {net.lower()} dc 0 trnoise({na:.6e} {nt:.6e} 0 0)"
+               for net, na in amplitudes.items()]
+    lines = text.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return "\n".join(lines[:index] + ["* trnoise on the stage nets", *sources] + lines[index:]) + "\n"
+    raise NoiseError(f"subcircuit {cell} has no .ends")
