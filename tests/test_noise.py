@@ -301,3 +301,20 @@ def test_hand_ratio_by_hand():
     assert jitter.hand_ratio({"a": 3.0, "b": 4.0}, {"a": 1.0, "b": 7.0}) == pytest.approx(math.sqrt(0.5))
     with pytest.raises(NoiseError):
         jitter.hand_ratio({"a": 3.0}, {"a": 0.0})
+
+
+@pytest.mark.parametrize("args, why", [(["--corner", "hot", "--nt", "20"], "is not one of"),
+                                       (["--corner", "tt", "--nt", "20,x"], "not a list of numbers")])
+def test_sweep_refuses_bad_arguments(tmp_path, args, why):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noc" / "noise_sweep.py"), *args, "-o", str(tmp_path)],
+                          capture_output=True, text=True, timeout=60, cwd=ROOT)
+    assert done.returncode != 0 and why in done.stderr
+
+
+def test_bench_refuses_a_corner_without_a_sample_time(tmp_path):
+    text = plain.netlist(Noc().circuit())
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
+    env = bench_env(tmp_path, cells) | {"SIGNOFF_CORNER": "hot"}
+    done = subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and "corner hot has no trnoise sample time" in done.stderr

@@ -47,7 +47,7 @@ def densities(tmp_path_factory):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_stage_kind_matches_noise(tmp_path, densities, corner):
-    nt = static.NT
+    nt = static.NT[corner]
     header, schematic = prepare(tmp_path, corner)
     cases = static.run(tmp_path, header, schematic, densities[corner], nt)
     for case in cases:
@@ -59,7 +59,8 @@ def test_every_stage_kind_matches_noise(tmp_path, densities, corner):
 
 def test_twice_the_amplitude_fails(tmp_path, densities):
     header, schematic = prepare(tmp_path, "tt")
-    cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT, scale=2.0)
+    cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT["tt"], scale=2.0,
+                         count=static.COUNT // 4)
     for case in cases:
         print(f"tt, NA twice too large, {case.kind}: ratio {case.ratio:.3f}")
     assert not any(case.matches for case in cases)

@@ -29,6 +29,7 @@ PERIODS = 24
 FLOOR_PERIODS = 3
 TAIL = 5e-9
 
+
 class BenchError(Exception):
     """A bench input that stops the run."""
 
@@ -47,16 +48,18 @@ def main() -> int:
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
     header = f'.include "{env["SIGNOFF_HEADER"]}"'
-    nt = static.NT
+    if corner not in static.NT:
+        raise BenchError(f"corner {corner} has no trnoise sample time; the static case gives one for {', '.join(static.NT)}")
+    nt = static.NT[corner]
 
-    # Block as built, and its stage nets
+    # Find the stage nets of the block as built
     params = json.loads((BLOCK / "noc.json").read_text())["params"]
     block = Noc(name=CELL, **params)
     nets = sources.stage_nets(block)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     sources.find_nets(netlist, CELL, list(nets))
 
-    # Stage noise at this corner, on the block's own stage cells
+    # Size the sources from .noise at this corner, on the block's own stage cells
     print(f"jitter {corner}: .noise of each stage kind at its switching point", flush=True)
     densities, bias = run.stage_noise(folder / "noise_op", [header], BLOCK / "noc.spice")
     kinds = list(sources.STAGE_KINDS)
@@ -67,12 +70,13 @@ def main() -> int:
     kind, most = sources.largest(amplitudes)
     print(f"jitter {corner}: largest trnoise amplitude {most * 1e9:.3f} nA on the {kind} stages, NT {nt * 1e12:g} ps")
 
-    # Noisy and quiet copies of the netlist, the same sample times in both
+    # Write noisy and quiet copies of the netlist, with the same sample times
     noisy = sources.with_sources(netlist, CELL, {net: amplitudes[nets[net]] for net in nets}, nt)
     quiet = sources.with_sources(netlist, CELL, {net: 0.0 for net in nets}, nt)
     (folder / "noisy.spice").write_text(noisy)
     (folder / "quiet.spice").write_text(quiet)
 
+    # Run both transients; the quiet one also keeps the stage nets
     deck = run.body(HERE / "jitter.sp")
     runs = {"noisy": (PERIODS, "noisy.spice", ["v(clk)", "v(clkb)"]),
             "quiet": (FLOOR_PERIODS, "quiet.spice",
@@ -89,7 +93,7 @@ def main() -> int:
         figures[name] = {gap: jitter.spread(values) for gap, values in
                          jitter.gaps(waves[name], T_START, periods, vdd).items()}
 
-    # Hand estimate from the quiet run's transition times
+    # Estimate by hand from the quiet run's transition times
     spans = {}
     estimates = {}
     for gap, (falling, rising) in jitter.paths(block).items():

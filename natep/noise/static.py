@@ -15,14 +15,15 @@ from natep.noise.sources import STAGE_KINDS, amplitude
 
 TOLERANCE = 0.15
 
-# trnoise sample time, one for every source and corner so that the breakpoints coincide.
-# It is the largest on a 5 ps grid at which every stage kind's static case matches .noise
-# at tt, ss and ff with more than the ratio's run-to-run scatter to spare. At 25 ps the
-# driver stages fail at ff and pass at tt by 0.005, about one standard error.
-NT = 20e-12
+# trnoise sample time of each corner, one for every source of a run so that the breakpoints
+# coincide. Each is the largest on a 5 ps grid at which every stage kind's static case
+# matches .noise by more than the ratio's run-to-run scatter. At ff the driver stages
+# gave 0.86 to 0.88 at 20 ps, within about 3 standard errors of the tolerance.
+NT = {"tt": 20e-12, "ss": 20e-12, "ff": 15e-12}
 
-# Samples of each output on the trnoise grid, after a tenth as many to settle
-COUNT = 50_000
+# Samples of each output on the trnoise grid, after a tenth as many to settle. The ratio
+# then scatters by about 0.005 from run to run.
+COUNT = 100_000
 
 # .noise reaches well past every stage's pole
 SWEEP = "dec 20 1e5 1e12"
