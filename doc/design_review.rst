@@ -37,7 +37,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - The jitter bench runs ``.noise`` at its own corner, sizes the sources there and attaches them to the stage nets found in the extracted netlist. An absent stage net is an error.
      - A test that a netlist without one stage net gives a non-zero exit, and the jitter run log with NA per stage kind at each corner
-     - Open. Waits for the jitter bench.
+     - Closed. ``tests/test_noise.py::test_bench_refuses_a_netlist_without_a_stage_net`` feeds the block's netlist with DA2 renamed, and the bench stops with "stage net DA2 not found in subcircuit noc" before any run. The command log of each corner lists S and NA of every stage kind. NA (nA) for NAND, delay, drv1, drv2 and drv3 was 350, 145, 499, 1018 and 2037 at tt and 393, 201, 572, 1181 and 2363 at ss (sign-off of commit 92c83a2, NT 20 ps), and 374, 110, 534, 1076 and 2152 at ff (commit 3f11719, NT 15 ps).
    * - DR5, multiplier in m only
      - A kit device with m = 4 and mult = 1 draws one mismatch value for all four copies, so the schematic pair showed about twice the offset sigma of its drawn devices.
      - high
@@ -67,7 +67,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - NT is the largest step that passes the static case (about 20 ps), K = 24, the floor runs over 3 periods, only v(clk) and v(clkb) are saved, and the bench's minutes come from a timed run.
      - ``signoff sim signoff/noc.toml jitter --corner ff``, timed
-     - Open. Waits for the jitter bench.
+     - Closed. The static case sets NT per corner: 20 ps at tt and ss and 15 ps at ff, where the driver stages' ratio averaged 0.865 at 20 ps, too close to 0.85 for a CI test (``tests/test_noise_static.py``, sweep by ``benches/noc/noise_sweep.py`` at commit a1ab443). K = 24, the floor runs over 3 periods with the sources at zero amplitude, and only v(clk) and v(clkb) are saved in the noisy run. ``signoff sim signoff/noc.toml jitter --corner ff`` took 21 min 40 s at commit 3f11719 (NT 15 ps) and 17 min 41 s at commit 92c83a2 (NT 20 ps), each on one core while other runs shared the machine, so the bench's minutes is 90, because ``make test`` shares two cores among up to five processes. Breakpoints every NT cost about 4.5 time points each, so a run is about 300,000 points at 20 ps. The tran, disable and en_step steps were raised to 35, 50 and 50 ps to pay for the three runs (Benches in the NOC datasheet).
    * - DR10, CI past 60 minutes on 2 cores
      - The planned runs came to 61 to 83 minutes on 2 cores, with the three sign-offs run one after another.
      - low
@@ -79,7 +79,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - The design targets 2.0 ps at every corner with wider delay stages. This is margin, not a new limit.
      - The jitter figure at each corner in the sign-off table, and the hand estimate of sigma_t within a factor of 1.5 of it
-     - Open. Waits for the jitter bench.
+     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.19 to 1.31 times it (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh).
    * - DR12, ``natep sim`` example too long
      - The example ran the jitter bench inside the 40-sample mismatch loop, about 400 minutes on 8 cores.
      - low

@@ -16,9 +16,9 @@ from natep.noise.sources import STAGE_KINDS, amplitude
 TOLERANCE = 0.15
 
 # trnoise sample time of each corner, one for every source of a run so that the breakpoints
-# coincide. Each is the largest on a 5 ps grid at which every stage kind's static case
-# matches .noise by more than the ratio's run-to-run scatter. At ff the driver stages
-# gave 0.86 to 0.88 at 20 ps, within about 3 standard errors of the tolerance.
+# coincide. Each is the largest on a 5 ps grid at which the lowest static-case ratio, over
+# repeated runs, stands at 0.87 or more: four standard errors of a run above the
+# tolerance. At 20 ps the ff driver stages averaged 0.865.
 NT = {"tt": 20e-12, "ss": 20e-12, "ff": 15e-12}
 
 # Samples of each output on the trnoise grid, after a tenth as many to settle. The ratio

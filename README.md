@@ -17,7 +17,7 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
-| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the five faults of the specification are planted by the sign-off and caught; the jitter rows wait for their bench |
+| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with trnoise on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 

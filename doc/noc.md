@@ -9,9 +9,10 @@ The block is drawn whole from the cells of the primitive library. It is clean in
 Magic's full DRC and the kit's KLayout deck, matches its schematic in Netgen LVS with
 pins and sizes, and meets every binding row of the specification after Magic's RC
 extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples. The
-five faults that the specification names are planted by the sign-off in copies of the
-project, and each is caught (Planted faults below). The jitter rows wait for their
-bench in `signoff/pending`.
+rms jitter of both gaps, from transient noise on every stage, stays under 1.8 ps at
+every corner against the specification's 3 ps. The five faults that the specification
+names are planted by the sign-off in copies of the project, and each is caught
+(Planted faults below).
 
 ## Ports
 
@@ -64,7 +65,7 @@ ahead of the driver, so the driver's own delay does not add to the gap.
 |---|---|---|---|
 | input inverter | `noc_inv_in` | 2 x 0.84/0.15 | 2 x 1.68/0.15 |
 | NAND3, one per side | `noc_nand3` | 1.26/0.15 | 0.84/0.15 |
-| delay inverter, 4 per side | `noc_delay` | 0.42/1.05 | 0.84/1.05 |
+| delay inverter, 4 per side | `noc_delay` | 0.84/1.05 | 1.68/1.05 |
 | driver stage 1 | `noc_drv1` | 1.0/0.15 | 2.5/0.15 |
 | driver stage 2 | `noc_drv2` | 2 x 2.0/0.15 | 2 x 5.0/0.15 |
 | driver stage 3 | `noc_drv3` | 8 x 2.0/0.15 | 8 x 5.0/0.15 |
@@ -103,7 +104,8 @@ is therefore centred on the extracted block, not on the schematic.
 
 The extracted figures are the CLK-to-CLKB gap and CLK's duty from `signoff sim
 signoff/noc.toml tran --corner ff --samples 0 --at temp=-40` and `--corner ss
---at temp=125`, on the layout of commit 5706ae6 built with `Noc(delay_l=L)`. They were
+--at temp=125`, on the layout of commit 5706ae6 built with `Noc(delay_l=L)`, whose
+delay inverters were 0.42/0.84 um wide. They were
 run on that commit's working tree before it was committed, when the synchroniser's
 supply ties still sat on the spines. The CLKB-to-CLK gap agrees within 1.5 ps. The
 schematic figures are those of the same command with `--schematic`: 1.575 ns at
@@ -120,7 +122,19 @@ under 4 sigma. The edges and the current come from the driver and the
 loads, so the chain hardly moves them. A shorter chain also lowers jitter: against
 L = 1.15 um, white noise summed over the chain gives 8% less from the delay ratio
 (0.84, under a square root) and 13% less if the weaker drive of the longer gate is
-counted (L to the power 1.5). The jitter bench has not been run.
+counted (L to the power 1.5).
+
+The delay inverters are twice the unit width, 0.84/1.68 um, for jitter. Their rising
+edges, pulled up by the long-gate PMOS, carry most of it (Jitter below). At 0.42/0.84 um
+the jitter at ss 125 C was 2.47 ps (CLK to CLKB) and 2.02 ps (CLKB to CLK) against a hand
+estimate of 2.09 ps, over the 2.0 ps that the design aims at. That run was `signoff sim
+signoff/noc.toml jitter --corner ss` on commit 468d4d6 with the jitter bench of commit
+92c83a2 added, at NT = 20 ps. Twice the width halves S / I^2 at about the same
+transition time. The same command on the wider chain gave 1.41 and 1.62 ps against a
+hand estimate of 1.31 ps (NT = 25 ps, on the tree of commit 92c83a2 before it was
+committed). With the wider chain the least gap rose from 2.015 to 2.080 ns at ff -40 C,
+and the gap at ss 125 C fell from 2.969 to 2.750 ns, so CLK's duty there rose from
+43.00 to 43.44%.
 
 The delay fault (one CLKB-side chain inverter at L = 0.15 um) must never set this
 margin. It is run on each new chain and is either caught or listed as a miss
@@ -128,7 +142,7 @@ margin. It is run on each new chain and is either caught or listed as a miss
 
 ## Layout
 
-The block is 65.7 um by 32.1 um (2,110 um^2). Side B, which drives CLKB, lies above a
+The block is 65.7 um by 32.8 um (2,154 um^2). Side B, which drives CLKB, lies above a
 horizontal axis and side A, which drives CLK, is its mirror image below it: one side
 cell is placed twice, so every wire of one phase has its twin in the other. CLK and
 CLKB each have 67.2 um of wiring on li and the metals.
@@ -187,14 +201,15 @@ the synchroniser have no ring and are not checked.
 
 ## Benches
 
-The benches are plain ngspice decks. `benches/noc/make_noc.py` writes tran.sp and
-disable.sp, and `benches/noc/make_en_step.py` writes en_step_tt.sp, en_step_ss.sp and
-en_step_ff.sp.
+The benches are plain ngspice decks, except jitter, which is a command.
+`benches/noc/make_noc.py` writes tran.sp and disable.sp, and `benches/noc/make_en_step.py`
+writes en_step_tt.sp, en_step_ss.sp and en_step_ff.sp.
 
 | bench | stimulus | figures |
 |---|---|---|
 | tran | EN low to 20 ns, CLKIN falling at 25 ns, so ENS rises at 75 ns. One settling period, then 3 measured periods from 125 ns. | gaps, duty, edges, idd_avg, each the worst measured period |
 | disable | EN low throughout, CLKIN running for 4 periods | v_clk_max, v_clkb_max |
+| jitter (`benches/noc/jitter.py`) | tran's stimulus with trnoise on every stage net, 2 settling and 24 measured periods, then the same with the sources at zero over 3 periods (Jitter below) | gap_clk_clkb_rms, gap_clkb_clk_rms (ps), periods, floor_ratio, hand_ratio |
 | en_step_tt, en_step_ss, en_step_ff | 18 EN cases placed against the CLKIN edges, 12 at each corner. Every corner has the same 9: the rise and the fall mid-way through each half period, the falls with CLKIN stopped high and low, and the EN low pulses of 1, 3 and 10 ns. The 9 rises 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge and on a CLKINB edge are shared out, three to each corner. | gap_min_ns, runts, v_disabled_max |
 
 Each en_step deck runs at its own corner only, because its rows name that corner. ff
@@ -204,6 +219,13 @@ edge and 0.4 ns before the rising edge, and tt the rest. One deck with all 18 ca
 each corner took 49 core-minutes in the sign-off on the extracted block, which took
 `taskset -c 0,1 make test` past its 50 minutes (Design review, DR16).
 
+The largest internal step is 35 ps in tran, and 50 ps in disable and en_step. Against
+10 ps, 35 ps moved tran's gaps by at most 1 ps, its edges by 2 ps and idd_avg by 0.15%
+at tt 27 C, ss 125 C and ff -40 and 125 C, and each run took a third of the time. 50 ps
+moved en_step's least gap by 0.5 to 2 ps at the three corners, and the disabled
+phases by under 0.5 uV. The runs were the sign-off decks of commit 468d4d6 with only
+the step changed. The time saved pays for the jitter runs.
+
 The tran bench saves v(clk), v(clkb) and i(vdd) in `tran.raw`. Its post script,
 `benches/noc/remeasure.py`, measures every figure again with numpy and fails when a
 time differs by more than 5 ps or a duty or current by more than 0.5%. The en_step
@@ -211,62 +233,152 @@ figures come from its post script, `benches/noc/en_step_post.py`.
 
 ## Figures after extraction
 
-All figures below come from `signoff run signoff/noc.toml` at commit 5706ae6: the
-layout extracted by Magic with wiring resistance and capacitance, 1 pF on each phase,
-20 MHz, 1.8 V. The sign-off runs ngspice with the KLU solver (`[spice] options` of
-`signoff/noc.toml`), because the extracted block has about 3,600 nodes and one tran
-run took five times as long with the default solver.
+All figures below come from `signoff run signoff/noc.toml -j 6` at commit 92c83a2
+(SIGNOFF PASS, 20 min 38 s): the layout extracted by Magic with wiring resistance and
+capacitance, 1 pF on each phase, 20 MHz, 1.8 V. The sign-off runs ngspice with the KLU
+solver (`[spice] options` of `signoff/noc.toml`), because the extracted block has about
+3,600 nodes and one tran run took five times as long with the default solver.
 
 | corner | temp (C) | gap CLK to CLKB (ns) | gap CLKB to CLK (ns) | duty CLK (%) | duty CLKB (%) | rise (ns) | fall (ns) | idd_avg (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.254 | 2.253 | 44.61 | 44.86 | 0.518 | 0.322 | 89.9 |
-| tt | 27 | 2.437 | 2.436 | 44.22 | 44.50 | 0.499 | 0.350 | 90.7 |
-| tt | 125 | 2.640 | 2.639 | 43.76 | 44.07 | 0.482 | 0.394 | 93.8 |
-| ss | -40 | 2.535 | 2.534 | 43.95 | 44.25 | 0.567 | 0.346 | 89.8 |
-| ss | 27 | 2.747 | 2.746 | 43.50 | 43.82 | 0.544 | 0.380 | 90.4 |
-| ss | 125 | 2.969 | 2.967 | 43.00 | 43.36 | 0.522 | 0.431 | 92.0 |
-| ff | -40 | 2.015 | 2.014 | 45.17 | 45.39 | 0.471 | 0.299 | 90.2 |
-| ff | 27 | 2.184 | 2.184 | 44.81 | 45.05 | 0.458 | 0.324 | 91.5 |
-| ff | 125 | 2.383 | 2.382 | 44.36 | 44.63 | 0.448 | 0.362 | 101.4 |
+| tt | -40 | 2.256 | 2.255 | 44.60 | 44.86 | 0.519 | 0.323 | 92.8 |
+| tt | 27 | 2.386 | 2.385 | 44.31 | 44.60 | 0.499 | 0.351 | 93.6 |
+| tt | 125 | 2.535 | 2.535 | 43.97 | 44.28 | 0.483 | 0.395 | 96.3 |
+| ss | -40 | 2.453 | 2.453 | 44.11 | 44.41 | 0.568 | 0.347 | 92.6 |
+| ss | 27 | 2.592 | 2.591 | 43.80 | 44.14 | 0.545 | 0.382 | 93.2 |
+| ss | 125 | 2.750 | 2.750 | 43.44 | 43.80 | 0.521 | 0.431 | 94.8 |
+| ff | -40 | 2.080 | 2.079 | 45.04 | 45.26 | 0.472 | 0.302 | 92.9 |
+| ff | 27 | 2.201 | 2.201 | 44.77 | 45.02 | 0.458 | 0.325 | 94.1 |
+| ff | 125 | 2.346 | 2.345 | 44.43 | 44.71 | 0.450 | 0.362 | 103.6 |
 
-Rise and fall are those of CLK; CLKB's agree within 0.2 ps. With EN low the phases stay
+Rise and fall are those of CLK; CLKB's agree within 1.3 ps. With EN low the phases stay
 below 0.38 mV (ff 125 C) in the disable bench.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| gap_clk_clkb | at least 1.5 ns | 2.015 ns | ff -40 C | 0.515 ns |
-| gap_clkb_clk | at least 1.5 ns | 2.014 ns | ff -40 C | 0.514 ns |
-| gap_clk_clkb_mismatch | at least 1.5 ns | 2.375 ns | tt, sample 11 of 16 | 0.875 ns |
-| gap_clkb_clk_mismatch | at least 1.5 ns | 2.385 ns | tt, sample 4 of 16 | 0.885 ns |
-| duty_clk | at least 40% | 43.00% | ss 125 C | 3.00 points |
-| duty_clkb | at least 40% | 43.36% | ss 125 C | 3.36 points |
-| rise_clk, rise_clkb | at most 1 ns | 0.567 ns | ss -40 C | 0.433 ns |
+| gap_clk_clkb | at least 1.5 ns | 2.080 ns | ff -40 C | 0.580 ns |
+| gap_clkb_clk | at least 1.5 ns | 2.079 ns | ff -40 C | 0.579 ns |
+| gap_clk_clkb_mismatch | at least 1.5 ns | 2.355 ns | tt, sample 7 of 16 | 0.855 ns |
+| gap_clkb_clk_mismatch | at least 1.5 ns | 2.352 ns | tt, sample 12 of 16 | 0.852 ns |
+| duty_clk | at least 40% | 43.44% | ss 125 C | 3.44 points |
+| duty_clkb | at least 40% | 43.80% | ss 125 C | 3.80 points |
+| rise_clk, rise_clkb | at most 1 ns | 0.568 ns | ss -40 C | 0.432 ns |
 | fall_clk, fall_clkb | at most 1 ns | 0.431 ns | ss 125 C | 0.569 ns |
-| idd_avg | at most 150 uA | 101.4 uA | ff 125 C | 48.6 uA |
+| idd_avg | at most 150 uA | 103.6 uA | ff 125 C | 46.4 uA |
+| jitter_gap_clk_clkb | at most 3 ps | 1.27 ps | ss | 1.73 ps |
+| jitter_gap_clkb_clk | at most 3 ps | 1.80 ps | ss | 1.20 ps |
 | disabled_clk, disabled_clkb | at most 0.1 V | 0.38 mV | ff 125 C | 0.1 V |
-| duty_clk_1v6 (stretch) | at least 40% | 41.31% | ss, 1.6 V | 1.31 points |
-| duty_clkb_1v6 (stretch) | at least 40% | 41.74% | ss, 1.6 V | 1.74 points |
-| gap_en_step_tt, _ss, _ff (own) | at least 1.5 ns | 2.436, 2.967, 2.014 ns | tt, ss, ff | 0.514 ns at ff |
+| duty_clk_1v6 (stretch) | at least 40% | 41.76% | ss, 1.6 V | 1.76 points |
+| duty_clkb_1v6 (stretch) | at least 40% | 42.19% | ss, 1.6 V | 2.19 points |
+| gap_en_step_tt, _ss, _ff (own) | at least 1.5 ns | 2.383, 2.749, 2.079 ns | tt, ss, ff | 0.579 ns at ff |
 | runts_en_step_tt, _ss, _ff (own) | exactly 0 | 0 | tt, ss, ff | |
-| disabled_en_fall_tt, _ss, _ff (own) | at most 0.1 V | 5.0, 13, 4.9 uV | tt, ss, ff | 0.1 V |
+| disabled_en_fall_tt, _ss, _ff (own) | at most 0.1 V | 3.6, 11, 3.4 uV | tt, ss, ff | 0.1 V |
+| gap_clk_clkb_ff (own) | at least 1.5 ns | 2.080 ns | ff -40 C | 0.580 ns |
+| jitter_floor (own) | at most 0.1 | 0.049 | ff | 0.051 |
+| jitter_hand_tt (own) | 0.667 to 1.5 | 1.22 | tt | 0.28 |
 
-The en_step rows come from the same command at commit d0af872, which shared the EN
-steps out over the corners and changed nothing else. The tran and disable figures of
-that run equal those above.
+The jitter rows of this run used NT = 20 ps at ff as well; at commit 3f11719 ff runs
+at 15 ps (Jitter below).
 
 The sign-off simulates mismatch at tt only. The ff figures under mismatch come from
 `natep sim --extracted` (Characterisation below). The re-measurement agreed with every
-`.meas` figure of the 28 tran runs within 0.095 ps and 0.002%.
+`.meas` figure of the 28 tran runs within 0.095 ps and 0.126%, the latter in idd_avg,
+whose integral over the coarser time points differs most between ngspice and numpy.
 
-Against the schematic of the earlier chain (L = 1.15 um, commit e342b10) the extracted
-edges are about 0.2 ns slower and the current about 5 uA higher, from the wiring and
-diffusion that the schematic leaves out.
+## Jitter
+
+The gaps move a little from period to period with the devices' own noise. The `jitter`
+bench (`benches/noc/jitter.py`) measures this on the extracted block, once at each of
+tt, ss and ff, in four steps:
+
+1. `benches/noc/noise_op.sp` holds each stage kind at its switching point, with its
+   switching input tied to its output, and runs `.noise` with a unit current into that
+   node. The noise referred to that current (inoise) is then the stage's noise current
+   density S. Its white level is the least value between 100 MHz and 10 GHz. Below that
+   band the short-gate stages carry flicker noise up to about 1 GHz, and above it the
+   density rises again.
+2. The bench finds the 16 stage nets of the two gap paths (each side's NAND, four delay
+   inverters and three driver stages) in the extracted netlist and adds
+   `I 0 NET dc 0 trnoise(NA NT 0 0)` on each, inside a copy of the cell, with
+   NA = sqrt(S / (2 NT)). A stage net that is missing stops the bench with a non-zero
+   exit. The command log lists S and NA of each stage kind at its corner.
+3. The transient is that of tran: EN low to 20 ns, ENS rising at 75 ns, then 2 settling
+   periods and 24 measured ones, saving only CLK and CLKB. The figure is the sample
+   standard deviation of each gap over the 24 periods. A second run with every source
+   at zero amplitude, and so with the same time points, gives the simulator's own floor
+   over 3 periods, which the row jitter_floor holds under a tenth of the noisy figure.
+4. The quiet run also saves the stage nets. Their 10-90% transition times give the hand
+   estimate sigma_t^2 = sum of S dt / (2 I^2) over the stages of each gap, with I the
+   stage's current into an output at VDD/2 with its input at the rail (`noise_op.sp`).
+   The row jitter_hand_tt holds the simulated figure within a factor of 1.5 of it at tt.
+
+The input inverter and the synchroniser carry no source, because they settle long
+before either gap starts. Only white noise is injected. The flicker noise of the
+short-gate stages, which would move the gaps slowly over many periods, is not modelled.
+
+Note that trnoise is drawn afresh on every run, whatever the seed, so the figure is a
+24-period estimate with about 15% standard error (1/sqrt(2 x 23)). The design aims at
+2.0 ps at every corner, so that no run crosses the specification's 3 ps by chance.
+
+### Sample time
+
+trnoise holds a new random value every NT and interpolates between them, so its density
+falls off above about 0.2 / NT and each sample point is an ngspice breakpoint. NT is
+chosen per corner from the static case: each stage kind held at its switching point,
+loaded by its next stage's input (drv3 by 1 pF), with its trnoise source. The transient
+rms of its output over 100,000 samples on the NT grid must equal, within 15%, the square
+root of the integral of S x |Z|^2 from .noise, where |Z| is the node's impedance that
+`.noise` reports. A source twice too large gives ratios of 1.75 to 1.94 and fails
+(`tests/test_noise_static.py`). NT is the largest value on a 5 ps grid at which the
+lowest ratio stands at 0.87 or more over repeated runs, four standard errors of a run
+above the tolerance.
+
+| corner | lowest ratio at 15 ps | 20 ps | 25 ps | 30 ps | NT |
+|---|---|---|---|---|---|
+| tt | 0.909 (drv2) | 0.873 (drv2) | 0.849 (drv2) | 0.833 (drv2) | 20 ps |
+| ss | 0.912 (drv2) | 0.887 (drv2) | 0.859 (drv2) | 0.839 (drv2) | 20 ps |
+| ff | 0.892 (drv1) | 0.866 (drv1) | 0.840 (drv1, drv2) | 0.799 (drv2) | 15 ps |
+
+The table comes from `benches/noc/noise_sweep.py --corner CORNER --nt 15,20,25,30` at
+commit a1ab443, with 50,000 samples a run. Ten runs at ff and 20 ps averaged 0.865 for
+drv2, so a CI test there would fail now and then. The driver stages set NT because their
+self-biased nodes have poles near 2.5 GHz. The delay inverters' nodes, near 0.5 GHz, pass
+at every NT tried.
+
+### Figures
+
+| corner | NT (ps) | CLK to CLKB (ps) | CLKB to CLK (ps) | floor (ps) | hand estimate (ps) | simulated / hand | run |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 20 | 1.20 | 0.91 | 0.042, 0.008 | 0.87 | 1.22 | sign-off, commit 92c83a2 |
+| ss 125 C | 20 | 1.27 | 1.80 | 0.012, 0.013 | 1.31 | 1.19 | sign-off, commit 92c83a2 |
+| ff -40 C | 20 | 0.64 | 0.73 | 0.027, 0.035 | 0.53 | 1.28 | sign-off, commit 92c83a2 |
+| ff -40 C | 20 | 0.68 | 0.72 | 0.027, 0.035 | 0.53 | 1.31 | `signoff sim ... jitter --corner ff`, commit 92c83a2 |
+| ff -40 C | 15 | 0.76 | 0.61 | 0.013, 0.032 | 0.53 | 1.29 | `signoff sim ... jitter --corner ff`, commit 3f11719 |
+
+The worst figure, 1.80 ps at ss, is 1.20 ps under the specification and under the
+2.0 ps aimed at. The floor is at most 0.053 of the noisy figure (ff, 15 ps), against the
+tenth that the row jitter_floor allows.
+
+The hand estimate sums, over the 11 stage edges from the common feedback net to each
+phase, S dt / (2 I^2). At tt the four delay edges give 0.85 ps of the 0.87 ps, summed in
+quadrature, and the two rising ones 0.83 ps: they are the slowest edges, on the weakest
+pull-up. The simulated figure runs 20 to 30% above the estimate at every corner, which is
+expected, because I is the stage's full on-current, while the stage is still turning on
+when its output crosses. The comparison at tt is the own row jitter_hand_tt, a stretch
+row, because each run draws the noise afresh and the ratio scatters by about 10%.
+
+One jitter run at ff took 21 min 40 s on one core while other runs shared the machine,
+most of it in the noisy transient. tt and ss at 20 ps take about three quarters of that.
+The bench allows 90 minutes (`minutes` in `signoff/noc.toml`), because `make test`
+shares two cores among up to five processes.
 
 ## Characterisation
 
 `natep sim noc --extracted --corners ff --temps -40 --mc 40 --seed 11` ran the tran and
 disable benches 40 times at ff -40 C with mismatch, on the netlist that `signoff
-extract signoff/noc.toml noc` wrote from the layout of commit 5706ae6. No run failed.
+extract signoff/noc.toml noc` wrote from the layout of commit 5706ae6, whose delay
+inverters were half as wide as now, with the 10 ps step. It has not been run on the
+wider chain. No run failed.
 It took 41.9 minutes on two ngspice processes while other runs shared the machine.
 
 | figure | mean | sigma | least | greatest |
@@ -286,12 +398,12 @@ the earlier chain (L = 1.15 um, `natep sim noc --corners ff --temps -40 --mc 40 
 ## Corner crossings
 
 The crossings run the tran bench on the extracted block outside CI with `signoff sim
-signoff/noc-crossings.toml tran --corner CORNER --samples 0`, at commit 5706ae6.
+signoff/noc-crossings.toml tran --corner CORNER --samples 0`, at commit 92c83a2.
 
 | crossing | gap CLK to CLKB / CLKB to CLK (ns) | duty CLK / CLKB (%) | rise / fall (ns) | idd_avg (uA) |
 |---|---|---|---|---|
-| ss_cold (ss, -40 C, 1.8 V) | 2.535 / 2.534 | 43.95 / 44.25 | 0.567 / 0.346 | 89.8 |
-| ff_hot_1v6 (ff, 125 C, 1.6 V) | 2.979 / 2.978 | 43.07 / 43.39 | 0.494 / 0.399 | 87.7 |
+| ss_cold (ss, -40 C, 1.8 V) | 2.453 / 2.453 | 44.11 / 44.41 | 0.568 / 0.347 | 92.6 |
+| ff_hot_1v6 (ff, 125 C, 1.6 V) | 2.966 / 2.966 | 43.09 / 43.41 | 0.495 / 0.399 | 89.7 |
 
 Every row holds at both. The passive crossings (ss with low and ff with high resistors
 and capacitors) are not run, because the kit's res and cap corners change only its
@@ -314,22 +426,23 @@ Each patch in `tests/faults/` says in its first lines that it is a deliberate te
 
 | fault | patch | caught by | what it gave |
 |---|---|---|---|
-| one inverter of the CLKB side's delay chain at L = 0.15 um, in the schematic and the layout | `delay_min_l.patch` | spec, row gap_clk_clkb_ff | gap_clk_clkb 1.332 ns at ff -40 C, against 2.015 ns without the fault |
+| one inverter of the CLKB side's delay chain at L = 0.15 um, in the schematic and the layout | `delay_min_l.patch` | spec, row gap_clk_clkb_ff | gap_clk_clkb 1.349 ns at ff -40 C, against 2.080 ns without the fault |
 | CLK shorted to CLKB by a met2 bar across the channel | `clk_short.patch` | lvs | `the ports CLK and CLKB are shorted` |
 | FB_A's met3 track cut for 1 um, which leaves side B's NAND input C open | `feedback_open.patch` | lvs | 58 nets in the layout against 57 in the schematic, fb_a and fb_b unmatched |
 | a poly stub 50 nm from the input inverter's diffusion | `poly_diff.patch` | drc | 5 markers of poly.4 (75 nm) from Magic |
 | the driver's p+ ring left out of the side cell, so on both sides | `ring_deleted.patch` | `natep check rings` | `guard ring missing: driver: 11 NMOS outside any closed p+ ring near (58.43, -6.015) um` and the same at +6.015 um |
 
-The figures come from `make signoff-noc` (which runs `signoff run signoff/noc.toml`
-with the venv first on PATH) at commit e2a8f57, where the faults check passed with all
-five caught in 92 s and the whole run took 17 min 6 s on 8 cores. Without the fault,
-gap_clk_clkb_ff is 2.015 ns.
+The figures come from `signoff run signoff/noc.toml -j 6` with the venv first on PATH
+at commit 92c83a2, where the faults check passed with all five caught in 35 s. The
+delay fault loses 0.731 ns on the wider chain and is caught with 0.151 ns to spare.
+The other four gave the same lines at commit e2a8f57, on the chain of half the width.
 
 Side B, which drives CLKB, sets the CLK-to-CLKB gap, because FB_A rising releases its
 NAND. The delay fault therefore draws side B as a cell of its own, with its second chain
 stage at L = 0.15 um and the later stages moved up to it inside the rings. The fault
 leaves the other gap alone (gap_clkb_clk 2.014 ns at ff -40 C). At commit dd128d1 the
-fault named the locked row gap_clk_clkb, which it failed at every ff temperature:
+fault named the locked row gap_clk_clkb, which it failed at every ff temperature on
+the chain of half the width:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -341,9 +454,8 @@ The sign-off runs each fault on one core, and those nine extracted tran runs too
 minutes, so the faults check took 641 s. The fault now names our own row
 gap_clk_clkb_ff, the locked row at ff -40 C alone, which takes one run (85 s). The
 sign-off runs that row apart from the locked row's ff -40 C point, which costs one more
-tran run of about 1 minute. The loss at ff -40 C is 0.683 ns on the extracted block, so
-the fault is caught with 0.168 ns to spare. Note that at ff 125 C it falls only 5 ps
-under the limit. The same figure came from `signoff sim signoff/noc.toml tran --corner ff
+tran run. On the chain of half the width the loss at ff -40 C was 0.683 ns, caught with
+0.168 ns to spare, and at ff 125 C the faulted gap fell only 5 ps under the limit. The same figure came from `signoff sim signoff/noc.toml tran --corner ff
 --samples 0 --at temp=-40` on a copy of commit ff01173 with the patch applied.
 
 On the schematic the same patch gives gap_clk_clkb = 0.957 ns against 1.575 ns without
@@ -370,7 +482,9 @@ rise, gave with the same patch a gap of -0.105 ns and 3 runts at ss, and 4 runts
 
 ## Not done yet
 
-- The jitter rows wait for the jitter bench.
+- Jitter is simulated with white noise only, at each corner's own temperature, and not
+  under mismatch. `natep sim` leaves the jitter bench out, as it does every command bench.
+- The ff mismatch characterisation has not been run on the wider delay chain.
 - Mismatch is judged at tt only by the sign-off. The ff mismatch figures above come
   from `natep sim --extracted`, which judges nothing.
 - DRC and LVS run on the default block only. Other sizes are drawn by the generator's
