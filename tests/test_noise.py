@@ -318,3 +318,19 @@ def test_bench_refuses_a_corner_without_a_sample_time(tmp_path):
     env = bench_env(tmp_path, cells) | {"SIGNOFF_CORNER": "hot"}
     done = subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0 and "corner hot has no trnoise sample time" in done.stderr
+
+
+def test_halves_join_in_order():
+    first = {"gap_clk_clkb": [1.0, 2.0], "gap_clkb_clk": [3.0, 4.0]}
+    second = {"gap_clk_clkb": [5.0], "gap_clkb_clk": [6.0]}
+    assert jitter.joined([first, second]) == {"gap_clk_clkb": [1.0, 2.0, 5.0], "gap_clkb_clk": [3.0, 4.0, 6.0]}
+
+
+def test_halves_with_the_same_noise_fail():
+    half = {"gap_clk_clkb": [1.0, 2.0], "gap_clkb_clk": [3.0, 4.0]}
+    with pytest.raises(NoiseError, match="not drawn apart"):
+        jitter.joined([half, dict(half)])
+    with pytest.raises(NoiseError):
+        jitter.joined([half, {"gap_clk_clkb": [1.0]}])
+    with pytest.raises(NoiseError):
+        jitter.joined([])
