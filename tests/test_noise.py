@@ -15,7 +15,7 @@ from natep.blocks.noc import Noc
 from natep.measure.raw import Raw
 from natep.measure.tran import MeasureError
 from natep.netlist import plain
-from natep.noise import density, jitter, sources
+from natep.noise import density, jitter, run, sources
 from natep.noise.density import Bias, NoiseError, Spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -334,3 +334,22 @@ def test_halves_with_the_same_noise_fail():
         jitter.joined([half, {"gap_clk_clkb": [1.0]}])
     with pytest.raises(NoiseError):
         jitter.joined([])
+
+
+# --- ngspice runs ---
+
+GOOD = ["* good", "R1 a 0 1k", "I1 0 a dc 1m", ".control", "op", "print v(a)", ".endc", ".end"]
+
+
+def test_runs_side_by_side_give_their_logs(tmp_path):
+    logs = run.ngspice_together([(tmp_path / "one", "one", GOOD), (tmp_path / "two", "two", GOOD)])
+    assert len(logs) == 2 and all("v(a) = 1" in log for log in logs)
+
+
+@pytest.mark.parametrize("bad, why", [
+    (["* bad", "R1 a 0 1k", ".control", "op", "print v(nowhere)", ".endc", ".end"], "not available"),
+    (["* bad", "Q1 a b", ".control", "op", ".endc", ".end"], "error|exit"),
+])
+def test_a_failed_run_beside_a_good_one_fails(tmp_path, bad, why):
+    with pytest.raises(run.RunError, match=f"(?i){why}"):
+        run.ngspice_together([(tmp_path / "good", "good", GOOD), (tmp_path / "bad", "bad", bad)])

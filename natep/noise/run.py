@@ -12,8 +12,9 @@ from natep.noise.sources import STAGE_KINDS
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches" / "noc"
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|unable to open|undefined parameter|is not a valid .* line", re.I | re.M)
+# ngspice only warns of a vector that is not there, and goes on with the rest
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"vector \S+ is not available|unable to open|undefined parameter|is not a valid .* line", re.I | re.M)
 
 
 class RunError(Exception):
