@@ -320,36 +320,19 @@ def test_bench_refuses_a_corner_without_a_sample_time(tmp_path):
     assert done.returncode != 0 and "corner hot has no trnoise sample time" in done.stderr
 
 
-def test_halves_join_in_order():
-    first = {"gap_clk_clkb": [1.0, 2.0], "gap_clkb_clk": [3.0, 4.0]}
-    second = {"gap_clk_clkb": [5.0], "gap_clkb_clk": [6.0]}
-    assert jitter.joined([first, second]) == {"gap_clk_clkb": [1.0, 2.0, 5.0], "gap_clkb_clk": [3.0, 4.0, 6.0]}
-
-
-def test_halves_with_the_same_noise_fail():
-    half = {"gap_clk_clkb": [1.0, 2.0], "gap_clkb_clk": [3.0, 4.0]}
-    with pytest.raises(NoiseError, match="not drawn apart"):
-        jitter.joined([half, dict(half)])
-    with pytest.raises(NoiseError):
-        jitter.joined([half, {"gap_clk_clkb": [1.0]}])
-    with pytest.raises(NoiseError):
-        jitter.joined([])
-
-
 # --- ngspice runs ---
 
 GOOD = ["* good", "R1 a 0 1k", "I1 0 a dc 1m", ".control", "op", "print v(a)", ".endc", ".end"]
 
 
-def test_runs_side_by_side_give_their_logs(tmp_path):
-    logs = run.ngspice_together([(tmp_path / "one", "one", GOOD), (tmp_path / "two", "two", GOOD)])
-    assert len(logs) == 2 and all("v(a) = 1" in log for log in logs)
+def test_a_run_gives_its_log(tmp_path):
+    assert "v(a) = 1" in run.ngspice(tmp_path / "good", "good", GOOD)
 
 
 @pytest.mark.parametrize("bad, why", [
     (["* bad", "R1 a 0 1k", ".control", "op", "print v(nowhere)", ".endc", ".end"], "not available"),
     (["* bad", "Q1 a b", ".control", "op", ".endc", ".end"], "error|exit"),
 ])
-def test_a_failed_run_beside_a_good_one_fails(tmp_path, bad, why):
+def test_a_failed_run_fails(tmp_path, bad, why):
     with pytest.raises(run.RunError, match=f"(?i){why}"):
-        run.ngspice_together([(tmp_path / "good", "good", GOOD), (tmp_path / "bad", "bad", bad)])
+        run.ngspice(tmp_path / "bad", "bad", bad)

@@ -26,7 +26,6 @@ HERE = Path(__file__).resolve().parent
 T_START = 175e-9
 PERIOD = 50e-9
 PERIODS = 24
-HALVES = 2
 FLOOR_PERIODS = 3
 TAIL = 5e-9
 
@@ -77,27 +76,22 @@ def main() -> int:
     (folder / "noisy.spice").write_text(noisy)
     (folder / "quiet.spice").write_text(quiet)
 
-    # Run the noisy periods in halves beside the quiet run, each in its own folder. The
-    # halves draw their noise apart, and splitting shortens the last corner's run, which
-    # ends the sign-off on two cores.
+    # Run both transients; the quiet one also keeps the stage nets
     deck = run.body(HERE / "jitter.sp")
-    stage_nodes = [f"v(xdut.{net.lower()})" for net in nets if net not in ("CLK", "CLKB")]
-    plan = {f"noisy_{index + 1}": (PERIODS // HALVES, "noisy.spice", ["v(clk)", "v(clkb)"]) for index in range(HALVES)}
-    plan["quiet"] = (FLOOR_PERIODS, "quiet.spice", ["v(clk)", "v(clkb)", *stage_nodes])
-    decks = []
-    for name, (periods, cells, saved) in plan.items():
+    runs = {"noisy": (PERIODS, "noisy.spice", ["v(clk)", "v(clkb)"]),
+            "quiet": (FLOOR_PERIODS, "quiet.spice",
+                      ["v(clk)", "v(clkb)", *(f"v(xdut.{net.lower()})" for net in nets if net not in ("CLK", "CLKB"))])}
+    figures = {}
+    waves = {}
+    for name, (periods, cells, saved) in runs.items():
         stop = T_START + periods * PERIOD + TAIL
         print(f"jitter {corner}: {name} transient to {stop * 1e9:g} ns", flush=True)
-        decks.append((folder / name, name, [f"* NOC jitter, {name}", header, f'.include "{folder / cells}"', *deck,
-                                            ".control", "set num_threads=1", f"save {' '.join(saved)}",
-                                            f"tran {nt:g} {stop:g} 0 {nt:g}", f"write {name}.raw {' '.join(saved)}",
-                                            ".endc", ".end"]))
-    run.ngspice_together(decks)
-    waves = {name: rawfile.read(folder / name / f"{name}.raw") for name in plan}
-    measured = {name: jitter.gaps(waves[name], T_START, plan[name][0], vdd) for name in plan}
-    noisy = jitter.joined([measured[name] for name in plan if name.startswith("noisy")])
-    figures = {"noisy": {gap: jitter.spread(values) for gap, values in noisy.items()},
-               "quiet": {gap: jitter.spread(values) for gap, values in measured["quiet"].items()}}
+        run.ngspice(folder, name, [f"* NOC jitter, {name}", header, f'.include "{folder / cells}"', *deck,
+                               ".control", "set num_threads=1", f"save {' '.join(saved)}",
+                               f"tran {nt:g} {stop:g} 0 {nt:g}", f"write {name}.raw {' '.join(saved)}", ".endc", ".end"])
+        waves[name] = rawfile.read(folder / f"{name}.raw")
+        figures[name] = {gap: jitter.spread(values) for gap, values in
+                         jitter.gaps(waves[name], T_START, periods, vdd).items()}
 
     # Estimate by hand from the quiet run's transition times
     spans = {}

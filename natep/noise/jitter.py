@@ -126,14 +126,3 @@ def hand_ratio(noisy: dict[str, float], estimates: dict[str, float]) -> float:
     if not noisy or set(noisy) != set(estimates) or any(value <= 0 for value in estimates.values()):
         raise NoiseError("hand estimates must be positive and name the simulated gaps")
     return math.sqrt(sum(value ** 2 for value in noisy.values()) / sum(value ** 2 for value in estimates.values()))
-
-
-def joined(runs: list[dict[str, list[float]]]) -> dict[str, list[float]]:
-    """Return each gap's values over several noisy runs, refusing runs that drew the same noise."""
-    if not runs or any(set(found) != set(runs[0]) for found in runs):
-        raise NoiseError("the noisy runs do not measure the same gaps")
-    for index, found in enumerate(runs):
-        for other in runs[index + 1:]:
-            if found == other:
-                raise NoiseError("two noisy runs gave the same gaps, so their noise was not drawn apart")
-    return {gap: [value for found in runs for value in found[gap]] for gap in runs[0]}

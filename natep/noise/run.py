@@ -23,33 +23,18 @@ class RunError(Exception):
 
 def ngspice(folder: Path, name: str, lines: list[str]) -> str:
     """Run one deck in its folder on one thread, and return its log."""
-    return ngspice_together([(folder, name, lines)])[0]
-
-
-def ngspice_together(runs: list[tuple[Path, str, list[str]]]) -> list[str]:
-    """Start every deck at once, each in its own folder on one thread, and return their logs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    started = []
-    for folder, name, lines in runs:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        log = folder / f"{name}.log"
-        with open(log, "w") as out:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                       stderr=subprocess.STDOUT, env=env)
-        started.append((process, name, log))
-
-    # Wait for all before judging any, so that no run is left behind
-    codes = [process.wait() for process, _, _ in started]
-    texts = []
-    for code, (_, name, log) in zip(codes, started):
-        text = log.read_text(errors="replace")
-        bad = ERROR.search(text)
-        if code or bad:
-            why = bad.group(0).strip() if bad else f"exit {code}"
-            raise RunError(f"ngspice {name}: {why}; see {log}")
-        texts.append(text)
-    return texts
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=env)
+    text = log.read_text(errors="replace")
+    bad = ERROR.search(text)
+    if done.returncode or bad:
+        why = bad.group(0).strip() if bad else f"exit {done.returncode}"
+        raise RunError(f"ngspice {name}: {why}; see {log}")
+    return text
 
 
 def body(path: Path) -> list[str]:
