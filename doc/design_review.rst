@@ -73,13 +73,13 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - Budgets are kept in core-minutes with 50 minutes on 2 cores, tran and disable measure 3 periods, and the three sign-offs start together.
      - ``taskset -c 0,1 make test``, timed when the NOC's corners close and recorded in this row
-     - Closed. With the NOC extracted, ``taskset -c 0,1 make test`` took 62 min 17 s at commit 5706ae6 (pytest 6 min 31 s, the prims sign-off 4.5 min, the NOC's 55 min). After the en_step rises were shared out over the corners (DR16), the same make test took 49 min 19 s at commit d0af872 on cores 2 and 3 (``taskset -c 2,3 make test``, cores 0 and 1 being busy with the run before), and with pytest beside the sign-offs 48 min 49 s at commit 03f4188 (``taskset -c 4,5 make test``). With the five faults planted by the NOC's sign-off (92 s of one core after its spec runs) it took 50 min 2 s at commit 251d0a0 (``taskset -c 0,1 make test``, pytest 13 min 42 s of it, while a clean-clone CI ran on cores 2 to 7), 2 s over the 50 minutes planned and within the specification's 60. Each was run in a fresh clone with both venvs made, while other runs used the other cores. On the schematic only it took 17 min 5 s at commit 27c2b1a.
+     - Closed. With the NOC extracted, ``taskset -c 0,1 make test`` took 62 min 17 s at commit 5706ae6 (pytest 6 min 31 s, the prims sign-off 4.5 min, the NOC's 55 min). After the en_step rises were shared out over the corners (DR16), the same make test took 49 min 19 s at commit d0af872 on cores 2 and 3 (``taskset -c 2,3 make test``, cores 0 and 1 being busy with the run before), and with pytest beside the sign-offs 48 min 49 s at commit 03f4188 (``taskset -c 4,5 make test``). With the five faults planted by the NOC's sign-off (92 s of one core after its spec runs) it took 50 min 2 s at commit 251d0a0 (``taskset -c 0,1 make test``, pytest 13 min 42 s of it, while a clean-clone CI ran on cores 2 to 7), 2 s over the 50 minutes planned and within the specification's 60. Each was run in a fresh clone with both venvs made, while other runs used the other cores. On the schematic only it took 17 min 5 s at commit 27c2b1a. With the jitter bench (three runs of 15 to 22 minutes of one core, paid for in part by the larger tran, disable and en_step steps) it took 54 min 14 s at commit 02a2021 (``taskset -c 0,1 make test``, pytest 18 min 9 s of it, while a clean-clone CI ran on cores 2 to 7): within the specification's 60 and 4 min 14 s over the 50 planned. The ff jitter run starts after those of tt and ss and ran alone for its last 8.6 minutes. Running the noisy periods as two halves beside the quiet run (commit e409d72) made it slower: tt and ss then shared the two cores six ways, ff started 11.5 minutes later, and the run was stopped unfinished after 61 minutes, so commit c13b721 took the change back.
    * - DR11, jitter row failing at random
      - Fresh trnoise on every run and 24 periods leave a 15% standard error, so a true 2.5 ps prints above 3 ps in about one run in eleven.
      - medium
      - The design targets 2.0 ps at every corner with wider delay stages. This is margin, not a new limit.
      - The jitter figure at each corner in the sign-off table, and the hand estimate of sigma_t within a factor of 1.5 of it
-     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.19 to 1.31 times it (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh).
+     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.00 to 1.31 times it over the eleven runs listed in the NOC datasheet (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh). The six ss figures average 1.48 ps.
    * - DR12, ``natep sim`` example too long
      - The example ran the jitter bench inside the 40-sample mismatch loop, about 400 minutes on 8 cores.
      - low

@@ -43,14 +43,16 @@ the machine:
 | command | 8 cores | 2 cores (`taskset`) |
 |---|---|---|
 | `make` from an empty `build/` | 23 s (commit 27c2b1a) | not measured |
-| `make test` | not measured alone | 50 min 2 s (commit 251d0a0, `taskset -c 0,1`) |
-| `signoff run signoff/noc.toml` alone | 17 min 6 s (commit e2a8f57, `make signoff-noc`) | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 22 min 14 s on 6 cores (commit 251d0a0, `taskset -c 2-7`) | not measured |
+| `make test` | not measured alone | 54 min 14 s (commit 02a2021, `taskset -c 0,1`) |
+| `signoff run signoff/noc.toml` alone | 20 min 38 s on 6 cores (commit 92c83a2, `-j 6`) | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 28 min 6 s on 6 cores (commit 02a2021, `taskset -c 2-7`) | not measured |
 
-pytest takes about 10 minutes of one core (599 s in the clean-clone run of commit 251d0a0), and `make test` runs it beside the two
+pytest takes about 10 minutes of one core (728 s in the clean-clone run of commit 02a2021, beside the sign-offs), and `make test` runs it beside the two
 sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, so one
-tran or disable run takes about 1 minute of one core and each of the three en_step runs
-10 to 12 minutes. `make` starts the Hdl21 venv once per cell (it took 1.6 s with the
+tran run takes 25 to 45 s of one core, a disable run about 15 s, each of the three
+en_step runs about 3 minutes and each of the three jitter runs 15 to 22 minutes. On two
+cores `make test` takes 54 minutes, over the 50 that the project plans and within the
+specification's 60, because the ff jitter run starts last and ends the run alone. `make` starts the Hdl21 venv once per cell (it took 1.6 s with the
 plain netlister, at commit 796ec9b).
 
 ## Building one primitive

@@ -354,17 +354,19 @@ at every NT tried.
 | ff -40 C | 20 | 0.64 | 0.73 | 0.027, 0.035 | 0.53 | 1.28 | sign-off, commit 92c83a2 |
 | ff -40 C | 20 | 0.68 | 0.72 | 0.027, 0.035 | 0.53 | 1.31 | `signoff sim ... jitter --corner ff`, commit 92c83a2 |
 | ff -40 C | 15 | 0.76 | 0.61 | 0.013, 0.032 | 0.53 | 1.29 | `signoff sim ... jitter --corner ff`, commit 3f11719 |
+| tt, ss, ff | 20, 20, 15 | 0.75, 1.16, 0.60 | 0.97, 1.52, 0.74 | as above | 0.87, 1.31, 0.53 | 1.00, 1.03, 1.26 | `.ci/run` on a clean clone, commit 02a2021 |
+| tt, ss, ff | 20, 20, 15 | 0.92, 1.48, 0.72 | 0.93, 1.62, 0.68 | as above | 0.87, 1.31, 0.53 | 1.07, 1.18, 1.31 | `taskset -c 0,1 make test`, commit 02a2021 |
 
 The worst figure, 1.80 ps at ss, is 1.20 ps under the specification and under the
-2.0 ps aimed at. The floor is at most 0.053 of the noisy figure (ff, 15 ps), against the
+2.0 ps aimed at. The six ss figures average 1.48 ps. The floor is at most 0.053 of the noisy figure (ff, 15 ps), against the
 tenth that the row jitter_floor allows.
 
 The hand estimate sums, over the 11 stage edges from the common feedback net to each
 phase, S dt / (2 I^2). At tt the four delay edges give 0.85 ps of the 0.87 ps, summed in
 quadrature, and the two rising ones 0.83 ps: they are the slowest edges, on the weakest
-pull-up. The simulated figure runs 20 to 30% above the estimate at every corner, which is
-expected, because I is the stage's full on-current, while the stage is still turning on
-when its output crosses. The comparison at tt is the own row jitter_hand_tt, a stretch
+pull-up. In the runs above the simulated figure is 1.00 to 1.31 times the estimate, never below
+it, which is expected, because I is the stage's full on-current, while the stage is
+still turning on when its output crosses. The comparison at tt is the own row jitter_hand_tt, a stretch
 row, because each run draws the noise afresh and the ratio scatters by about 10%.
 
 One jitter run at ff took 21 min 40 s on one core while other runs shared the machine,
