@@ -10,7 +10,7 @@ import numpy as np
 from natep.measure.raw import Raw
 from natep.measure.tran import MeasureError, crossings, edge_time, nth
 from natep.noise.density import Bias, NoiseError
-from natep.noise.sources import STAGE_KINDS
+from natep.noise import sources
 
 GAPS = (("clk", "clkb"), ("clkb", "clk"))
 
@@ -56,9 +56,7 @@ def paths(block) -> dict[str, tuple[list[Edge], list[Edge]]]:
     A gap starts where one side's chain output rises: that net turns its own driver's
     phase off and releases the other side's NAND. Every stage inverts.
     """
-    kinds = {cell.name: role for role, cell in block.parts().items() if role in STAGE_KINDS}
-    stages = [(instance, kinds[instance.subckt.name]) for instance in block.circuit().instances
-              if instance.subckt.name in kinds]
+    stages = sources.stages(block)
 
     def driven_by(net: str) -> list:
         return [(instance, kind) for instance, kind in stages

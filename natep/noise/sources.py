@@ -14,14 +14,16 @@ STAGE_KINDS = ("nand", "delay", "drv1", "drv2", "drv3")
 ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "q": 3}
 
 
+def stages(block) -> list:
+    """Return every stage instance of the block that sets a gap, with its kind."""
+    kinds = {cell.name: role for role, cell in block.parts().items() if role in STAGE_KINDS}
+    return [(instance, kinds[instance.subckt.name]) for instance in block.circuit().instances
+            if instance.subckt.name in kinds]
+
+
 def stage_nets(block) -> dict[str, str]:
     """Return the output net of every stage of the block that sets a gap, with its kind."""
-    kinds = {cell.name: role for role, cell in block.parts().items() if role in STAGE_KINDS}
-    nets: dict[str, str] = {}
-    for instance in block.circuit().instances:
-        kind = kinds.get(instance.subckt.name)
-        if kind:
-            nets[instance.conns["Y"]] = kind
+    nets = {instance.conns["Y"]: kind for instance, kind in stages(block)}
     missing = [kind for kind in STAGE_KINDS if kind not in nets.values()]
     if missing:
         raise NoiseError(f"block {block.name} has no stage of kind {', '.join(missing)}")
