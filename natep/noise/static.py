@@ -17,12 +17,12 @@ TOLERANCE = 0.15
 
 # trnoise sample time of each corner, one for every source of a run so that the breakpoints
 # coincide. Each is the largest on a 5 ps grid at which the lowest static-case ratio, over
-# repeated runs, stands at 0.87 or more: four standard errors of a run above the
-# tolerance. At 20 ps the ff driver stages averaged 0.865.
+# repeated runs, stands at 0.87 or more, so that the test does not fail at random. At
+# 20 ps the ff driver stages averaged 0.865.
 NT = {"tt": 20e-12, "ss": 20e-12, "ff": 15e-12}
 
 # Samples of each output on the trnoise grid, after a tenth as many to settle. The ratio
-# then scatters by about 0.005 from run to run.
+# still moves by 0.005 to 0.017 from run to run.
 COUNT = 100_000
 
 # .noise reaches well past every stage's pole

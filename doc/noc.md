@@ -9,8 +9,8 @@ The block is drawn whole from the cells of the primitive library. It is clean in
 Magic's full DRC and the kit's KLayout deck, matches its schematic in Netgen LVS with
 pins and sizes, and meets every binding row of the specification after Magic's RC
 extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples. The
-rms jitter of both gaps, from transient noise on every stage, stays under 1.8 ps at
-every corner against the specification's 3 ps. The five faults that the specification
+rms jitter of both gaps, from transient noise on every stage, was at most 1.80 ps at
+any corner in the eleven runs recorded under Jitter, against the specification's 3 ps. The five faults that the specification
 names are planted by the sign-off in copies of the project, and each is caught
 (Planted faults below).
 
@@ -310,7 +310,8 @@ tt, ss and ff, in four steps:
 4. The quiet run also saves the stage nets. Their 10-90% transition times give the hand
    estimate sigma_t^2 = sum of S dt / (2 I^2) over the stages of each gap, with I the
    stage's current into an output at VDD/2 with its input at the rail (`noise_op.sp`).
-   The row jitter_hand_tt holds the simulated figure within a factor of 1.5 of it at tt.
+   The row jitter_hand_tt prints their ratio at tt against a factor of 1.5, and gates
+   nothing (Figures below).
 
 The input inverter and the synchroniser carry no source, because they settle long
 before either gap starts. Only white noise is injected. The flicker noise of the
@@ -330,8 +331,8 @@ rms of its output over 100,000 samples on the NT grid must equal, within 15%, th
 root of the integral of S x |Z|^2 from .noise, where |Z| is the node's impedance that
 `.noise` reports. A source twice too large gives ratios of 1.75 to 1.94 and fails
 (`tests/test_noise_static.py`). NT is the largest value on a 5 ps grid at which the
-lowest ratio stands at 0.87 or more over repeated runs, four standard errors of a run
-above the tolerance.
+lowest ratio stands at 0.87 or more over repeated runs, so that the test does not fail
+at random. The ratio moves by 0.005 to 0.017 from run to run.
 
 | corner | lowest ratio at 15 ps | 20 ps | 25 ps | 30 ps | NT |
 |---|---|---|---|---|---|
