@@ -79,7 +79,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - The design targets 2.0 ps at every corner with wider delay stages. This is margin, not a new limit.
      - The jitter figure at each corner in the sign-off table, and the hand estimate of sigma_t within a factor of 1.5 of it
-     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.00 to 1.31 times it over the eleven runs listed in the NOC datasheet (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh). The six ss figures average 1.48 ps.
+     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.00 to 1.35 times it over the twelve runs listed in the NOC datasheet (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh). The eight ss figures average 1.54 ps and reach 2.01 ps in one run (clean-clone CI of commit 057a992).
    * - DR12, ``natep sim`` example too long
      - The example ran the jitter bench inside the 40-sample mismatch loop, about 400 minutes on 8 cores.
      - low

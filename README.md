@@ -45,7 +45,7 @@ the machine:
 | `make` from an empty `build/` | 23 s (commit 27c2b1a) | not measured |
 | `make test` | not measured alone | 54 min 14 s (commit 02a2021, `taskset -c 0,1`) |
 | `signoff run signoff/noc.toml` alone | 20 min 38 s on 6 cores (commit 92c83a2, `-j 6`) | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 28 min 6 s on 6 cores (commit 02a2021, `taskset -c 2-7`) | not measured |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 26 min 34 s on 8 cores (commit 057a992) | not measured |
 
 pytest takes about 10 minutes of one core (728 s in the clean-clone run of commit 02a2021, beside the sign-offs), and `make test` runs it beside the two
 sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, so one
