@@ -3,9 +3,10 @@
 from __future__ import annotations
 
 import math
-import re
 
 from natep.noise.density import NoiseError
+from natep.sim.config import SimError
+from natep.sim.extracted import logical_lines
 
 # Stage kinds that set a gap. The input inverter and the synchroniser settle long before
 # either gap starts, so their noise does not reach it.
@@ -47,24 +48,14 @@ def largest(amplitudes: dict[str, float]) -> tuple[str, float]:
     return kind, amplitudes[kind]
 
 
-def _lines(text: str) -> list[str]:
-    """Return the netlist's lines with continuation lines joined and comments dropped."""
-    joined: list[str] = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
-
-
 def _body(text: str, cell: str) -> list[str]:
     """Return the element lines of one subcircuit."""
+    try:
+        lines = [line for _, line in logical_lines(text, "netlist")]
+    except SimError as error:
+        raise NoiseError(str(error)) from None
     body: list[str] | None = None
-    for line in _lines(text):
+    for line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
