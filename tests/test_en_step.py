@@ -183,6 +183,20 @@ def test_disabled_takes_the_highest_in_either_order(clk, clkb):
     assert figures(*disabled_case(clk, clkb))["v_disabled_max"] == pytest.approx(0.101, abs=1e-9)
 
 
+@pytest.mark.parametrize("phase", ["clk", "clkb"])
+@pytest.mark.parametrize("start, high", [(10.5, 0.2), (7.9, 0.0)], ids=["starts at 10.5 ns", "ends at 9.9 ns"])
+def test_disabled_bump_either_side_of_settle(phase, start, high):
+    # A 0.2 V bump 2 ns wide on one phase, starting this long after EN falls at 60 ns
+    print(f"case: {phase} bump from {start:g} to {start + 2:g} ns after the EN fall")
+    spike = bump(60.0 + start + 1.0, 0.2)
+    clk, clkb, en, stop = disabled_case([], [])
+    if phase == "clk":
+        clk = clk + spike
+    else:
+        clkb = spike
+    assert figures(clk, clkb, en, stop)["v_disabled_max"] == pytest.approx(high, abs=1e-9)
+
+
 def test_disabled_from_the_start():
     # EN is low from the start, which counts as a fall at time zero
     got = figures([], bump(30.0, 0.2), [(40.0, 1), (60.0, 0)], 150.0)
@@ -195,6 +209,21 @@ def test_scheduled_step_missing():
     clk, clkb, en, stop = train([2.0], [2.0])
     with pytest.raises(MeasureError, match="no EN rise within 20 ps of 12.000 ns"):
         measure(stand_in(clk, clkb, en, stop), steps_of([(12.0, 1), en[1]]))
+
+
+@pytest.mark.parametrize("offset, found", [(0.019, True), (-0.019, True), (0.021, False), (-0.021, False)])
+def test_step_schedule_match_limit(offset, found):
+    # EN rises through 50% at 10 ns, and the schedule puts it offset ns away
+    print(f"case: EN rise scheduled {offset * 1e3:+g} ps from its crossing, limit 20 ps")
+    clk, clkb, en, stop = train([2.0], [2.0])
+    raw, schedule = stand_in(clk, clkb, en, stop), steps_of([(en[0][0] + offset, 1), en[1]])
+    if found:
+        result = measure(raw, schedule)
+        assert result.steps[0][1] * 1e9 == pytest.approx(en[0][0], abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="no EN rise within 20 ps of") as e:
+            measure(raw, schedule)
+        print(e.value)
 
 
 def test_step_not_in_the_schedule():

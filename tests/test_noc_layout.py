@@ -122,6 +122,57 @@ def test_unlabelled_net_refused(noc):
         check.wiring_um(noc[0], ["FB_A"], tech)
 
 
+def tiny(tmp_path, draw, name="tiny.gds"):
+    """Write a one-cell layout that draw(d) fills."""
+    ly, d = new_layout("tiny", tech)
+    draw(d)
+    path = tmp_path / name
+    write_gds(ly, str(path))
+    return path
+
+
+def test_wire_length_is_half_the_perimeter(tmp_path):
+    print("case: one met2 wire 10 um by 0.3 um labelled CLK")
+
+    def wire(d):
+        d.rect("met2", 0, 0, 10000, 300)
+        d.label("met2_label", "CLK", 5000, 150)
+    lengths = check.wiring_um(tiny(tmp_path, wire), ["CLK"], tech)
+    print(lengths)
+    assert lengths["CLK"] == pytest.approx(10.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("a, b", [(100.0, 105.2), (105.2, 100.0)])
+def test_mismatch_is_over_the_longer(a, b):
+    # Over the shorter net this pair gives 0.052 and fails the balance
+    value = check.mismatch({"CLK": a, "CLKB": b}, "CLK", "CLKB")
+    print(f"CLK {a} um, CLKB {b} um: mismatch {value:.4f}")
+    assert value == pytest.approx(5.2 / 105.2, abs=1e-12)
+    assert round(value, 4) == 0.0494 and value <= BALANCE
+
+
+@pytest.mark.parametrize("case", ["label without metal", "label on a flat met2 box"])
+def test_label_without_wiring_refused(case, tmp_path):
+    print(f"case: {case}")
+
+    def draw(d):
+        d.rect("met2", 0, 0, 10000, 300)
+        d.label("met2_label", "CLKB", 5000, 150)
+        if case == "label on a flat met2 box":
+            d.cell.shapes(d.layer("met2")).insert(kdb.Box(0, 2000, 10000, 2000))
+        d.label("met2_label", "CLK", 5000, 2000)
+    with pytest.raises(check.LayoutError, match="no net labelled CLK$") as e:
+        check.wiring_um(tiny(tmp_path, draw), ["CLKB", "CLK"], tech)
+    print(e.value)
+
+
+@pytest.mark.parametrize("a, b, empty", [(0.0, 100.0, "CLK"), (100.0, 0.0, "CLKB")])
+def test_mismatch_of_a_net_without_length_refused(a, b, empty):
+    with pytest.raises(check.LayoutError, match=f"net {empty} has no wiring") as e:
+        check.mismatch({"CLK": a, "CLKB": b}, "CLK", "CLKB")
+    print(e.value)
+
+
 # Guard rings
 
 def ring_points(d):
@@ -158,6 +209,30 @@ def test_ring_on_the_wrong_net_found(tmp_path):
     problems = check.ring_problems(path, [("p+", ("met1", ring.side_x("left"), 0), ("met1", 0, y_vss))], tech)
     print(problems)
     assert problems == ["ring p+ is on net VDD, its body on VSS"]
+
+
+@pytest.mark.parametrize("ring_label, body_label, expected", [
+    ("", "", "ring r is on net (unlabelled), its body on (unlabelled)"),
+    ("", "VSS", "ring r is on net (unlabelled), its body on VSS"),
+    ("VSS", "", "ring r is on net VSS, its body on (unlabelled)"),
+    ("VSS", "VSS", None),
+], ids=["joined unlabelled", "ring unlabelled", "body unlabelled", "joined VSS"])
+def test_unlabelled_ring_net_found(ring_label, body_label, expected, tmp_path):
+    print(f"case: ring labelled {ring_label or 'nothing'}, body labelled {body_label or 'nothing'}")
+
+    # Draw the ring side and the body rail on met1, joined when they carry the same label
+    def draw(d):
+        d.rect("met1", 0, 0, 500, 5000)
+        d.rect("met1", 2000, 0, 4000, 500)
+        if ring_label == body_label:
+            d.rect("met1", 0, 0, 4000, 500)
+        if ring_label:
+            d.label("met1_label", ring_label, 250, 2500)
+        if body_label:
+            d.label("met1_label", body_label, 3000, 250)
+    problems = check.ring_problems(tiny(tmp_path, draw), [("r", ("met1", 250, 4000), ("met1", 3500, 250))], tech)
+    print(problems or "ring on the net of its body")
+    assert problems == ([expected] if expected else [])
 
 
 # Sizes at the parameter limits

@@ -1,4 +1,4 @@
-"""Noise densities, trnoise sources and gap jitter."""
+"""Noise densities, noise sources and gap jitter"""
 
 from __future__ import annotations
 
@@ -12,14 +12,16 @@ import numpy as np
 import pytest
 
 from natep.blocks.noc import Noc
+from natep.measure import raw as rawfile
 from natep.measure.raw import Raw
 from natep.measure.tran import MeasureError
 from natep.netlist import plain
-from natep.noise import density, jitter, run, sources
+from natep.noise import density, jitter, run, sources, static
 from natep.noise.density import Bias, NoiseError, Spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "noc" / "jitter.py"
+SEEDS = ["--seeds", "tt=11"]
 STAGES = list(sources.STAGE_KINDS)
 
 
@@ -185,7 +187,66 @@ def test_sources_go_inside_the_cell():
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     added = [index for index, line in enumerate(lines) if line.startswith("Inoise_")]
     assert len(added) == 2 and ends[0] < added[0] and added[-1] < ends[1]
-    assert "Inoise_na 0 na dc 0 trnoise(1.000000e-08 2.000000e-11 0 0)" in lines
+    assert "Inoise_na 0 na dc 0 trrandom(2 2.000000e-11 0 1.000000e-08 0)" in lines
+
+
+# A one-net stand-in of a block, its stage net loaded by 1 kOhm and 50 fF
+STAND_IN = """* stand-in
+.subckt standin y
+R1 y 0 1k
+C1 y 0 50f
+.ends
+"""
+
+
+def rc_rms(folder: Path, na: float, nt: float, seed: int) -> float:
+    """Return the rms of the stand-in's node fed by its written source, over 100,000 samples."""
+    count = 100_000
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(sources.with_sources(STAND_IN, "standin", {"y": na}, nt))
+    run.ngspice(folder, "rc", ["* stand-in node", ".include cells.spice", "X1 y standin", ".control", "set num_threads=1",
+                               run.seeding(seed), f"tran {nt:g} {(count + count // 10) * nt:g} 0 {nt:g}",
+                               "write rc.raw v(y)", ".endc", ".end"])
+    raw = rawfile.read(folder / "rc.raw")
+    return static.sampled_rms(raw, "v(y)", nt, count)
+
+
+def test_stand_in_node_reads_the_hand_value(tmp_path):
+    white, nt, g, c = 1e-24, 20e-12, 1e-3, 50e-15
+    na = sources.amplitude(white, nt)
+    hand = math.sqrt(white / (4 * g * c))
+    print(f"S {white:g} A^2/Hz at NT {nt * 1e12:g} ps: NA {na * 1e9:.2f} nA, hand rms {hand * 1e6:.2f} uV")
+    assert na == pytest.approx(158.1e-9, abs=0.05e-9)
+    full = rc_rms(tmp_path / "full", na, nt, 11)
+    half = rc_rms(tmp_path / "half", na / 2, nt, 11)
+    print(f"transient rms {full * 1e6:.2f} uV, with half the NA {half * 1e6:.2f} uV")
+    assert static.within(full / hand)
+    assert not static.within(half / hand)
+
+
+def test_stand_in_repeats_with_its_seed(tmp_path):
+    na = sources.amplitude(1e-24, 20e-12)
+    first = rc_rms(tmp_path / "first", na, 20e-12, 11)
+    second = rc_rms(tmp_path / "second", na, 20e-12, 11)
+    other = rc_rms(tmp_path / "other", na, 20e-12, 12)
+    print(f"seed 11 twice: {first * 1e6:.6f} and {second * 1e6:.6f} uV, seed 12: {other * 1e6:.6f} uV")
+    assert first == second and other != first
+
+
+def test_seeds_are_read_per_corner():
+    assert sources.parse_seeds("tt=11, ss=12,ff=13") == {"tt": 11, "ss": 12, "ff": 13}
+
+
+@pytest.mark.parametrize("text", ["tt=0", "tt=-1", "tt=x", "tt", "=3", "tt=1,tt=2", "", "tt=1.5"])
+def test_garbled_seeds_fail(text):
+    with pytest.raises(NoiseError):
+        sources.parse_seeds(text)
+
+
+@pytest.mark.parametrize("seed", [0, -3, True, 1.0, "5"])
+def test_seeding_refuses_a_bad_seed(seed):
+    with pytest.raises(run.RunError):
+        run.seeding(seed)
 
 
 # --- gaps and their spread ---
@@ -269,8 +330,8 @@ def test_bench_refuses_a_netlist_without_a_stage_net(tmp_path):
     text = plain.netlist(Noc().circuit())
     cut = tmp_path / "cells.spice"
     cut.write_text(text.replace(" DA2 ", " DA2X "))
-    done = subprocess.run([sys.executable, str(BENCH)], env=bench_env(tmp_path, cut), capture_output=True, text=True,
-                          timeout=120)
+    done = subprocess.run([sys.executable, str(BENCH), *SEEDS], env=bench_env(tmp_path, cut), capture_output=True,
+                          text=True, timeout=120)
     print(done.stderr)
     assert done.returncode != 0
     assert "stage net DA2 not found in subcircuit noc" in done.stderr
@@ -279,7 +340,7 @@ def test_bench_refuses_a_netlist_without_a_stage_net(tmp_path):
 
 def test_bench_refuses_to_run_outside_signoff(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True, text=True, timeout=120)
+    done = subprocess.run([sys.executable, str(BENCH), *SEEDS], env=env, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0 and "not set" in done.stderr
 
 
@@ -316,8 +377,21 @@ def test_bench_refuses_a_corner_without_a_sample_time(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(text)
     env = bench_env(tmp_path, cells) | {"SIGNOFF_CORNER": "hot"}
-    done = subprocess.run([sys.executable, str(BENCH)], env=env, capture_output=True, text=True, timeout=120)
-    assert done.returncode != 0 and "corner hot has no trnoise sample time" in done.stderr
+    done = subprocess.run([sys.executable, str(BENCH), "--seeds", "hot=3"], env=env, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode != 0 and "corner hot has no noise sample time" in done.stderr
+
+
+@pytest.mark.parametrize("seeds, why", [(["--seeds", "ss=3,ff=4"], "corner tt has no noise seed"),
+                                        (["--seeds", "tt=0"], "not corner=N"), ([], "--seeds")])
+def test_bench_refuses_a_corner_without_a_seed(tmp_path, seeds, why):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(plain.netlist(Noc().circuit()))
+    done = subprocess.run([sys.executable, str(BENCH), *seeds], env=bench_env(tmp_path, cells), capture_output=True,
+                          text=True, timeout=120)
+    print(done.stderr)
+    assert done.returncode != 0 and why in done.stderr
+    assert not (tmp_path / "noise_op").exists()
 
 
 # --- ngspice runs ---

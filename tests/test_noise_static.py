@@ -1,9 +1,11 @@
-"""Static case of the trnoise sizing: each stage at its switching point."""
+"""Static case of the noise source sizing"""
 
 from __future__ import annotations
 
 import math
 import os
+import shlex
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,11 +17,21 @@ from natep.measure.raw import Raw
 from natep.netlist import plain
 from natep.noise import run, static
 from natep.noise.density import NoiseError, Spectrum
-from natep.noise.sources import STAGE_KINDS
+from natep.noise.sources import STAGE_KINDS, parse_seeds
 from natep.sim import config as simconfig
 from natep.sim import deck as simdeck
 
 CORNERS = {corner.name: corner for corner in simconfig.load(ROOT, "noc").corners}
+
+
+def jitter_seeds() -> dict[str, int]:
+    """Return the noise seed of each corner, as the jitter bench of the sign-off gets it."""
+    benches = tomllib.loads((ROOT / "signoff" / "noc.toml").read_text())["bench"]
+    words = shlex.split(next(bench["command"] for bench in benches if bench["name"] == "jitter"))
+    return parse_seeds(words[words.index("--seeds") + 1])
+
+
+SEEDS = jitter_seeds()
 
 
 def prepare(folder: Path, corner: str) -> tuple[list[str], Path]:
@@ -47,20 +59,31 @@ def densities(tmp_path_factory):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_stage_kind_matches_noise(tmp_path, densities, corner):
-    nt = static.NT[corner]
+    nt, seed = static.NT[corner], SEEDS[corner]
     header, schematic = prepare(tmp_path, corner)
-    cases = static.run(tmp_path, header, schematic, densities[corner], nt)
+    cases = static.run(tmp_path, header, schematic, densities[corner], nt, seed)
     for case in cases:
-        print(f"{corner} NT {nt * 1e12:g} ps {case.kind}: transient {case.measured * 1e3:.4f} mV rms, "
+        print(f"{corner} NT {nt * 1e12:g} ps seed {seed} {case.kind}: transient {case.measured * 1e3:.4f} mV rms, "
               f".noise {case.expected * 1e3:.4f} mV rms, ratio {case.ratio:.3f}")
     assert [case.kind for case in cases] == list(STAGE_KINDS)
     assert all(case.matches for case in cases)
 
 
+def test_the_same_seed_gives_the_same_ratios(tmp_path, densities):
+    header, schematic = prepare(tmp_path, "tt")
+    ratios = []
+    for _ in range(2):
+        cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT["tt"], SEEDS["tt"],
+                           count=static.COUNT // 4)
+        ratios.append([case.ratio for case in cases])
+        print(f"tt seed {SEEDS['tt']}: " + "  ".join(f"{case.kind} {case.ratio:.6f}" for case in cases))
+    assert ratios[0] == ratios[1]
+
+
 def test_twice_the_amplitude_fails(tmp_path, densities):
     header, schematic = prepare(tmp_path, "tt")
-    cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT["tt"], scale=2.0,
-                         count=static.COUNT // 4)
+    cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT["tt"], SEEDS["tt"], scale=2.0,
+                       count=static.COUNT // 4)
     for case in cases:
         print(f"tt, NA twice too large, {case.kind}: ratio {case.ratio:.3f}")
     assert not any(case.matches for case in cases)

@@ -13,7 +13,11 @@ import numpy as np
 import pytest
 
 from conftest import printed, run_bench_on_stand_ins, run_post
+from natep.blocks.noc import Noc
 from natep.measure import raw as rawfile
+from natep.netlist import plain
+from natep.sim import config as simconfig
+from natep.sim import deck as simdeck
 from natep.measure.tran import (GREATEST, LEAST, UNITS, MeasureError, Window, crossings, edge_time, figures, integral,
                                 per_period, worst)
 
@@ -115,7 +119,8 @@ def meas_deck(edges: Edges) -> str:
     td = f"td={T_START:g}n"
     lines = ["* remeasure test: stand-in phases", f"Vdd vdd 0 {VDD}", *stand_in_lines(edges, T_START),
              ".control", "set num_threads=1", f"tran 1p {stop:g}n 0 10p",
-             f"let lo = {0.1 * VDD:g}", f"let mid = {0.5 * VDD:g}", f"let hi = {0.9 * VDD:g}"]
+             f"let lo = {0.1 * VDD:g}", f"let mid = {0.5 * VDD:g}", f"let hi = {0.9 * VDD:g}",
+             "let charge = integ(i(vdd))"]
     for k in range(1, count + 1):
         t0 = T_START + (k - 1) * PERIOD
         lines += [
@@ -129,7 +134,9 @@ def meas_deck(edges: Edges) -> str:
             f"meas tran up_clkb_{k} when v(clkb)=$&mid {td} rise={k}",
             f"meas tran dn_clk_{k} when v(clk)=$&mid td=$&up_clk_{k} fall=1",
             f"meas tran dn_clkb_{k} when v(clkb)=$&mid td=$&up_clkb_{k} fall=1",
-            f"meas tran q_{k} integ i(vdd) from={t0:g}n to={t0 + PERIOD:g}n",
+            f"meas tran qa_{k} find charge at={t0:g}n",
+            f"meas tran qb_{k} find charge at={t0 + PERIOD:g}n",
+            f"let q_{k} = qb_{k} - qa_{k}",
         ]
         for name in ("gap_clk_clkb", "gap_clkb_clk", "rise_clk", "fall_clk", "rise_clkb", "fall_clkb"):
             lines.append(f"let {name}_{k} = {name}_{k} * 1e9")
@@ -518,3 +525,28 @@ def test_bench_deck_and_post_on_stand_in_phases(tmp_path):
     print(done.stdout, done.stderr)
     assert done.returncode == 0, done.stderr
     assert math.isfinite(printed(done)["remeasure_worst_ps"])
+
+
+# --- the supply current at ff -40 C and 1.6 V, the case where meas integ misread it ---
+
+def test_ff_1v6_supply_current_agrees_with_numpy(tmp_path):
+    print("tran bench on the schematic at ff -40 C, 1.6 V; the bench's idd_avg against numpy's")
+    corner = next(corner for corner in simconfig.load(ROOT, "noc").corners if corner.name == "ff")
+    (tmp_path / ".spiceinit").write_text(simdeck.spiceinit(ROOT))
+    (tmp_path / "noc.spice").write_text(plain.netlist(Noc().circuit()))
+    body = [line for line in (ROOT / "benches" / "noc" / "tran.sp").read_text().splitlines()[1:]
+            if line.strip().lower() != ".end"]
+    deck = ["* tran at ff -40 C, 1.6 V", *simdeck.kit_lines(corner, False), ".option klu", ".temp -40",
+            ".param vdd=1.6", ".include noc.spice", *body, ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=900,
+                          env={**ENV, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+    checked = post(tmp_path)
+    print(checked.stdout, checked.stderr)
+    bench = printed(done)["idd_avg"]
+    mine = figures(rawfile.read(tmp_path / "tran.raw"), Window(125e-9, 50e-9, 3, 1.6))["idd_avg"]
+    print(f"idd_avg: bench {bench:.6g} uA, numpy {mine:.6g} uA")
+    assert checked.returncode == 0
+    assert bench == pytest.approx(mine, rel=1e-4)

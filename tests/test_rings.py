@@ -163,6 +163,21 @@ def test_ring_without_implant_found(tmp_path):
                      "lies wholly in neither psdm nor nsdm"]
 
 
+@pytest.mark.parametrize("kind", ["p+", "n+"])
+def test_ring_in_both_implants_found(kind, tmp_path):
+    print(f"case: {kind} ring drawn in both psdm and nsdm")
+    spans = {}
+
+    # Cover the ring's tap band with the other implant as well
+    def edit(d, p, n):
+        ring = p if kind == "p+" else n
+        spans[kind] = rings._span(ring.outer)
+        band = kdb.Region(ring.outer) - kdb.Region(ring.inner)
+        d.cell.shapes(d.layer("nsdm" if kind == "p+" else "psdm")).insert(band)
+    found, _ = check(pair(tmp_path, edit), expect(tmp_path, PAIR))
+    assert found == [f"guard ring missing: tap loop at {spans[kind]} lies in both psdm and nsdm"]
+
+
 # Devices and their rings
 
 @pytest.mark.parametrize("poke, inside", [(-5, True), (0, True), (5, False), (10, False)])
@@ -203,10 +218,11 @@ def test_device_without_implant_found(case, implant, well, why, tmp_path):
     assert found == [f"MOS diffusion with 1 gate at (6.5, 0.42) um {why}"]
 
 
-def test_device_count_found(tmp_path):
-    print("case: 3 devices expected, 2 drawn")
-    found, _ = check(pair(tmp_path), expect(tmp_path, {"pair": (["dev_n", "dev_p"], 3, 2)}))
-    assert found == ["pair: 2 MOS devices, 3 expected"]
+@pytest.mark.parametrize("devices", [3, 1])
+def test_device_count_found(devices, tmp_path):
+    print(f"case: {devices} devices expected, 2 drawn")
+    found, _ = check(pair(tmp_path), expect(tmp_path, {"pair": (["dev_n", "dev_p"], devices, 2)}))
+    assert found == [f"pair: 2 MOS devices, {devices} expected"]
 
 
 def test_absent_cell_found(tmp_path):

@@ -222,6 +222,7 @@ def test_instances_are_split_per_copy(tmp_path, given, written):
                               "X1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2\nRw0"), "two elements named X1_m2"),
     (EXTRACTED.replace("l=0.15", "l=0.15 mult=2"), "has mult=2 and m=1"),
     (EXTRACTED.replace("l=0.15", "l=0.15 m=inf"), "m=inf of X0 is not a whole number"),
+    (EXTRACTED.replace("l=0.15", "l=0.15 m=0"), "m=0 of X0 is not a whole number from 1 to"),
     ("+ w=1\n" + EXTRACTED, "line 1: a continuation with no line before it"),
     (EXTRACTED.replace("Rw0", ".subckt inner a b\nRw0"), ".subckt inside .subckt dut"),
     (EXTRACTED.replace("Rw0", ".option scale=1e-6\nRw0"), ".option is not taken"),
@@ -263,4 +264,23 @@ def test_extracted_runs_get_their_own_limit_and_no_estimate(tmp_path, monkeypatc
     command.execute(arguments("dut", corners="tt"), root)
     command.execute(arguments("dut", corners="tt", extracted=True), root)
     assert limits == [run.SECONDS_PER_RUN_LIMIT, run.EXTRACTED_SECONDS_PER_RUN_LIMIT]
-    assert cost.estimate("noc", "tran") and cost.estimate("noc", "tran", "extracted") is None
+    assert cost.estimate("noc", "tran") == 10.9 and cost.estimate("noc", "tran", "extracted") == 22.3
+
+
+def test_a_bench_without_a_measured_time_prints_unknown(tmp_path, monkeypatch, capsys):
+    def stub(job, base_seed, progress, limit_per_run):
+        return run.Outcome(job, run.parse("", job, base_seed, "not run"), 0.0, "not run")
+
+    monkeypatch.setattr(command, "run_job", stub)
+    root = project(tmp_path)
+    for extracted in (False, True):
+        command.execute(arguments("dut", corners="tt", extracted=extracted), root)
+        shown = capsys.readouterr().out
+        print(shown)
+        assert "core-minutes unknown" in shown and "(estimated unknown)" in shown
+        assert "0.0 core-minutes" not in shown and "estimated 0.0" not in shown
+
+
+@pytest.mark.parametrize("seconds, shown", [(None, "unknown"), (22.3, "0.4"), (600.0, "10.0")])
+def test_minutes_as_printed(seconds, shown):
+    assert cost.minutes(seconds) == shown

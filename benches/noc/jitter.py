@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import argparse
 import json
 import os
 import sys
@@ -43,14 +44,21 @@ def environment() -> dict[str, str]:
 
 
 def main() -> int:
+    parser = argparse.ArgumentParser(description="NOC jitter at the corner that signoff sets")
+    parser.add_argument("--seeds", required=True, help="noise seed of each corner, such as tt=11,ss=12,ff=13")
+    args = parser.parse_args()
+    seeds = sources.parse_seeds(args.seeds)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
     header = f'.include "{env["SIGNOFF_HEADER"]}"'
     if corner not in static.NT:
-        raise BenchError(f"corner {corner} has no trnoise sample time; the static case gives one for {', '.join(static.NT)}")
+        raise BenchError(f"corner {corner} has no noise sample time; the static case gives one for {', '.join(static.NT)}")
+    if corner not in seeds:
+        raise BenchError(f"corner {corner} has no noise seed; --seeds gives one for {', '.join(seeds)}")
     nt = static.NT[corner]
+    seed = seeds[corner]
 
     # Find the stage nets of the block as built
     params = json.loads((BLOCK / "noc.json").read_text())["params"]
@@ -66,9 +74,9 @@ def main() -> int:
     amplitudes = {kind: sources.amplitude(densities[kind], nt) for kind in kinds}
     for kind in kinds:
         print(f"noise_{kind}_a2hz = {densities[kind]:.4e}")
-        print(f"trnoise_{kind}_na = {amplitudes[kind] * 1e9:.4f}")
+        print(f"noise_{kind}_na = {amplitudes[kind] * 1e9:.4f}")
     kind, most = sources.largest(amplitudes)
-    print(f"jitter {corner}: largest trnoise amplitude {most * 1e9:.3f} nA on the {kind} stages, NT {nt * 1e12:g} ps")
+    print(f"jitter {corner}: largest noise amplitude {most * 1e9:.3f} nA on the {kind} stages, NT {nt * 1e12:g} ps, seed {seed}")
 
     # Write noisy and quiet copies of the netlist, with the same sample times
     noisy = sources.with_sources(netlist, CELL, {net: amplitudes[nets[net]] for net in nets}, nt)
@@ -87,7 +95,7 @@ def main() -> int:
         stop = T_START + periods * PERIOD + TAIL
         print(f"jitter {corner}: {name} transient to {stop * 1e9:g} ns", flush=True)
         run.ngspice(folder, name, [f"* NOC jitter, {name}", header, f'.include "{folder / cells}"', *deck,
-                               ".control", "set num_threads=1", f"save {' '.join(saved)}",
+                               ".control", "set num_threads=1", f"save {' '.join(saved)}", run.seeding(seed),
                                f"tran {nt:g} {stop:g} 0 {nt:g}", f"write {name}.raw {' '.join(saved)}", ".endc", ".end"])
         waves[name] = rawfile.read(folder / f"{name}.raw")
         figures[name] = {gap: jitter.spread(values) for gap, values in
@@ -108,6 +116,7 @@ def main() -> int:
         print(f"{gap}_hand = {estimates[gap] * 1e12:.4f}")
     print(f"periods = {PERIODS}")
     print(f"nt_ps = {nt * 1e12:g}")
+    print(f"seed = {seed}")
     print(f"floor_ratio = {jitter.floor_ratio(figures['noisy'], figures['quiet']):.4f}")
     print(f"hand_ratio = {jitter.hand_ratio(figures['noisy'], estimates):.4f}")
     return 0

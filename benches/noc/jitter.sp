@@ -1,4 +1,4 @@
-* NOC jitter: the tran bench's stimulus with trnoise on every stage net
+* NOC jitter: the tran bench's stimulus with a noise source on every stage net
 Vdd vdd 0 {vdd}
 * Sources and loads of the bench
 Vclkin clkin 0 pulse({vdd} 0 24.95n 0.1n 0.1n 24.9n 50n)

@@ -73,6 +73,10 @@ def tran_deck() -> str:
         "let hi = 0.9 * v(vdd)[0]",
         f"let t_start = {T_START:g}e-9",
         f"let period = {PERIOD:g}e-9",
+        # Integrate the supply current by trapezoids. meas integ switches to Simpson's rules
+        # wherever three steps are equal, which misread idd_avg by 0.69% at ff -40 C and 1.6 V
+        # against a 5 ps step, because the CLKIN edge's current spike is narrower than a step.
+        "let charge = integ(i(vdd))",
     ]
     td = f"td={T_START:g}n"
     measured = []
@@ -100,17 +104,17 @@ def tran_deck() -> str:
                 f"meas tran dn_{phase}_{k} when v({phase})=$&mid td=$&up_{phase}_{k} fall=1",
             ]
         t0 = T_START + (k - 1) * PERIOD
-        out += [
-            f"let q_{k} = 1",
-            f"meas tran q_{k} integ i(vdd) from={t0:g}n to={t0 + PERIOD:g}n",
-        ]
+        for end, at in (("a", t0), ("b", t0 + PERIOD)):
+            out += [f"let q{end}_{k} = 1", f"meas tran q{end}_{k} find charge at={at:g}n"]
+        out.append(f"let q_{k} = qb_{k} - qa_{k}")
         measured += list(m) + [f"dn_clk_{k}", f"dn_clkb_{k}"]
 
     # A failed measure leaves its -1, so quit before any figure is printed
     for name in measured:
         out += void_unless(name, "missing edge")
     for k in range(1, MEASURED + 1):
-        out += [f"if q_{k} > 0", f"  echo no supply charge: q_{k} not measured", "  quit 1", "end"]
+        for end in ("a", "b"):
+            out += [f"if q{end}_{k} > 0.5", f"  echo no supply charge: q{end}_{k} not measured", "  quit 1", "end"]
 
     # Figures in the units of the specification, worst period
     ks = range(1, MEASURED + 1)

@@ -1,4 +1,4 @@
-* NOC stage static case: each stage held at its switching point with its trnoise source
+* NOC stage static case: each stage held at its switching point with its noise source
 * .noise does not run under KLU, which the sign-off header may select
 .option sparse
 Vdd vdd 0 {vdd}
@@ -20,15 +20,15 @@ Vl_drv2 l_drv2 0 {vdd/2}
 Xs_drv3 y_drv3 y_drv3 vdd 0 noc_drv3
 Cl_drv3 y_drv3 0 1p
 
-* Unit AC current for .noise, and the stage's trnoise source
+* Unit AC current for .noise, and the stage's Gaussian noise source
 Iac_nand 0 y_nand dc 0 ac 1
-Inoise_nand 0 y_nand dc 0 trnoise({na_nand} {nt} 0 0)
+Inoise_nand 0 y_nand dc 0 trrandom(2 {nt} 0 {na_nand} 0)
 Iac_delay 0 y_delay dc 0 ac 1
-Inoise_delay 0 y_delay dc 0 trnoise({na_delay} {nt} 0 0)
+Inoise_delay 0 y_delay dc 0 trrandom(2 {nt} 0 {na_delay} 0)
 Iac_drv1 0 y_drv1 dc 0 ac 1
-Inoise_drv1 0 y_drv1 dc 0 trnoise({na_drv1} {nt} 0 0)
+Inoise_drv1 0 y_drv1 dc 0 trrandom(2 {nt} 0 {na_drv1} 0)
 Iac_drv2 0 y_drv2 dc 0 ac 1
-Inoise_drv2 0 y_drv2 dc 0 trnoise({na_drv2} {nt} 0 0)
+Inoise_drv2 0 y_drv2 dc 0 trrandom(2 {nt} 0 {na_drv2} 0)
 Iac_drv3 0 y_drv3 dc 0 ac 1
-Inoise_drv3 0 y_drv3 dc 0 trnoise({na_drv3} {nt} 0 0)
+Inoise_drv3 0 y_drv3 dc 0 trrandom(2 {nt} 0 {na_drv3} 0)
 .end

@@ -1,4 +1,4 @@
-"""NOC static-case sweep over the trnoise sample time."""
+"""NOC static-case sweep over the noise sample time"""
 
 from __future__ import annotations
 
@@ -22,6 +22,7 @@ def main() -> int:
     parser = argparse.ArgumentParser(description="static case of every stage kind at one corner, for each NT")
     parser.add_argument("--corner", required=True, help="a corner of signoff/noc.toml")
     parser.add_argument("--nt", required=True, help="sample times in ps, comma-separated")
+    parser.add_argument("--seeds", default="1", help="noise seeds, comma-separated, each run at every NT")
     parser.add_argument("-o", dest="out", required=True, help="run folder")
     args = parser.parse_args()
 
@@ -32,6 +33,10 @@ def main() -> int:
         times = [float(word) * 1e-12 for word in args.nt.split(",")]
     except ValueError:
         parser.error(f"--nt {args.nt!r} is not a list of numbers")
+    try:
+        seeds = [int(word) for word in args.seeds.split(",")]
+    except ValueError:
+        parser.error(f"--seeds {args.seeds!r} is not a list of whole numbers")
     corner = corners[args.corner]
     header = simdeck.kit_lines(corner, False) + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     schematic = ROOT / "build" / "noc" / "noc.spice"
@@ -45,9 +50,10 @@ def main() -> int:
     print(f"{args.corner}: .noise of every stage kind", flush=True)
     densities = run.stage_noise(folder, header, schematic)[0]
     for nt in times:
-        cases = static.run(folder, header, schematic, densities, nt)
-        ratios = "  ".join(f"{case.kind} {case.ratio:.3f}{'' if case.matches else ' out'}" for case in cases)
-        print(f"{args.corner} NT {nt * 1e12:g} ps: {ratios}", flush=True)
+        for seed in seeds:
+            cases = static.run(folder, header, schematic, densities, nt, seed)
+            ratios = "  ".join(f"{case.kind} {case.ratio:.3f}{'' if case.matches else ' out'}" for case in cases)
+            print(f"{args.corner} NT {nt * 1e12:g} ps seed {seed}: {ratios}", flush=True)
     return 0
 
 

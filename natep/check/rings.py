@@ -41,8 +41,12 @@ class Loop:
 
     band: kdb.Polygon
     hole: kdb.Region
-    kind: str | None
+    implants: list[str]     # ring kinds whose implant covers the whole band
     open: list[str]
+
+    @property
+    def kind(self) -> str | None:
+        return self.implants[0] if len(self.implants) == 1 else None
 
     @property
     def ring(self) -> bool:
@@ -146,8 +150,7 @@ def find_loops(layers: dict) -> list[Loop]:
     loops = []
     for polygon in layers["tap"].each():
         band = kdb.Region(polygon)
-        kinds = _implant(band, layers, [("p+", ["psdm"]), ("n+", ["nsdm"])])
-        kind = kinds[0] if len(kinds) == 1 else None
+        implants = _implant(band, layers, [("p+", ["psdm"]), ("n+", ["nsdm"])])
 
         # Clip the conductors to the band, and grow the cuts by half the largest gap first
         runs = {name: layers[name] & band for name in CONDUCTORS}
@@ -157,7 +160,7 @@ def find_loops(layers: dict) -> list[Loop]:
         for index in range(polygon.holes()):
             hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
             open_on = [name for name in CONDUCTORS + CUTS if not _closed(runs[name], hole)]
-            loops.append(Loop(polygon, hole, kind, open_on))
+            loops.append(Loop(polygon, hole, implants, open_on))
     return loops
 
 
@@ -166,6 +169,8 @@ def _loop_problem(loop: Loop) -> str | None:
     where = f"guard ring missing: {kind} at {_span(loop.band.bbox())}"
     if loop.open:
         return f"{where} is open on {', '.join(loop.open)}"
+    if len(loop.implants) > 1:
+        return f"{where} lies in both psdm and nsdm"
     if loop.kind is None:
         return f"{where} lies wholly in neither psdm nor nsdm"
     return None

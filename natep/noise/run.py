@@ -37,6 +37,17 @@ def ngspice(folder: Path, name: str, lines: list[str]) -> str:
     return text
 
 
+def seeding(seed: int) -> str:
+    """Return the control line that seeds the noise sources of the next run.
+
+    The seed goes in as setseed just before tran, because ngspice keeps the first
+    .option seed of a deck, and the sign-off header, included first, already sets one.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise RunError(f"noise seed {seed!r} is not a whole number from 1 up")
+    return f"setseed {seed}"
+
+
 def body(path: Path) -> list[str]:
     """Return a bench deck's lines after its title, without its .end."""
     try:

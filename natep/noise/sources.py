@@ -1,4 +1,4 @@
-"""trnoise sources on the stage nets of an extracted or schematic netlist."""
+"""Noise sources on the stage nets of a netlist"""
 
 from __future__ import annotations
 
@@ -32,18 +32,18 @@ def stage_nets(block) -> dict[str, str]:
 
 
 def amplitude(density: float, nt: float) -> float:
-    """Return trnoise's NA for a one-sided white density in A^2/Hz and a sample time in s."""
+    """Return the source's rms NA for a one-sided white density in A^2/Hz and a sample time in s."""
     if not (math.isfinite(density) and density > 0):
         raise NoiseError(f"noise density {density!r} A^2/Hz is not a positive number")
     if not (math.isfinite(nt) and nt > 0):
-        raise NoiseError(f"trnoise sample time {nt!r} s is not a positive number")
+        raise NoiseError(f"noise sample time {nt!r} s is not a positive number")
     return math.sqrt(density / (2 * nt))
 
 
 def largest(amplitudes: dict[str, float]) -> tuple[str, float]:
     """Return the stage kind with the largest NA, and the NA."""
     if not amplitudes:
-        raise NoiseError("no trnoise amplitudes")
+        raise NoiseError("no noise amplitudes")
     kind = max(amplitudes, key=lambda name: amplitudes[name])
     return kind, amplitudes[kind]
 
@@ -98,11 +98,28 @@ def find_nets(text: str, cell: str, nets: list[str]) -> None:
         raise NoiseError(f"stage net {', '.join(missing)} not found in subcircuit {cell}")
 
 
+def source(name: str, node: str, na: float, nt: float) -> str:
+    """Return a Gaussian current source from ground into a node, held for NT per value."""
+    return f"I{name} 0 {node} dc 0 trrandom(2 {nt:.6e} 0 {na:.6e} 0)"
+
+
+def parse_seeds(text: str) -> dict[str, int]:
+    """Read corner=seed pairs such as tt=11,ss=12; a seed is a whole number from 1 up."""
+    seeds: dict[str, int] = {}
+    for pair in text.split(","):
+        corner, equals, number = pair.strip().partition("=")
+        if not equals or not corner or not number.strip().isdigit() or int(number) < 1:
+            raise NoiseError(f"seed {pair.strip()!r} is not corner=N with N a whole number from 1 up")
+        if corner in seeds:
+            raise NoiseError(f"corner {corner} has two seeds")
+        seeds[corner] = int(number)
+    return seeds
+
+
 def with_sources(text: str, cell: str, amplitudes: dict[str, float], nt: float) -> str:
-    """Return the netlist with a trnoise current source from ground into each net of the cell."""
+    """Return the netlist with a noise current source from ground into each net of the cell."""
     find_nets(text, cell, list(amplitudes))
-    sources = [f"Inoise_{net.lower()} 0 {net.lower()} dc 0 trnoise({na:.6e} {nt:.6e} 0 0)"
-               for net, na in amplitudes.items()]
+    sources = [source(f"noise_{net.lower()}", net.lower(), na, nt) for net, na in amplitudes.items()]
     lines = text.splitlines()
     inside = False
     for index, line in enumerate(lines):
@@ -112,5 +129,5 @@ def with_sources(text: str, cell: str, amplitudes: dict[str, float], nt: float) 
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             inside = True
         elif inside and words[0].lower() == ".ends":
-            return "\n".join(lines[:index] + ["* trnoise on the stage nets", *sources] + lines[index:]) + "\n"
+            return "\n".join(lines[:index] + ["* noise sources on the stage nets", *sources] + lines[index:]) + "\n"
     raise NoiseError(f"subcircuit {cell} has no .ends")

@@ -1,4 +1,4 @@
-"""Static case: each stage at its switching point, trnoise against .noise."""
+"""Static case of the noise sources against .noise"""
 
 from __future__ import annotations
 
@@ -10,19 +10,16 @@ import numpy as np
 
 from natep.measure import raw as rawfile
 from natep.noise import density
-from natep.noise.run import BENCHES, body, ngspice
+from natep.noise.run import BENCHES, body, ngspice, seeding
 from natep.noise.sources import STAGE_KINDS, amplitude
 
 TOLERANCE = 0.15
 
-# trnoise sample time of each corner, one for every source of a run so that the breakpoints
-# coincide. Each is the largest on a 5 ps grid at which the lowest static-case ratio, over
-# repeated runs, stands at 0.87 or more, so that the test does not fail at random. At
-# 20 ps the ff driver stages averaged 0.865.
+# Sample time of each corner, one for every source of a run so that the breakpoints
+# coincide. ff runs at 15 ps because its driver stages read 0.865 at 20 ps.
 NT = {"tt": 20e-12, "ss": 20e-12, "ff": 15e-12}
 
-# Samples of each output on the trnoise grid, after a tenth as many to settle. The ratio
-# still moves by 0.005 to 0.017 from run to run.
+# Samples of each output on the source grid, after a tenth as many to settle
 COUNT = 100_000
 
 # .noise reaches well past every stage's pole
@@ -61,7 +58,7 @@ def expected_rms(spectrum: density.Spectrum, white: float, low: float) -> float:
 
 
 def sampled_rms(raw: rawfile.Raw, node: str, nt: float, count: int) -> float:
-    """Return the rms about the mean of a node on the trnoise grid, over the last count samples."""
+    """Return the rms about the mean of a node on the source grid, over the last count samples."""
     settle = count // 10
     grid = np.arange(settle, settle + count) * nt
     if raw.time[-1] < grid[-1] * (1 - 1e-9):
@@ -70,9 +67,9 @@ def sampled_rms(raw: rawfile.Raw, node: str, nt: float, count: int) -> float:
     return float(np.std(values))
 
 
-def run(folder: Path, header: list[str], schematic: Path, densities: dict[str, float], nt: float,
+def run(folder: Path, header: list[str], schematic: Path, densities: dict[str, float], nt: float, seed: int,
         scale: float = 1.0, count: int = COUNT) -> list[Case]:
-    """Run every stage kind's static case with NA = scale * sqrt(S / (2 NT))."""
+    """Run every stage kind's static case with NA = scale * sqrt(S / (2 NT)), the sources drawn from seed."""
     kinds = list(STAGE_KINDS)
     amplitudes = {kind: scale * amplitude(densities[kind], nt) for kind in kinds}
     stop = (count + count // 10) * nt
@@ -81,7 +78,7 @@ def run(folder: Path, header: list[str], schematic: Path, densities: dict[str, f
         control += [f"noise v(y_{kind}) iac_{kind} {SWEEP}", "setplot previous",
                     f"wrdata static_{kind} inoise_spectrum onoise_spectrum", "setplot const"]
     saved = " ".join(f"v(y_{kind})" for kind in kinds)
-    control += [f"save {saved}", f"tran {nt:g} {stop:g} 0 {nt:g}", f"write static.raw {saved}", ".endc"]
+    control += [f"save {saved}", seeding(seed), f"tran {nt:g} {stop:g} 0 {nt:g}", f"write static.raw {saved}", ".endc"]
     ngspice(folder, "static", ["* NOC stage static case", *header, f'.include "{schematic}"',
                                f".param nt={nt:g} " + " ".join(f"na_{kind}={na:.6e}" for kind, na in amplitudes.items()),
                                *body(BENCHES / "noise_static.sp"), *control, ".end"])

@@ -172,16 +172,19 @@ def execute(args, root: Path = Path("."), limit_per_run: float | None = None) ->
         seconds = cost.estimate(config.block, bench, netlist.kind)
         if seconds is None:
             unknown.append(bench)
-            print(f"  {bench}: {runs} runs, no measured time")
+            print(f"  {bench}: {runs} runs, core-minutes unknown (no measured time on the {netlist.kind})")
         else:
             estimate += runs * seconds
             print(f"  {bench}: {runs} runs, about {runs * seconds / 60:.1f} core-minutes")
     for bench, reason in skipped:
         print(f"  {bench}: not run ({reason})")
     workers = min(jobs_limit, len(jobs))
-    left_out = f", leaving out {', '.join(unknown)}" if unknown else ""
+
+    # Give no total where a bench has no measured time, rather than a total that leaves it out
+    if unknown:
+        estimate = None
     print(f"planned {planned} runs in {len(jobs)} ngspice processes, {workers} at a time, "
-          f"about {estimate / 60:.1f} core-minutes{left_out}", flush=True)
+          f"core-minutes {'unknown' if unknown else f'about {cost.minutes(estimate)}'}", flush=True)
 
     # Run the processes, killing them all on an interrupt
     progress = Progress(planned)
@@ -211,7 +214,7 @@ def execute(args, root: Path = Path("."), limit_per_run: float | None = None) ->
     plots = report.write_plots(out, rows, order, args.mc)
 
     errors = sum(1 for row in rows if row.value is None)
-    print(f"wall time {wall:.1f} s, ngspice CPU time {cpu / 60:.2f} core-minutes (estimated {estimate / 60:.1f})")
+    print(f"wall time {wall:.1f} s, ngspice CPU time {cpu / 60:.2f} core-minutes (estimated {cost.minutes(estimate)})")
     for outcome in outcomes:
         if outcome.note:
             print(f"  {outcome.job.corner} {outcome.job.bench}: {outcome.note}")

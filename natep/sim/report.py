@@ -38,7 +38,7 @@ class Timing:
     wall: float              # s
     cpu: float               # s, of the ngspice processes
     process_seconds: float   # s, summed over processes
-    estimate: float          # s
+    estimate: float | None   # s, None where a bench has no measured time
     planned: int
     workers: int
 
@@ -142,7 +142,9 @@ def write_summary(path: Path, rows: list[Row], order: Order, command: str, confi
     out += _table(["corner", "bench", "temps (C)", "runs", "seconds", "process"], body) + [""]
     out += [f"The {timing.planned} runs took {timing.wall / 60:.2f} minutes of wall time on up to {timing.workers} "
             f"processes and {timing.cpu / 60:.2f} core-minutes of ngspice CPU time. "
-            f"The table of measured run times gave an estimate of {timing.estimate / 60:.1f} core-minutes.", ""]
+            + ("The table of measured run times holds no time for some of these runs, so the estimate is unknown."
+               if timing.estimate is None else
+               f"The table of measured run times gave an estimate of {timing.estimate / 60:.1f} core-minutes."), ""]
     not_run = [f"bench {name} ({reason})" for name, reason in skipped]
     not_run += [f"the post script of {b.name}" for b in config.benches if b.post and b.name in order.benches]
     if not_run:
