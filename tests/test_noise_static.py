@@ -41,9 +41,7 @@ def prepare(folder: Path, corner: str) -> tuple[list[str], Path]:
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     schematic = folder / "noc.spice"
     schematic.write_text(plain.netlist(Noc().circuit()))
-    chosen = CORNERS[corner]
-    header = simdeck.kit_lines(chosen, False) + [f".temp {chosen.temp:g}", f".param vdd={chosen.vdd:g}"]
-    return header, schematic
+    return simdeck.header(CORNERS[corner]), schematic
 
 
 @pytest.fixture(scope="module")

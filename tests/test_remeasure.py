@@ -536,8 +536,8 @@ def test_ff_1v6_supply_current_agrees_with_numpy(tmp_path):
     (tmp_path / "noc.spice").write_text(plain.netlist(Noc().circuit()))
     body = [line for line in (ROOT / "benches" / "noc" / "tran.sp").read_text().splitlines()[1:]
             if line.strip().lower() != ".end"]
-    deck = ["* tran at ff -40 C, 1.6 V", *simdeck.kit_lines(corner, False), ".option klu", ".temp -40",
-            ".param vdd=1.6", ".include noc.spice", *body, ".end"]
+    deck = ["* tran at ff -40 C, 1.6 V", *simdeck.header(corner, "klu", temp=-40, vdd=1.6), ".include noc.spice", *body,
+            ".end"]
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=900,
                           env={**ENV, "SPICE_USERINIT_DIR": str(tmp_path)})

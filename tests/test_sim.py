@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, make_variable, run_natep
-from natep.sim import command, deck, report
+from natep.sim import command, config, deck, report
 from natep.sim.config import SimError
 from natep.sim.run import Job, Row, parse
 
@@ -530,3 +530,14 @@ def test_read_bench_refusals(tmp_path):
         with pytest.raises(SimError):
             deck.read_bench("b", path)
         print(f"refused: {name}")
+
+
+def test_header_of_a_nominal_run():
+    ff = next(corner for corner in config.load(ROOT, "noc").corners if corner.name == "ff")
+    plain_header = deck.header(ff)
+    print(plain_header[-2:])
+    assert plain_header[-2:] == [f".temp {ff.temp:g}", f".param vdd={ff.vdd:g}"]
+    assert not any(line.startswith(".option") for line in plain_header)
+    moved = deck.header(ff, "klu", temp=-40, vdd=1.6)
+    assert moved[-3:] == [".option klu", ".temp -40", ".param vdd=1.6"]
+    assert moved[:-3] == plain_header[:-2] == deck.kit_lines(ff, False)

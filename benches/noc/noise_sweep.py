@@ -38,7 +38,7 @@ def main() -> int:
     except ValueError:
         parser.error(f"--seeds {args.seeds!r} is not a list of whole numbers")
     corner = corners[args.corner]
-    header = simdeck.kit_lines(corner, False) + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    header = simdeck.header(corner)
     schematic = ROOT / "build" / "noc" / "noc.spice"
 
     # Start-up file of the run folder, the same as signoff's

@@ -117,6 +117,16 @@ def read_bench(name: str, path: Path) -> BenchText:
     return BenchText(tuple(netlist), tuple(control), figures)
 
 
+def header(corner: Corner, options: str = "", temp: float | None = None, vdd: float | None = None) -> list[str]:
+    """Return the model cards, options, temperature and vdd of one nominal run at a corner."""
+    out = kit_lines(corner, False)
+    if options:
+        out.append(f".option {options}")
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    return out + [f".temp {temp:g}", f".param vdd={vdd:g}"]
+
+
 def _temp(value: float) -> str:
     return f"{value:g}"
 
