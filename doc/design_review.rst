@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, and DR20 from its Third review) and case 1 of the second review of the plan has one row below.
+Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, DR20 from its Third review, and DR21 to DR26 from its Fourth review) and case 1 of the second review of the plan has one row below.
 A finding stays open until the test or run that covers it exists and passes.
 
 .. list-table::
@@ -79,7 +79,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - The design targets 2.0 ps at every corner with wider delay stages. This is margin, not a new limit.
      - The jitter figure at each corner in the sign-off table, and the hand estimate of sigma_t within a factor of 1.5 of it
-     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.00 to 1.35 times it over the twelve runs listed in the NOC datasheet (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh). The eight ss figures average 1.54 ps and reach 2.01 ps in one run (clean-clone CI of commit 057a992).
+     - Closed. With delay inverters of 0.42/0.84 um the ss figures were 2.47 and 2.02 ps, so the inverters are now 0.84/1.68 um at the same L. The sign-off of commit 92c83a2 gave 1.20 and 0.91 ps at tt, 1.27 and 1.80 ps at ss and 0.64 and 0.73 ps at ff (NT 20 ps); at ff with 15 ps, 0.76 and 0.61 ps (commit 3f11719). The hand estimate was 0.87, 1.31 and 0.53 ps, and the simulated figure 1.00 to 1.35 times it over the twelve runs listed in the NOC datasheet (stretch row jitter_hand_tt, which gates nothing because the noise is drawn afresh). The eight ss figures average 1.54 ps and reach 2.01 ps in one run (clean-clone CI of commit 057a992). Since DR21 the sources are seeded, so the figures repeat and jitter_hand_tt gates; with the seeds of ``signoff/noc.toml`` ss gives 1.98 and 1.50 ps (tree of commit 804ed5d).
    * - DR12, ``natep sim`` example too long
      - The example ran the jitter bench inside the 40-sample mismatch loop, about 400 minutes on 8 cores.
      - low
@@ -146,3 +146,39 @@ A finding stays open until the test or run that covers it exists and passes.
      - The cap is withdrawn. The chain is centred so that after extraction every mismatch sample at ff -40 C stays at 1.725 ns or more (15% over the limit), first aimed at about 1.9 ns on the schematic, traded only against duty, edges, current and jitter. The chain's L went from 1.09 um to 1.15 um on the schematic, then to 1.05 um on the extracted block.
      - The sign-off's gap rows at ff -40 C and ``natep sim noc --corners ff --temps -40 --mc 40 --seed 11`` on the schematic, and the same on the extracted netlist
      - Partly closed. Extraction adds 0.44 ns at ff -40 C, so the chain was centred again on the extracted block: L = 1.05 um gives 2.015 ns there (``signoff run signoff/noc.toml`` at commit 5706ae6), with 3.00 points of duty left at ss 125 C and 1.31 points in the 1.6 V stretch row. L = 1.15 um, chosen on the schematic, gave 2.390 ns after extraction and missed the stretch duty. The 40-sample ``natep sim noc --extracted --corners ff --temps -40 --mc 40 --seed 11`` is recorded in ``doc/noc.md``.
+   * - DR21, unseeded transient noise gating CI
+     - ngspice 45 draws trnoise afresh on every run whatever the seed, so jitter_floor, the jitter rows and the static-case test were random draws that gated CI (lowest static ratio 0.878 against its 0.85 bound in one run).
+     - high
+     - The sources are ``trrandom(2 NT 0 NA 0)`` with the sizing unchanged, seeded per corner in ``signoff/noc.toml`` (``--seeds tt=11,ss=12,ff=13``) through ``setseed`` just before each tran. jitter_hand_tt gates.
+     - ``tests/test_noise_static.py::test_the_same_seed_gives_the_same_ratios``, ``tests/test_noise.py::test_stand_in_repeats_with_its_seed`` and ``::test_stand_in_node_reads_the_hand_value``, and two sign-off runs with the same jitter figures
+     - Closed. ``signoff run signoff/noc.toml`` on the tree of commit 804ed5d passed with the seeded sources (jitter 0.98 and 0.83 ps at tt, 1.98 and 1.50 ps at ss, 0.56 and 0.69 ps at ff, jitter_hand_tt 1.04), and ``signoff sim signoff/noc.toml jitter --corner CORNER`` at each corner printed every figure the same to the last digit. The static case reads 0.988 to 1.013 at each corner's NT over three seeds, where trnoise's lowest ratios there were 0.873 to 0.892.
+   * - DR22, OK valid below the comparator's supply
+     - A plain monitor's OK follows VDD until its bias turns on, so the phases run while the supply is invalid.
+     - high
+     - OK defaults low through a fixed pull-down, own row ok_max_invalid.
+     - The DC sweep of VDD from 0 to 1.50 V at every corner, and the patch that removes the default
+     - Open. The brown-out monitor is not built yet.
+   * - DR23, system row blind to a false release
+     - The locked system row reads the phases only while OK is low, so a false release passes.
+     - high
+     - Own rows phase_max_invalid and vdd_release from the same run, CLKIN at 1 MHz with its high level following VDD.
+     - The control run with EN tied to VDD, and DR22's patch failing phase_max_invalid
+     - Open. The brown-out monitor is not built yet.
+   * - DR24, CI past 60 minutes on two cores
+     - The NOC's sign-off alone is about 110 core-minutes, and the primitives and the monitor add about 35.
+     - high
+     - Budgets in measured core-minutes with the core count named, and cuts that weaken no check.
+     - ``taskset -c 0,1 make test`` and ``taskset -c 0-3 make test`` timed in the README
+     - Open.
+   * - DR25, comparator offset reaching the trip
+     - The plan's pair gives a trip sigma of 29.5 mV, so the 16-sample trip row fails with a probability of about 0.78.
+     - medium
+     - A trip budget that holds the comparator's input-referred offset sigma at most 0.65 mV.
+     - The 16-sample row, and a hand estimate within a factor of 1.5
+     - Open. The brown-out monitor is not built yet.
+   * - DR26, noise and hysteresis figures left open
+     - The trip noise reads 1.15 to 6.30 mV by the definition chosen, and a ramp too fast shows hysteresis where there is none.
+     - medium
+     - The trip noise and its band are defined, and a held-tap control ramp reads under 1 mV.
+     - The seeded transient-noise ramp against the defined figure within 30%, and the held-tap control at every corner
+     - Open. The brown-out monitor is not built yet.

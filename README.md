@@ -17,7 +17,7 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
-| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with trnoise on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
+| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 
@@ -54,6 +54,15 @@ en_step runs about 3 minutes and each of the three jitter runs 15 to 22 minutes.
 cores `make test` takes 54 minutes, over the 50 that the project plans and within the
 specification's 60, because the ff jitter run starts last and ends the run alone. `make` starts the Hdl21 venv once per cell (it took 1.6 s with the
 plain netlister, at commit 796ec9b).
+
+The jitter bench drives each stage net with ngspice's Gaussian `trrandom(2 NT 0 NA 0)`
+in place of the usual `trnoise`, because ngspice 45 draws trnoise afresh on every run
+whatever the seed, so a jitter figure made with it could not gate CI. trrandom repeats
+exactly under `setseed`, and `signoff/noc.toml` gives each corner its seed. Both
+sources hold the same low-frequency density for the same NA and NT. In
+`signoff run signoff/noc.toml` on the tree of commit 804ed5d, and again in
+`signoff sim signoff/noc.toml jitter --corner CORNER` at each corner, every figure that
+the jitter bench printed came out the same to the last digit.
 
 ## Building one primitive
 

@@ -209,7 +209,7 @@ writes en_step_tt.sp, en_step_ss.sp and en_step_ff.sp.
 |---|---|---|
 | tran | EN low to 20 ns, CLKIN falling at 25 ns, so ENS rises at 75 ns. One settling period, then 3 measured periods from 125 ns. | gaps, duty, edges, idd_avg, each the worst measured period |
 | disable | EN low throughout, CLKIN running for 4 periods | v_clk_max, v_clkb_max |
-| jitter (`benches/noc/jitter.py`) | tran's stimulus with trnoise on every stage net, 2 settling and 24 measured periods, then the same with the sources at zero over 3 periods (Jitter below) | gap_clk_clkb_rms, gap_clkb_clk_rms (ps), periods, floor_ratio, hand_ratio |
+| jitter (`benches/noc/jitter.py`) | tran's stimulus with a seeded noise source on every stage net, 2 settling and 24 measured periods, then the same with the sources at zero over 3 periods (Jitter below) | gap_clk_clkb_rms, gap_clkb_clk_rms (ps), periods, floor_ratio, hand_ratio |
 | en_step_tt, en_step_ss, en_step_ff | 18 EN cases placed against the CLKIN edges, 12 at each corner. Every corner has the same 9: the rise and the fall mid-way through each half period, the falls with CLKIN stopped high and low, and the EN low pulses of 1, 3 and 10 ns. The 9 rises 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge and on a CLKINB edge are shared out, three to each corner. | gap_min_ns, runts, v_disabled_max |
 
 Each en_step deck runs at its own corner only, because its rows name that corner. ff
@@ -230,6 +230,20 @@ The tran bench saves v(clk), v(clkb) and i(vdd) in `tran.raw`. Its post script,
 `benches/noc/remeasure.py`, measures every figure again with numpy and fails when a
 time differs by more than 5 ps or a duty or current by more than 0.5%. The en_step
 figures come from its post script, `benches/noc/en_step_post.py`.
+
+The bench integrates the supply current with ngspice's `integ` function, which sums
+trapezoids over every time point, and reads the charge at each period's ends. `meas
+integ` is not used, because it switches to Simpson's rules wherever three steps are
+equal, which is most of a run at the 35 ps step, and the current spike of a CLKIN edge
+is narrower than a step. At ff -40 C and 1.6 V it read idd_avg 0.69% low, 77.55 uA
+against numpy's 78.09 uA, and failed the re-measurement (`signoff sim signoff/noc.toml
+tran --corner ff --schematic --samples 0 --at temp=-40` at commit 60674f5). The same
+deck with a 5 ps step, run in ngspice outside the sign-off, gave 78.09 uA both ways,
+so the `meas integ` figure was the wrong one. With the trapezoids the bench reads
+78.086 uA at 35 ps, within 0.0002% of numpy
+(`tests/test_remeasure.py::test_ff_1v6_supply_current_agrees_with_numpy`). The tables
+below were read with `meas integ`. In `signoff run signoff/noc.toml` on the tree of
+commit 804ed5d the worst idd_avg (ff 125 C) reads 103.48 uA against their 103.6 uA.
 
 ## Figures after extraction
 
@@ -299,7 +313,7 @@ tt, ss and ff, in four steps:
    density rises again.
 2. The bench finds the 16 stage nets of the two gap paths (each side's NAND, four delay
    inverters and three driver stages) in the extracted netlist and adds
-   `I 0 NET dc 0 trnoise(NA NT 0 0)` on each, inside a copy of the cell, with
+   `I 0 NET dc 0 trrandom(2 NT 0 NA 0)` on each, inside a copy of the cell, with
    NA = sqrt(S / (2 NT)). A stage net that is missing stops the bench with a non-zero
    exit. The command log lists S and NA of each stage kind at its corner.
 3. The transient is that of tran: EN low to 20 ns, ENS rising at 75 ns, then 2 settling
@@ -310,67 +324,93 @@ tt, ss and ff, in four steps:
 4. The quiet run also saves the stage nets. Their 10-90% transition times give the hand
    estimate sigma_t^2 = sum of S dt / (2 I^2) over the stages of each gap, with I the
    stage's current into an output at VDD/2 with its input at the rail (`noise_op.sp`).
-   The row jitter_hand_tt prints their ratio at tt against a factor of 1.5, and gates
-   nothing (Figures below).
+   The row jitter_hand_tt holds their ratio at tt within a factor of 1.5 (Figures
+   below).
 
 The input inverter and the synchroniser carry no source, because they settle long
 before either gap starts. Only white noise is injected. The flicker noise of the
 short-gate stages, which would move the gaps slowly over many periods, is not modelled.
 
-Note that trnoise is drawn afresh on every run, whatever the seed, so the figure is a
-24-period estimate with about 15% standard error (1/sqrt(2 x 23)). The design aims at
-2.0 ps at every corner, so that no run crosses the specification's 3 ps by chance.
+### Seeded sources
+
+The sources are ngspice's Gaussian `trrandom`, not `trnoise`, because ngspice 45 draws
+trnoise afresh on every run whatever the seed (`.options seed`, `setseed` before
+`source` and `set rndseed` in `.spiceinit` were each tried, and a second run gave other
+values each time). A jitter figure made with trnoise is therefore a random draw, and
+could not gate CI. trrandom repeats exactly for a given seed.
+`tests/test_noise.py::test_stand_in_repeats_with_its_seed` feeds a 1 kOhm, 50 fF node
+from one source (S = 1e-24 A^2/Hz, NT = 20 ps, so NA = 158.1 nA) and reads 70.069421 uV
+rms twice with seed 11, and 70.386103 uV with seed 12, against the hand value
+sqrt(S / (4 g C)) = 70.71 uV. Half the NA reads 35.03 uV and fails the 15% bound.
+
+Each corner has its own seed, written in the bench's command in `signoff/noc.toml`
+(`--seeds tt=11,ss=12,ff=13`). The bench gives it to ngspice as `setseed N` just
+before each tran, not as `.options seed=N`, because ngspice keeps the first
+`.option seed` of a deck and the sign-off header, included first, already sets one.
+With `.option seed=1` followed by `.options seed=7`, a run gave seed 1's values.
+
+A fixed seed makes the figure repeat, not exact. It is still a 24-period estimate
+with about 15% standard error (1/sqrt(2 x 23)) about its expectation, and another seed
+gives another figure. The design aims at 2.0 ps at every corner, so that no seed is
+likely to cross the specification's 3 ps.
 
 ### Sample time
 
-trnoise holds a new random value every NT and interpolates between them, so its density
-falls off above about 0.2 / NT and each sample point is an ngspice breakpoint. NT is
-chosen per corner from the static case: each stage kind held at its switching point,
-loaded by its next stage's input (drv3 by 1 pF), with its trnoise source. The transient
-rms of its output over 100,000 samples on the NT grid must equal, within 15%, the square
-root of the integral of S x |Z|^2 from .noise, where |Z| is the node's impedance that
-`.noise` reports. A source twice too large gives ratios of 1.75 to 1.94 and fails
-(`tests/test_noise_static.py`). NT is the largest value on a 5 ps grid at which the
-lowest ratio stands at 0.87 or more over repeated runs, so that the test does not fail
-at random. The ratio moves by 0.005 to 0.017 from run to run.
+trrandom holds each value for NT, so its density is 2 NA^2 NT at low frequency and
+falls as sinc^2 of f NT above, with its first null at 1 / NT. trnoise holds the same
+samples but interpolates between them, so it has the same low-frequency density and
+falls faster. The sizing NA = sqrt(S / (2 NT)) holds for both. NT is one value for
+every source of a run, so that the breakpoints coincide.
 
-| corner | lowest ratio at 15 ps | 20 ps | 25 ps | 30 ps | NT |
+The static case checks the sizing at each corner: each stage kind held at its
+switching point, loaded by its next stage's input (drv3 by 1 pF), with its source. The
+transient rms of its output over 100,000 samples on the NT grid must equal, within 15%,
+the square root of the integral of S x |Z|^2 from .noise, where |Z| is the node's
+impedance that `.noise` reports (`tests/test_noise_static.py`, at each corner's NT and
+seed). A source twice too large gives ratios of 1.75 to 1.94 and fails.
+
+| corner | seed | lowest ratio at 15 ps | 20 ps | 25 ps | NT |
 |---|---|---|---|---|---|
-| tt | 0.909 (drv2) | 0.873 (drv2) | 0.849 (drv2) | 0.833 (drv2) | 20 ps |
-| ss | 0.912 (drv2) | 0.887 (drv2) | 0.859 (drv2) | 0.839 (drv2) | 20 ps |
-| ff | 0.892 (drv1) | 0.866 (drv1) | 0.840 (drv1, drv2) | 0.799 (drv2) | 15 ps |
+| tt | 11, 101, 102 | 0.991 (delay, drv3) | 0.989 (drv2) | 0.983 (drv2) | 20 ps |
+| ss | 12, 101, 102 | 0.986 (delay) | 0.988 (delay, drv2) | 0.983 (drv2) | 20 ps |
+| ff | 13, 101, 102 | 0.991 (drv3) | 0.986 (drv2) | 0.978 (drv2) | 15 ps |
 
-The table comes from `benches/noc/noise_sweep.py --corner CORNER --nt 15,20,25,30` at
-commit a1ab443, with 50,000 samples a run. Ten runs at ff and 20 ps averaged 0.865 for
-drv2, so a CI test there would fail now and then. The driver stages set NT because their
-self-biased nodes have poles near 2.5 GHz. The delay inverters' nodes, near 0.5 GHz, pass
-at every NT tried.
-
+The table comes from `benches/noc/noise_sweep.py --corner CORNER --nt 15,20,25
+--seeds S,101,102`, S being the corner's jitter seed, on the tree of commit 804ed5d,
+and gives the lowest ratio over the five stage kinds and three seeds. The highest was
+1.017. The same sweep with trnoise (commit a1ab443, 50,000 samples a run) gave lowest
+ratios of 0.873, 0.887 and 0.866 at 20 ps, and 0.840 at ff and 25 ps, because its
+interpolation cuts the density near the driver stages' poles at about 2.5 GHz. That
+is why ff runs at 15 ps. With trrandom every corner passes at 25 ps with room to
+spare, and NT was left as it was, so that this change alters the source alone.
 ### Figures
 
 | corner | NT (ps) | CLK to CLKB (ps) | CLKB to CLK (ps) | floor (ps) | hand estimate (ps) | simulated / hand | run |
 |---|---|---|---|---|---|---|---|
-| tt 27 C | 20 | 1.20 | 0.91 | 0.042, 0.008 | 0.87 | 1.22 | sign-off, commit 92c83a2 |
-| ss 125 C | 20 | 1.27 | 1.80 | 0.012, 0.013 | 1.31 | 1.19 | sign-off, commit 92c83a2 |
-| ff -40 C | 20 | 0.64 | 0.73 | 0.027, 0.035 | 0.53 | 1.28 | sign-off, commit 92c83a2 |
-| ff -40 C | 20 | 0.68 | 0.72 | 0.027, 0.035 | 0.53 | 1.31 | `signoff sim ... jitter --corner ff`, commit 92c83a2 |
-| ff -40 C | 15 | 0.76 | 0.61 | 0.013, 0.032 | 0.53 | 1.29 | `signoff sim ... jitter --corner ff`, commit 3f11719 |
-| tt, ss, ff | 20, 20, 15 | 0.75, 1.16, 0.60 | 0.97, 1.52, 0.74 | as above | 0.87, 1.31, 0.53 | 1.00, 1.03, 1.26 | `.ci/run` on a clean clone, commit 02a2021 |
-| tt, ss, ff | 20, 20, 15 | 0.92, 1.48, 0.72 | 0.93, 1.62, 0.68 | as above | 0.87, 1.31, 0.53 | 1.07, 1.18, 1.31 | `taskset -c 0,1 make test`, commit 02a2021 |
-| tt, ss, ff | 20, 20, 15 | 1.03, 2.01, 0.58 | 0.93, 1.48, 0.66 | as above | 0.87, 1.31, 0.53 | 1.13, 1.35, 1.16 | `.ci/run` on a clean clone, commit 057a992 |
+| tt 27 C | 20 | 1.20 | 0.91 | 0.042, 0.008 | 0.87 | 1.22 | sign-off, commit 92c83a2, trnoise |
+| ss 125 C | 20 | 1.27 | 1.80 | 0.012, 0.013 | 1.31 | 1.19 | sign-off, commit 92c83a2, trnoise |
+| ff -40 C | 20 | 0.64 | 0.73 | 0.027, 0.035 | 0.53 | 1.28 | sign-off, commit 92c83a2, trnoise |
+| ff -40 C | 20 | 0.68 | 0.72 | 0.027, 0.035 | 0.53 | 1.31 | `signoff sim ... jitter --corner ff`, commit 92c83a2, trnoise |
+| ff -40 C | 15 | 0.76 | 0.61 | 0.013, 0.032 | 0.53 | 1.29 | `signoff sim ... jitter --corner ff`, commit 3f11719, trnoise |
+| tt, ss, ff | 20, 20, 15 | 0.75, 1.16, 0.60 | 0.97, 1.52, 0.74 | as above | 0.87, 1.31, 0.53 | 1.00, 1.03, 1.26 | `.ci/run` on a clean clone, commit 02a2021, trnoise |
+| tt, ss, ff | 20, 20, 15 | 0.92, 1.48, 0.72 | 0.93, 1.62, 0.68 | as above | 0.87, 1.31, 0.53 | 1.07, 1.18, 1.31 | `taskset -c 0,1 make test`, commit 02a2021, trnoise |
+| tt, ss, ff | 20, 20, 15 | 1.03, 2.01, 0.58 | 0.93, 1.48, 0.66 | as above | 0.87, 1.31, 0.53 | 1.13, 1.35, 1.16 | `.ci/run` on a clean clone, commit 057a992, trnoise |
+| tt, ss, ff | 20, 20, 15 | 0.98, 1.98, 0.56 | 0.83, 1.50, 0.69 | 0.042 and 0.008, 0.012 and 0.013, 0.013 and 0.032 | 0.87, 1.31, 0.53 | 1.04, 1.34, 1.18 | `signoff run signoff/noc.toml` on the tree of commit 804ed5d, trrandom, seeds 11, 12 and 13 |
 
-The worst figure, 2.01 ps at ss, is 0.99 ps under the specification. The eight ss
-figures average 1.54 ps, under the 2.0 ps aimed at, and spread as a 24-period estimate
-should. The floor is at most 0.053 of the noisy figure (ff, 15 ps), against the
-tenth that the row jitter_floor allows.
+The rows marked trnoise are draws that no seed repeats. The last row is the figure
+that CI now reproduces. Its worst figure, 1.98 ps at ss (CLK to CLKB), is 1.02 ps under
+the specification and just under the 2.0 ps aimed at. The ten ss figures average
+1.58 ps and reach 2.01 ps, and spread as a 24-period estimate should. The floor is at
+most 0.053 of the noisy figure (ff, 15 ps), against the tenth that the row jitter_floor
+allows.
 
 The hand estimate sums, over the 11 stage edges from the common feedback net to each
 phase, S dt / (2 I^2). At tt the four delay edges give 0.85 ps of the 0.87 ps, summed in
 quadrature, and the two rising ones 0.83 ps: they are the slowest edges, on the weakest
 pull-up. In the runs above the simulated figure is 1.00 to 1.35 times the estimate, never below
 it, which is expected, because I is the stage's full on-current, while the stage is
-still turning on when its output crosses. The comparison at tt is the own row jitter_hand_tt, a stretch
-row, because each run draws the noise afresh and the ratio scatters by about 10%.
+still turning on when its output crosses. The comparison at tt is the own row
+jitter_hand_tt, which gates now that the seeded figure repeats (1.04 in the last row).
 
 One jitter run at ff took 21 min 40 s on one core while other runs shared the machine,
 most of it in the noisy transient. tt and ss at 20 ps take about three quarters of that.
@@ -420,8 +460,13 @@ holds no kit passive (Design review of the NATEP plan, DR19).
 The supply current is f x VDD x C, where C is the two 1 pF loads plus the gate and
 overlap capacitance of every switching node, taken from the kit's tt oxide thickness
 and overlap constants, with the drain overlap counted twice (Miller). The block's own
-nodes come to 385 fF. At tt 27 C this gives 85.9 uA against 86.4 uA simulated, and
-13.9 uA against 14.4 uA for the block's own part (`tests/test_noc_idd.py` at commit e342b10).
+nodes come to 471 fF in the signed-off circuit. At tt 27 C this gives 88.95 uA against
+88.89 uA simulated on the schematic, and 16.95 uA against 16.89 uA for the block's own
+part (`pytest tests/test_noc_idd.py -s` at commit 804ed5d). The agreement within 0.1%
+is partly chance. The estimate leaves out junction capacitance and the crowbar current
+of the slow delay edges, which add to the current, and takes the full oxide
+capacitance of every gate and twice each drain overlap, which overstate it. The test
+holds the estimate to 20% of the whole and 25% of the block's own part.
 
 ## Planted faults
 
