@@ -7,6 +7,9 @@ from dataclasses import dataclass, field
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 
+# Drain and source areas (um^2) and perimeters (um)
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
 
 @dataclass(frozen=True)
 class Device:
@@ -29,6 +32,10 @@ class Device:
                     raise ValueError(f"{self.name}: MOS needs a positive number for {key}, not {v!r}")
             if int(self.params["m"]) != self.params["m"] or self.params["m"] < 1:
                 raise ValueError(f"{self.name}: m must be a whole number of at least 1")
+            for key in JUNCTIONS:
+                v = self.params.get(key)
+                if key in self.params and (isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0):
+                    raise ValueError(f"{self.name}: {key} must be a positive number, not {v!r}")
         else:
             raise ValueError(f"{self.name}: unknown device kind '{self.kind}'")
 

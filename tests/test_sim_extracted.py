@@ -6,12 +6,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import run_natep
+from conftest import ROOT, run_natep
 from natep.sim import command, config, cost, extracted, report, run
 from natep.sim.config import SimError
 from test_sim import LIMITS, OP_DECK, arguments, one_line_refusal, output_folder, sim, stand_in, values
@@ -284,3 +285,38 @@ def test_a_bench_without_a_measured_time_prints_unknown(tmp_path, monkeypatch, c
 @pytest.mark.parametrize("seconds, shown", [(None, "unknown"), (22.3, "0.4"), (600.0, "10.0")])
 def test_minutes_as_printed(seconds, shown):
     assert cost.minutes(seconds) == shown
+
+
+# --- wiring capacitance of an extracted netlist ---
+
+WIRED = """* wired
+.subckt noc A Y VDD VSS
+C0 A__a_1 VSS 2e-15
+C1 A__a_2 VDD 1e-15
+C2 A__a_1 Y__b_3 0.5e-15
+C3 Y__b_3 Y__b_4 9e-15
+c4 VSS Y__b_4 3e-15
+R0 A__a_1 A__a_2 10
+.ends
+"""
+
+
+def test_wiring_capacitance_splits_supply_and_coupling():
+    found = extracted.wiring_capacitance(WIRED, "wired")
+    print(found)
+    assert found == {"a": {"supply": pytest.approx(3e-15), "coupling": pytest.approx(0.5e-15)},
+                     "y": {"supply": pytest.approx(3e-15), "coupling": pytest.approx(0.5e-15)}}
+
+
+@pytest.mark.parametrize("line", ["C9 A__a_1 VSS", "C9 A__a_1 VSS 2fF", "C9 A__a_1 VSS -1e-15", "C9 A__a_1 VSS nan"])
+def test_wiring_capacitance_refuses_a_garbled_capacitor(line):
+    with pytest.raises(SimError, match="C9"):
+        extracted.wiring_capacitance(WIRED.replace(".ends", f"{line}\n.ends"), "wired")
+
+
+def test_wiring_script_names_a_net_without_wiring(tmp_path):
+    (tmp_path / "x.spice").write_text(WIRED)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noc" / "wiring_caps.py"), "--extracted",
+                           str(tmp_path / "x.spice")], capture_output=True, text=True, timeout=60, cwd=ROOT)
+    print(done.stderr)
+    assert done.returncode != 0 and "no wiring on PA1" in done.stderr

@@ -57,12 +57,45 @@ class MosCore:
         return (a + b) // 2
 
 
+def strip_lengths(nf: int) -> list[int]:
+    """Return the length along x of each source and drain strip of a row of nf fingers, nm."""
+    return [SD_END if i in (0, nf) else SD_MID for i in range(nf + 1)]
+
+
+def junctions(w: int, nf: int, sides: list[tuple[int, int]]) -> dict[str, float]:
+    """Return ad and as (um^2), pd and ps (um) of one copy of a device drawn as fingers of a row.
+
+    sides holds the drain strip and the source strip of each of the device's fingers.
+    A strip between two fingers is shared, so each finger takes half its area and
+    perimeter, as Magic's extraction splits it. The perimeters include the gate edge.
+    """
+    if not sides:
+        raise ValueError("a device needs at least one finger")
+    lengths = strip_lengths(nf)
+    total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for drain, source in sides:
+        if abs(drain - source) != 1 or not (0 <= min(drain, source) and max(drain, source) <= nf):
+            raise ValueError(f"strips {drain} and {source} are not the two sides of one finger of {nf}")
+        for strip, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            share = 1.0 if strip in (0, nf) else 0.5
+            total[area] += share * lengths[strip] * w
+            total[perimeter] += share * 2 * (lengths[strip] + w)
+
+    # Give one copy's share, because the device's m counts its fingers
+    copies = len(sides)
+    return {key: round(value / copies / (1e6 if key in ("ad", "as") else 1e3), 6) for key, value in total.items()}
+
+
+def alternating(w: int, nf: int) -> dict[str, float]:
+    """Return the junctions of one copy of a device whose fingers alternate source and drain strips from a source."""
+    return junctions(w, nf, [(f + 1, f) if f % 2 == 0 else (f, f + 1) for f in range(nf)])
+
+
 def layout_core(kind: str, w: int, l: int, nf: int, x0: int = 0, y0: int = 0) -> MosCore:
     """Place the strips and fingers of a device without drawing it."""
     m = MosCore(kind, w, l, nf, x0, y0)
     x = x0
-    for i in range(nf + 1):
-        length = SD_END if i in (0, nf) else SD_MID
+    for i, length in enumerate(strip_lengths(nf)):
         m.strips.append((x, x + length))
         x += length
         if i < nf:

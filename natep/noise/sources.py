@@ -120,6 +120,11 @@ def with_sources(text: str, cell: str, amplitudes: dict[str, float], nt: float) 
     """Return the netlist with a noise current source from ground into each net of the cell."""
     find_nets(text, cell, list(amplitudes))
     sources = [source(f"noise_{net.lower()}", net.lower(), na, nt) for net, na in amplitudes.items()]
+    return insert(text, cell, ["* noise sources on the stage nets", *sources])
+
+
+def insert(text: str, cell: str, added: list[str]) -> str:
+    """Return the netlist with lines added at the end of one subcircuit."""
     lines = text.splitlines()
     inside = False
     for index, line in enumerate(lines):
@@ -129,5 +134,5 @@ def with_sources(text: str, cell: str, amplitudes: dict[str, float], nt: float) 
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             inside = True
         elif inside and words[0].lower() == ".ends":
-            return "\n".join(lines[:index] + ["* noise sources on the stage nets", *sources] + lines[index:]) + "\n"
+            return "\n".join(lines[:index] + added + lines[index:]) + "\n"
     raise NoiseError(f"subcircuit {cell} has no .ends")

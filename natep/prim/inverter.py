@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from natep.circuit import Device, Subckt
+from natep.layout import mos as mosl
 from natep.prim import cmos
 from natep.prim.cell import Cell, check_count, check_length
 
@@ -30,8 +31,10 @@ class Inverter(Cell):
         s = Subckt(self.name, list(self.ports))
         # Count each finger as one copy in m
         w = {"l": self.l / 1000, "m": self.fingers}
-        s.add(Device("MN", "nfet", {"d": "Y", "g": "A", "s": "VSS", "b": "VSS"}, {"w": self.wn / 1000, **w}))
-        s.add(Device("MP", "pfet", {"d": "Y", "g": "A", "s": "VDD", "b": "VDD"}, {"w": self.wp / 1000, **w}))
+        s.add(Device("MN", "nfet", {"d": "Y", "g": "A", "s": "VSS", "b": "VSS"},
+                     {"w": self.wn / 1000, **w, **mosl.alternating(self.wn, self.fingers)}))
+        s.add(Device("MP", "pfet", {"d": "Y", "g": "A", "s": "VDD", "b": "VDD"},
+                     {"w": self.wp / 1000, **w, **mosl.alternating(self.wp, self.fingers)}))
         return s
 
     def layout(self, labels: bool = True):

@@ -33,7 +33,8 @@ class Mos(Cell):
         s = Subckt(self.name, list(self.ports))
         # Count each finger as one copy in m
         s.add(Device("M1", self.kind, {"d": "D", "g": "G", "s": "S", "b": "B"},
-                     {"w": self.w / 1000, "l": self.l / 1000, "m": self.fingers}))
+                     {"w": self.w / 1000, "l": self.l / 1000, "m": self.fingers,
+                      **mosl.alternating(self.w, self.fingers)}))
         return s
 
     def layout(self):

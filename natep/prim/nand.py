@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from natep.circuit import Device, Subckt
+from natep.layout import mos as mosl
 from natep.prim import cmos
 from natep.prim.cell import Cell, ParamError, check_length
 
@@ -43,12 +44,15 @@ class Nand(Cell):
         chain = ["VSS"] + [f"n{i + 1}" for i in range(k - 1)] + ["Y"]
         for i, a in enumerate(ins):
             s.add(Device(f"MN{a}", "nfet", {"d": chain[i + 1], "g": a, "s": chain[i], "b": "VSS"},
-                         {"w": self.wn / 1000, "l": self.l / 1000, "m": 1}))
+                         {"w": self.wn / 1000, "l": self.l / 1000, "m": 1,
+                          **mosl.junctions(self.wn, k, [(i + 1, i)])}))
 
-        # PMOS in parallel
-        for a in ins:
+        # PMOS in parallel, finger i between strips i and i + 1, with Y on the odd strips
+        for i, a in enumerate(ins):
+            drain, source = (i + 1, i) if i % 2 == 0 else (i, i + 1)
             s.add(Device(f"MP{a}", "pfet", {"d": "Y", "g": a, "s": "VDD", "b": "VDD"},
-                         {"w": self.wp / 1000, "l": self.l / 1000, "m": 1}))
+                         {"w": self.wp / 1000, "l": self.l / 1000, "m": 1,
+                          **mosl.junctions(self.wp, k, [(drain, source)])}))
         return s
 
     def layout(self, t1_min: int = 0, labels: bool = True):

@@ -111,6 +111,35 @@ def _split(line: str, where: str) -> list[str]:
     return [f"{words[0]} {tail}"] + [f"{words[0]}_m{k} {tail}" for k in range(2, copies + 1)]
 
 
+SUPPLIES = {"vdd", "vss", "0", "gnd"}
+
+
+def wiring_capacitance(text: str, name: str) -> dict[str, dict[str, float]]:
+    """Return each signal net's extracted capacitance to the supplies and to other nets, F.
+
+    A net's pieces share the name before their first '__', as Magic writes them.
+    """
+    found: dict[str, dict[str, float]] = {}
+    for number, line in logical_lines(text, name):
+        words = line.split()
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise SimError(f"{name} line {number}: capacitor {words[0]} has no value")
+        value = _value(words[3])
+        if value is None or not math.isfinite(value) or value < 0:
+            raise SimError(f"{name} line {number}: capacitor {words[0]} has value {words[3]!r}, not a number of farads")
+        nets = [word.split("__", 1)[0].lower() for word in words[1:3]]
+        if nets[0] == nets[1]:
+            continue
+        for net, other in (nets, nets[::-1]):
+            if net in SUPPLIES:
+                continue
+            kind = "supply" if other in SUPPLIES else "coupling"
+            found.setdefault(net, {"supply": 0.0, "coupling": 0.0})[kind] += value
+    return found
+
+
 def extracted_path(root: Path, block: str) -> Path:
     return root / "build" / "extracted" / f"{block}.spice"
 
