@@ -29,6 +29,13 @@ ARGS_sync2     := sync2 --wn 0.84 --wp 0.84 --l 0.15
 # the NOC as signed off: --cload 1p gives the default drive of 8
 NOC_ARGS := noc --fclk 20e6 --cload 1p --delay-stages 4
 
+# Corners of the generator's range, signed off for DRC, LVS and PEX with no bench.
+# Each has a name of its own, so that its subcells differ from the default NOC's.
+NOC_SIZES := noc_d2_f1 noc_d16_f32
+ARGS_noc_d2_f1   := noc --fclk 20e6 --delay-stages 2 --drive 1
+ARGS_noc_d16_f32 := noc --fclk 20e6 --delay-stages 16 --drive 32
+NOC_FILES := $(foreach c,noc $(NOC_SIZES),build/$(c)/$(c).gds build/$(c)/$(c).spice build/$(c)/$(c).json)
+
 all: prims noc
 
 prims: $(foreach c,$(PRIMS),build/prims/$(c)/$(c).gds build/prims/$(c)/$(c).spice build/prims/$(c)/$(c).json)
@@ -82,11 +89,18 @@ build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json
 endef
 $(foreach c,$(PRIMS),$(eval $(call CELL,$(c))))
 
-noc: build/noc/noc.gds build/noc/noc.spice build/noc/noc.json
+noc: $(NOC_FILES)
 
 build/noc/noc.gds build/noc/noc.spice build/noc/noc.json &: $(STAMP) $(HDL21_STAMP) $(SRC)
 	mkdir -p build
 	$(NATEP) block $(NOC_ARGS) --netlister $(NETLISTER) -o build/noc
+
+define NOC_SIZE
+build/$(1)/$(1).gds build/$(1)/$(1).spice build/$(1)/$(1).json &: $(STAMP) $(HDL21_STAMP) $(SRC)
+	mkdir -p build
+	$(NATEP) block $(ARGS_$(1)) --name $(1) --netlister $$(NETLISTER) -o build/$(1)
+endef
+$(foreach c,$(NOC_SIZES),$(eval $(call NOC_SIZE,$(c))))
 
 # sign-offs run together, each one's output kept in one piece
 SIGNOFFS := prims noc
@@ -108,6 +122,9 @@ signoffs: $(addprefix signoff-,$(SIGNOFFS))
 # The venv's bin leads PATH, because a fault of the NOC runs natep check
 $(addprefix signoff-,$(SIGNOFFS)): signoff-%:
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/$*.toml
+
+# the NOC's sign-off also judges the size corners
+signoff-noc: noc
 
 clean:
 	rm -rf build

@@ -241,10 +241,12 @@ def parser() -> argparse.ArgumentParser:
 
     check = sub.add_parser("check", help="check a layout")
     checks = check.add_subparsers(dest="kind", required=True, metavar="CHECK")
-    rings = checks.add_parser("rings", help="every MOS device of each group inside a closed tap ring of its kind")
+    rings = checks.add_parser("rings", help="each ringed group inside closed tap rings nested as expected, "
+                                            "every device inside a ring of its kind")
     rings.add_argument("gds", metavar="GDS")
     rings.add_argument("--expect", required=True, metavar="FILE",
-                       help="TOML with a [[group]] table per ringed group: name, cells, devices, rings")
+                       help="TOML with [kinds] (the ring kind of NMOS and PMOS) and a [[group]] table per ringed "
+                            "group: name, select (kind, length_min, length_max, width_min, width_max, um) and rings")
 
     sim = sub.add_parser("sim", help="characterise BLOCK over corners, temperatures and mismatch (not a sign-off)")
     sim.add_argument("block", metavar="BLOCK")

@@ -54,7 +54,8 @@ def project(tmp_path) -> Path:
 
 
 def targets() -> list[str]:
-    cells = [f"build/prims/{name}/{name}" for name in makefile_cells()] + ["build/noc/noc"]
+    sizes = re.search(r"^NOC_SIZES\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    cells = [f"build/prims/{name}/{name}" for name in makefile_cells()] + [f"build/{name}/{name}" for name in ["noc", *sizes]]
     return sorted(f"{cell}{ext}" for cell in cells for ext in (".gds", ".spice", ".json"))
 
 

@@ -238,6 +238,7 @@ def test_unlabelled_ring_net_found(ring_label, body_label, expected, tmp_path):
 # Sizes at the parameter limits
 
 @pytest.mark.parametrize("kw", [{"delay_stages": 2}, {"delay_stages": 16}, {"drive": 1}, {"drive": 32},
+                                {"delay_stages": 2, "drive": 1}, {"delay_stages": 16, "drive": 32},
                                 {"delay_l": 0.15}, {"delay_wn": 2.0, "delay_wp": 4.0}])
 def test_limits_draw(kw, tmp_path):
     path, _, d = build(tmp_path, **kw)

@@ -2,14 +2,19 @@
 
 from __future__ import annotations
 
+import json
 import random
+import re
+import shlex
+import shutil
+import subprocess
 
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, run_natep
+from conftest import ROOT, make_variable, natep_env, run_natep
 from natep import cli
-from natep.blocks.noc import Noc
+from natep.blocks.noc import TAPER
 from natep.check import rings
 from natep.check.layout import LayoutError
 from natep.layout.draw import Drawer, new_layout, write_gds
@@ -17,6 +22,7 @@ from natep.layout.ring import draw_ring
 from natep.tech import sky130 as tech
 
 NOC_EXPECT = ROOT / "tests" / "cases" / "rings" / "noc.toml"
+RING_DELETED = ROOT / "tests" / "faults" / "ring_deleted.patch"
 LICON = tech.RULES["licon.1"]
 
 # Pair: an NMOS in a p+ ring, and a PMOS beside it, both inside an n+ ring
@@ -24,33 +30,35 @@ N_AT = (0, 0)
 P_AT = (2600, 0)
 P_AROUND = kdb.Box(-500, -500, 1500, 1000)
 N_AROUND = kdb.Box(-1700, -1700, 4500, 2200)
-PAIR = {"pair": (["dev_n", "dev_p"], 2, 2)}
+KINDS = {"NMOS": "p+", "PMOS": "n+"}
+PAIR = {"nmos": ({"kind": "NMOS"}, ["p+", "n+"]), "pmos": ({"kind": "PMOS"}, ["n+"])}
 
 
-def device(ly, name, kind, implant=True, well=True):
-    """Make a cell of one gate: diff at the origin, 1 um long, with poly across it."""
+def device(ly, name, kind, implant=True, well=True, length=150, width=None):
+    """Make a cell of one gate: diffusion from the origin, with poly across it 425 nm in."""
     cell = ly.create_cell(name)
     d = Drawer(ly, cell, tech)
-    w = 500 if kind == "n" else 840
-    d.rect("diff", 0, 0, 1000, w)
-    d.rect("poly", 425, -150, 575, w + 150)
+    w = width or (500 if kind == "n" else 840)
+    right = 850 + length
+    d.rect("diff", 0, 0, right, w)
+    d.rect("poly", 425, -150, 425 + length, w + 150)
     if implant:
-        d.rect("nsdm" if kind == "n" else "psdm", -125, -125, 1125, w + 125)
+        d.rect("nsdm" if kind == "n" else "psdm", -125, -125, right + 125, w + 125)
     if kind == "p" and well:
-        d.rect("nwell", -180, -180, 1180, w + 180)
+        d.rect("nwell", -180, -180, right + 180, w + 180)
     return cell
 
 
-def place(d, cell, x, y):
-    d.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, y)))
+def place(d, cell, x, y, rotate=False):
+    d.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(1 if rotate else 0, False, x, y)))
 
 
-def expect(tmp_path, groups, name="expect.toml"):
-    """Write [[group]] tables from {name: (cells, devices, rings)} in the order given."""
-    text = ""
-    for group, (cells, devices, count) in groups.items():
-        listed = ", ".join(f'"{c}"' for c in cells)
-        text += f'[[group]]\nname = "{group}"\ncells = [{listed}]\ndevices = {devices}\nrings = {count}\n\n'
+def expect(tmp_path, groups, kinds=KINDS, name="expect.toml"):
+    """Write [kinds] and [[group]] tables from {name: (select, rings)} in the order given."""
+    text = "[kinds]\n" + "".join(f"{k} = {json.dumps(v)}\n" for k, v in kinds.items())
+    for group, (select, nest) in groups.items():
+        table = ", ".join(f"{k} = {json.dumps(v)}" for k, v in select.items())
+        text += f'\n[[group]]\nname = "{group}"\nselect = {{{table}}}\nrings = {json.dumps(nest)}\n'
     path = tmp_path / name
     path.write_text(text)
     return path
@@ -73,18 +81,22 @@ def erase(d, layer, box):
             shapes.erase(shape)
 
 
-def pair(tmp_path, edit=None, n_at=N_AT, p_ring="p+"):
+def write(tmp_path, ly, name):
+    path = tmp_path / f"{name}.gds"
+    write_gds(ly, str(path))
+    return path
+
+
+def pair(tmp_path, edit=None, n_at=N_AT, p_ring="p+", p_around=P_AROUND, n_ring=True):
     """Draw the pair, let edit(d, p_ring, n_ring) change it, and write it."""
     ly, d = new_layout("pair", tech)
     place(d, device(ly, "dev_n", "n"), *n_at)
     place(d, device(ly, "dev_p", "p"), *P_AT)
-    inner = draw_ring(d, P_AROUND, p_ring, "VSS")
-    outer = draw_ring(d, N_AROUND, "n+", "VDD")
+    inner = draw_ring(d, p_around, p_ring, "VSS")
+    outer = draw_ring(d, N_AROUND, "n+", "VDD") if n_ring else None
     if edit:
         edit(d, inner, outer)
-    path = tmp_path / "pair.gds"
-    write_gds(ly, str(path))
-    return path
+    return write(tmp_path, ly, "pair")
 
 
 def check(gds, toml):
@@ -95,11 +107,15 @@ def check(gds, toml):
 
 # Clean pair
 
+PAIR_SUMMARY = ("2 closed tap rings (1 p+, 1 n+); nmos: 1 MOS device in 1 x (p+ inside n+); "
+                "pmos: 2 MOS devices in 1 x (n+); each device inside a ring of its kind")
+
+
 def test_clean_pair_passes(tmp_path):
     print("case: clean pair")
     found, summary = check(pair(tmp_path), expect(tmp_path, PAIR))
     assert found == []
-    assert summary == "2 closed tap rings (1 p+, 1 n+); 1 group, 2 MOS devices, each inside a ring of its kind"
+    assert summary == PAIR_SUMMARY
 
 
 # Open rings
@@ -110,7 +126,7 @@ def side_slice(ring, y):
 
 
 OPEN_LOOP = "guard ring missing: p+ tap loop at (-0.91, -0.91)-(1.91, 1.41) um is open on "
-NO_P_RING = "guard ring missing: pair: 1 NMOS outside any closed p+ ring near (0.5, 0.25) um"
+NO_P_RING = "guard ring missing: nmos: 1 MOS device near (0.5, 0.25) um lies in n+ alone, p+ inside n+ expected"
 
 
 @pytest.mark.parametrize("layers, line", [
@@ -185,24 +201,38 @@ def test_device_at_the_ring_edge(poke, inside, tmp_path):
     print(f"case: NMOS diffusion {poke} nm past the p+ ring's hole")
     x = P_AROUND.right - 1000 + poke
     found, _ = check(pair(tmp_path, n_at=(x, 0)), expect(tmp_path, PAIR))
-    line = f"guard ring missing: pair: 1 NMOS outside any closed p+ ring near ({rings._um(x + 500)}, 0.25) um"
+    line = (f"guard ring missing: nmos: 1 MOS device near ({rings._um(x + 500)}, 0.25) um lies in n+ alone, "
+            "p+ inside n+ expected")
     assert found == ([] if inside else [line])
+
+
+WRONG_KIND = "guard ring missing: nmos: 1 MOS device near (0.5, 0.25) um lies in n+ inside n+, p+ inside n+ expected"
 
 
 def test_ring_of_the_wrong_kind_found(tmp_path):
     print("case: n+ ring in place of the p+ ring around the NMOS")
     found, _ = check(pair(tmp_path, p_ring="n+"), expect(tmp_path, PAIR))
-    assert found == [NO_P_RING]
+    assert found == [WRONG_KIND]
 
 
 def test_lone_device_without_ring_found(tmp_path):
     print("case: NMOS alone, no ring anywhere")
     ly, d = new_layout("lone", tech)
     place(d, device(ly, "dev_n", "n"), 0, 0)
-    path = tmp_path / "lone.gds"
-    write_gds(ly, str(path))
-    found, _ = check(path, expect(tmp_path, {"lone": (["dev_n"], 1, 1)}))
-    assert found == ["guard ring missing: lone: 1 NMOS outside any closed p+ ring near (0.5, 0.25) um"]
+    found, _ = check(write(tmp_path, ly, "lone"), expect(tmp_path, {"lone": ({"kind": "NMOS"}, ["p+"])}))
+    assert found == ["guard ring missing: lone: 1 MOS device near (0.5, 0.25) um lies in no closed ring, p+ expected"]
+
+
+@pytest.mark.parametrize("gap, lines", [(3995, 1), (4000, 1), (4005, 2), (4010, 2)])
+def test_unringed_devices_share_a_line_when_close(gap, lines, tmp_path):
+    print(f"case: two NMOS without a ring, {gap} nm apart, one line up to {2 * rings.CLUSTER} nm")
+    ly, d = new_layout("two", tech)
+    cell = device(ly, "dev_n", "n")
+    place(d, cell, 0, 0)
+    place(d, cell, 1000 + gap, 0)
+    found, _ = check(write(tmp_path, ly, "two"), expect(tmp_path, {"lone": ({"kind": "NMOS"}, ["p+"])}))
+    assert len(found) == lines
+    assert all(line.startswith("guard ring missing: lone: ") for line in found)
 
 
 @pytest.mark.parametrize("case, implant, well, why", [
@@ -218,69 +248,87 @@ def test_device_without_implant_found(case, implant, well, why, tmp_path):
     assert found == [f"MOS diffusion with 1 gate at (6.5, 0.42) um {why}"]
 
 
-@pytest.mark.parametrize("devices", [3, 1])
-def test_device_count_found(devices, tmp_path):
-    print(f"case: {devices} devices expected, 2 drawn")
-    found, _ = check(pair(tmp_path), expect(tmp_path, {"pair": (["dev_n", "dev_p"], devices, 2)}))
-    assert found == [f"pair: 2 MOS devices, {devices} expected"]
+# Nesting, drawn in either order
+
+def nested(tmp_path, inner_kind, outer_kind, outer_first):
+    ly, d = new_layout("nested", tech)
+    place(d, device(ly, "dev_n", "n"), 0, 0)
+    order = [(N_AROUND, outer_kind), (P_AROUND, inner_kind)]
+    for around, kind in order if outer_first else order[::-1]:
+        draw_ring(d, around, kind, "VSS" if kind == "p+" else "VDD")
+    return write(tmp_path, ly, "nested")
 
 
-def test_absent_cell_found(tmp_path):
-    print("case: a group of a cell not in the layout")
-    groups = {**PAIR, "ghost": (["dev_q"], 1, 1)}
-    found, _ = check(pair(tmp_path), expect(tmp_path, groups))
-    assert found == ["ghost: no cell dev_q in the layout"]
+@pytest.mark.parametrize("outer_first", [False, True], ids=["inner drawn first", "outer drawn first"])
+@pytest.mark.parametrize("inner_kind, outer_kind", [("p+", "n+"), ("n+", "p+")])
+def test_innermost_ring_comes_first(inner_kind, outer_kind, outer_first, tmp_path):
+    print(f"case: NMOS in {inner_kind} inside {outer_kind}, {'outer' if outer_first else 'inner'} ring drawn first")
+    found, _ = check(nested(tmp_path, inner_kind, outer_kind, outer_first),
+                     expect(tmp_path, {"nmos": ({"kind": "NMOS"}, ["p+", "n+"])}))
+    swapped = "nmos: 1 MOS device near (0.5, 0.25) um lies in n+ inside p+, p+ inside n+ expected"
+    assert found == ([] if inner_kind == "p+" else [swapped])
 
 
-# Ring counts of two groups
+# Members of a group that its selection leaves out
 
-def groups_layout(tmp_path, short=None):
-    """Draw groups X and Y: two NMOS, each in its own p+ ring, and a PMOS, all in an n+ ring.
-
-    The short group has one p+ ring around both NMOS.
-    """
-    ly, d = new_layout("two", tech)
-    for k, group in enumerate(("X", "Y")):
-        dx = k * 12000
-        nmos, pmos = device(ly, f"{group}_n", "n"), device(ly, f"{group}_p", "p")
-        place(d, nmos, dx, 0)
-        place(d, nmos, dx + 3500, 0)
-        place(d, pmos, dx + 6500, 0)
-        if group == short:
-            draw_ring(d, kdb.Box(dx - 500, -500, dx + 5000, 1000), "p+", "VSS")
-        else:
-            draw_ring(d, kdb.Box(dx - 500, -500, dx + 1500, 1000), "p+", "VSS")
-            draw_ring(d, kdb.Box(dx + 3000, -500, dx + 5000, 1000), "p+", "VSS")
-        draw_ring(d, kdb.Box(dx - 1700, -1700, dx + 8200, 2200), "n+", "VDD")
-    path = tmp_path / "two.gds"
-    write_gds(ly, str(path))
-    return path
+SHARED_P = kdb.Box(-500, -500, 3900, 1400)
 
 
-def two_groups(tmp_path, order, counts):
-    return expect(tmp_path, {g: ([f"{g}_n", f"{g}_p"], 3, counts[g]) for g in order})
+@pytest.mark.parametrize("n_ring", [True, False], ids=["in an n+ ring", "no n+ ring"])
+def test_member_needs_a_ring_of_its_kind(n_ring, tmp_path):
+    print(f"case: PMOS left out of the selection, beside the NMOS in its p+ ring, {'in' if n_ring else 'no'} n+ ring")
+    found, _ = check(pair(tmp_path, p_around=SHARED_P, n_ring=n_ring),
+                     expect(tmp_path, {"nmos": ({"kind": "NMOS"}, ["p+"])}))
+    line = "guard ring missing: nmos: 1 PMOS outside any closed n+ ring near (3.1, 0.42) um"
+    assert found == ([] if n_ring else [line])
 
 
-@pytest.mark.parametrize("short", ["X", "Y"])
-@pytest.mark.parametrize("order", ["XY", "YX"])
-def test_group_short_of_a_ring_found(short, order, tmp_path):
-    print(f"case: group {short} short of one ring, groups listed {order}")
-    found, _ = check(groups_layout(tmp_path, short), two_groups(tmp_path, order, {"X": 3, "Y": 3}))
-    assert found == [f"guard ring missing: {short}: 2 rings of its kind around its devices, 3 expected"]
+def test_kinds_read_from_the_file(tmp_path):
+    print("case: the pair against [kinds] with NMOS in n+ and PMOS in p+")
+    found, _ = check(pair(tmp_path), expect(tmp_path, PAIR, kinds={"NMOS": "n+", "PMOS": "p+"}))
+    assert found == ["guard ring missing: pmos: 1 PMOS outside any closed p+ ring near (3.1, 0.42) um"]
 
 
-@pytest.mark.parametrize("order", ["XY", "YX"])
-def test_group_with_a_ring_too_many_found(order, tmp_path):
-    print(f"case: group Y with one ring more than expected, groups listed {order}")
-    found, _ = check(groups_layout(tmp_path), two_groups(tmp_path, order, {"X": 3, "Y": 2}))
-    assert found == ["Y: 3 rings of its kind around its devices, 2 expected"]
+def test_groups_sharing_a_ring_found(tmp_path):
+    print("case: NMOS and PMOS groups with the same innermost p+ ring")
+    groups = {"nmos": ({"kind": "NMOS"}, ["p+", "n+"]), "pmos": ({"kind": "PMOS"}, ["p+", "n+"])}
+    found, _ = check(pair(tmp_path, p_around=SHARED_P), expect(tmp_path, groups))
+    assert found == [f"nmos and pmos share the p+ ring at {rings._span(SHARED_P.enlarged(410))}"]
 
 
-def test_two_groups_clean(tmp_path):
-    print("case: groups X and Y, each in three rings")
-    found, summary = check(groups_layout(tmp_path), two_groups(tmp_path, "XY", {"X": 3, "Y": 3}))
-    assert found == []
-    assert summary == "6 closed tap rings (4 p+, 2 n+); 2 groups, 6 MOS devices, each inside a ring of its kind"
+# Selection by gate size
+
+def single(tmp_path, length=150, width=420, rotate=False):
+    """Draw one NMOS in a p+ ring inside an n+ ring."""
+    ly, d = new_layout("single", tech)
+    place(d, device(ly, "dev_n", "n", length=length, width=width), 0, 0, rotate)
+    inner = draw_ring(d, d.cell.bbox().enlarged(500), "p+", "VSS")
+    draw_ring(d, inner.outer.enlarged(800), "n+", "VDD")
+    return write(tmp_path, ly, "single")
+
+
+@pytest.mark.parametrize("key, limit, size, chosen", [
+    ("length_min", 0.5, 500, True), ("length_min", 0.5, 495, False),
+    ("length_max", 0.5, 500, True), ("length_max", 0.5, 505, False),
+    ("width_min", 0.6, 600, True), ("width_min", 0.6, 595, False),
+    ("width_max", 0.6, 600, True), ("width_max", 0.6, 605, False),
+])
+def test_selection_limit(key, limit, size, chosen, tmp_path):
+    print(f"case: {key} = {limit} um, gate {size} nm")
+    gate = {"length": size} if key.startswith("length") else {"width": size}
+    found, _ = check(single(tmp_path, **gate), expect(tmp_path, {"g": ({key: limit}, ["p+", "n+"])}))
+    words = f"{'at least' if key.endswith('min') else 'at most'} {limit:g} um {'long' if 'length' in key else 'wide'}"
+    assert found == ([] if chosen else [f"g: no MOS device {words} in the layout"])
+
+
+@pytest.mark.parametrize("rotate", [False, True], ids=["poly along y", "poly along x"])
+@pytest.mark.parametrize("key, chosen", [("length_min", True), ("width_min", False)])
+def test_gate_length_across_the_channel(key, chosen, rotate, tmp_path):
+    print(f"case: gate 0.6 um long and 0.5 um wide, {key} = 0.6 um, {'turned' if rotate else 'upright'}")
+    found, _ = check(single(tmp_path, length=600, width=500, rotate=rotate),
+                     expect(tmp_path, {"g": ({"kind": "NMOS", key: 0.6}, ["p+"])}))
+    words = "at least 0.6 um wide"
+    assert found == ([] if chosen else [f"g: no NMOS {words} in the layout"])
 
 
 # Unreadable inputs
@@ -306,24 +354,56 @@ def test_unreadable_gds_refused(case, tmp_path):
     assert "\n" not in str(e.value)
 
 
+KINDS_TEXT = '[kinds]\nNMOS = "p+"\nPMOS = "n+"\n'
+GROUP_TEXT = '[[group]]\nname = "a"\nselect = {kind = "NMOS"}\nrings = ["p+"]\n'
+
+
+def group_with(line, old=None):
+    """Return the good file with one line of the group replaced, added or taken out."""
+    if old is None:
+        return KINDS_TEXT + GROUP_TEXT + line
+    return KINDS_TEXT + GROUP_TEXT.replace(old, line)
+
+
 BAD_EXPECT = {
     "garbled TOML": ("[[group]\nname = ", "not valid TOML"),
-    "not UTF-8": (b"\xff\xfe[[group]]\n", "not valid TOML"),
-    "empty": ("", "no [[group]] tables"),
-    "empty group list": ("group = []\n", "no [[group]] tables"),
-    "unknown top key": ('ring_gap = 1\n[[group]]\nname = "a"\ncells = ["c"]\ndevices = 1\nrings = 1\n',
-                        "unknown key 'ring_gap'"),
-    "unknown group key": ('[[group]]\nname = "a"\ncells = ["c"]\ndevices = 1\nrings = 1\nkind = "p+"\n',
-                          "group 1 has unknown key 'kind'"),
-    "no name": ('[[group]]\ncells = ["c"]\ndevices = 1\nrings = 1\n', "group 1 has no name"),
-    "no cells": ('[[group]]\nname = "a"\ndevices = 1\nrings = 1\n', "group 1 has no cells"),
-    "no devices": ('[[group]]\nname = "a"\ncells = ["c"]\nrings = 1\n', "group 1 has no devices"),
-    "no rings": ('[[group]]\nname = "a"\ncells = ["c"]\ndevices = 1\n', "group 1 has no rings"),
-    "empty cells": ('[[group]]\nname = "a"\ncells = []\ndevices = 1\nrings = 1\n', "cells must be"),
-    "zero rings": ('[[group]]\nname = "a"\ncells = ["c"]\ndevices = 1\nrings = 0\n', "rings must be"),
-    "devices as text": ('[[group]]\nname = "a"\ncells = ["c"]\ndevices = "2"\nrings = 1\n', "devices must be"),
-    "devices true": ('[[group]]\nname = "a"\ncells = ["c"]\ndevices = true\nrings = 1\n', "devices must be"),
-    "name twice": ('[[group]]\nname = "a"\ncells = ["c"]\ndevices = 1\nrings = 1\n' * 2, "used twice"),
+    "not UTF-8": (b"\xff\xfe[kinds]\n", "not valid TOML"),
+    "empty": ("", "no [kinds] table"),
+    "no kinds": (GROUP_TEXT, "no [kinds] table"),
+    "kinds without PMOS": ('[kinds]\nNMOS = "p+"\n' + GROUP_TEXT, "[kinds] PMOS must be p+ or n+, not None"),
+    "kind of ring misspelt": ('[kinds]\nNMOS = "p"\nPMOS = "n+"\n' + GROUP_TEXT, "[kinds] NMOS must be p+ or n+"),
+    "unknown kinds key": (KINDS_TEXT + 'CMOS = "p+"\n' + GROUP_TEXT, "[kinds] has unknown key 'CMOS'"),
+    "no groups": (KINDS_TEXT, "no [[group]] tables"),
+    "empty group list": ("group = []\n" + KINDS_TEXT, "no [[group]] tables"),
+    "unknown top key": ("ring_gap = 1\n" + KINDS_TEXT + GROUP_TEXT, "unknown key 'ring_gap'"),
+    "cell names": (group_with('cells = ["noc_delay"]\n'), "group 1 has unknown key 'cells'"),
+    "device count": (group_with("devices = 16\n"), "group 1 has unknown key 'devices'"),
+    "no name": (group_with("", 'name = "a"\n'), "group 1 has no name"),
+    "no select": (group_with("", 'select = {kind = "NMOS"}\n'), "group 1 has no select"),
+    "no rings": (group_with("", 'rings = ["p+"]\n'), "group 1 has no rings"),
+    "empty name": (group_with('name = " "\n', 'name = "a"\n'), "name must be a non-empty string"),
+    "empty select": (group_with("select = {}\n", 'select = {kind = "NMOS"}\n'), "select must be a table"),
+    "select as text": (group_with('select = "NMOS"\n', 'select = {kind = "NMOS"}\n'), "select must be a table"),
+    "unknown select key": (group_with("select = {fingers = 2}\n", 'select = {kind = "NMOS"}\n'),
+                           "select has unknown key 'fingers'"),
+    "select kind": (group_with('select = {kind = "CMOS"}\n', 'select = {kind = "NMOS"}\n'),
+                    "select kind must be NMOS or PMOS"),
+    "zero length": (group_with("select = {length_min = 0}\n", 'select = {kind = "NMOS"}\n'),
+                    "select length_min must be a positive number of um, not 0"),
+    "negative width": (group_with("select = {width_max = -1.0}\n", 'select = {kind = "NMOS"}\n'),
+                       "select width_max must be a positive number"),
+    "length as text": (group_with('select = {length_min = "1u"}\n', 'select = {kind = "NMOS"}\n'),
+                       "select length_min must be a positive number"),
+    "width true": (group_with("select = {width_min = true}\n", 'select = {kind = "NMOS"}\n'),
+                   "select width_min must be a positive number"),
+    "length min above max": (group_with("select = {length_min = 0.6, length_max = 0.5}\n",
+                                        'select = {kind = "NMOS"}\n'), "select length_min is above length_max"),
+    "width min above max": (group_with("select = {width_max = 0.5, width_min = 0.505}\n",
+                                       'select = {kind = "NMOS"}\n'), "select width_min is above width_max"),
+    "empty rings": (group_with("rings = []\n", 'rings = ["p+"]\n'), "rings must be a non-empty list"),
+    "ring kind misspelt": (group_with('rings = ["p+", "nwell"]\n', 'rings = ["p+"]\n'), "rings must be"),
+    "rings as text": (group_with('rings = "p+"\n', 'rings = ["p+"]\n'), "rings must be"),
+    "name twice": (KINDS_TEXT + GROUP_TEXT * 2, "used twice"),
 }
 
 
@@ -340,6 +420,16 @@ def test_bad_expectation_refused(case, tmp_path):
         rings.problems(pair(tmp_path), path)
     print(e.value)
     assert message in str(e.value) and "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.5), (0.5, 0.505)])
+@pytest.mark.parametrize("size", ["length", "width"])
+def test_bounds_in_order_read(size, low, high, tmp_path):
+    print(f"case: {size}_min = {low}, {size}_max = {high}")
+    path = tmp_path / "bounds.toml"
+    path.write_text(group_with(f"select = {{{size}_max = {high}, {size}_min = {low}}}\n", 'select = {kind = "NMOS"}\n'))
+    select = rings.read_expect(path).groups[0].select
+    assert select.bounds == {f"{size}_min": round(low * 1000), f"{size}_max": round(high * 1000)}
 
 
 def test_missing_expectation_refused(tmp_path):
@@ -363,13 +453,13 @@ def test_command_clean(tmp_path, capsys):
     print("case: natep check rings on the clean pair")
     code, out, err = run_main([pair(tmp_path), "--expect", expect(tmp_path, PAIR)], capsys)
     assert (code, err) == (0, [])
-    assert out == ["2 closed tap rings (1 p+, 1 n+); 1 group, 2 MOS devices, each inside a ring of its kind"]
+    assert out == [PAIR_SUMMARY]
 
 
 def test_command_failing(tmp_path, capsys):
     print("case: natep check rings on the pair with an n+ ring around the NMOS")
     code, out, err = run_main([pair(tmp_path, p_ring="n+"), "--expect", expect(tmp_path, PAIR)], capsys)
-    assert (code, out, err) == (1, [NO_P_RING], [])
+    assert (code, out, err) == (1, [WRONG_KIND], [])
 
 
 @pytest.mark.parametrize("case", ["missing GDS", "garbled GDS", "garbled TOML", "missing TOML"])
@@ -399,52 +489,96 @@ def test_command_as_run(case, code, tmp_path):
     assert len(done.stdout.splitlines()) == 1 and done.stderr == ""
 
 
-# NOC
+# NOC at the default sizes and the corners that make noc builds
+
+def makefile_nocs() -> dict[str, list[str]]:
+    """Return the natep block arguments of each NOC that make noc builds, by cell name."""
+    nocs = {"noc": shlex.split(make_variable("NOC_ARGS"))}
+    for name in make_variable("NOC_SIZES").split():
+        nocs[name] = shlex.split(make_variable(f"ARGS_{name}")) + ["--name", name]
+    return nocs
+
+
+NOCS = makefile_nocs()
+
+
+def build_nocs(source, out):
+    """Build every NOC of the Makefile with the natep of source, and return their GDS and parameters."""
+    built = {}
+    for name, args in NOCS.items():
+        print(f"building {name} from {source}", flush=True)
+        done = run_natep(["block", *args, "--netlister", "plain", "-o", str(out / name)], cwd=out,
+                         env=natep_env(source))
+        assert done.returncode == 0, done.stderr
+        built[name] = (out / name / f"{name}.gds", json.loads((out / name / f"{name}.json").read_text())["params"])
+    return built
+
 
 @pytest.fixture(scope="module")
-def noc(tmp_path_factory):
-    print("drawing the NOC", flush=True)
-    ly, d = Noc().layout()
-    path = tmp_path_factory.mktemp("noc") / "noc.gds"
-    write_gds(ly, str(path))
-    return path, d
+def nocs(tmp_path_factory):
+    return build_nocs(ROOT, tmp_path_factory.mktemp("nocs"))
 
 
-def test_noc_rings(noc):
-    print("case: the NOC against tests/cases/rings/noc.toml")
-    found, summary = check(noc[0], NOC_EXPECT)
+@pytest.fixture(scope="module")
+def nocs_without_ring(tmp_path_factory):
+    """Build the NOCs from a copy of natep with the ring-deleted fault applied."""
+    copy = tmp_path_factory.mktemp("ring_deleted")
+    shutil.copytree(ROOT / "natep", copy / "natep", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(RING_DELETED)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return build_nocs(copy, copy)
+
+
+def driver_fingers(params):
+    """Return the fingers of the driver's three stages, as natep/blocks/noc.py sizes them."""
+    return [1, max(1, round(params["drive"] / TAPER)), params["drive"]]
+
+
+def test_size_corners_listed():
+    print(f"NOCs of the Makefile: {', '.join(NOCS)}")
+    assert list(NOCS) == ["noc", "noc_d2_f1", "noc_d16_f32"]
+
+
+@pytest.mark.parametrize("name", list(NOCS))
+def test_noc_rings(name, nocs):
+    print(f"case: {name} against tests/cases/rings/noc.toml")
+    gds, params = nocs[name]
+    found, summary = check(gds, NOC_EXPECT)
     assert found == []
+    if name != "noc":
+        assert name == f"noc_d{params['delay_stages']}_f{params['drive']}"
 
-    # Count from noc_layout.py: draw_side draws ring_pair (a p+ and an n+ ring) around the
-    # chain and around the driver, and draw places the side cell twice, so 2 x 2 x 2 rings,
-    # half p+. Each side places 4 noc_delay cells of 1 finger and drv1, drv2, drv3 of
-    # 1, 2 and 8 fingers, each finger an NMOS and a PMOS gate: 2 x (4 + 1 + 2 + 8) x 2.
-    sides, pairs, stages, fingers = 2, 2, 4, 1 + 2 + 8
-    ring_count = sides * pairs * 2
-    devices = sides * (stages + fingers) * 2
-    assert (ring_count, devices) == (8, 60)
-    assert summary == (f"{ring_count} closed tap rings ({ring_count // 2} p+, {ring_count // 2} n+); 2 groups, "
-                       f"{devices} MOS devices, each inside a ring of its kind")
+    # Count each side's gates, every finger an NMOS and a PMOS
+    chain = 2 * params["delay_stages"] * 2
+    driver = 2 * sum(driver_fingers(params)) * 2
+    assert summary == (f"8 closed tap rings (4 p+, 4 n+); delay chain: {chain} MOS devices in 2 x (p+ inside n+); "
+                       f"driver: {driver} MOS devices in 2 x (p+ inside n+); each device inside a ring of its kind")
 
 
-def test_noc_driver_ring_cut_found(noc, tmp_path):
-    print("case: the NOC with the driver's p+ ring cut across on tap, li and met1 in the side cell")
-    ring = next(r for group, r in noc[1].meta["side"].rings if group == "driver" and r.kind == "p+")
-    y = (ring.inner.bottom + ring.inner.top) // 2
-    ly = kdb.Layout()
-    ly.read(str(noc[0]))
-    side = ly.cell("noc_side")
-    for name in ("tap", "li", "met1"):
-        shapes = side.shapes(ly.layer(*tech.LAYERS[name]))
-        left = kdb.Region(shapes) - kdb.Region(kdb.Box(ring.outer.left, y, ring.inner.left, y + 170))
-        shapes.clear()
-        shapes.insert(left)
-    path = tmp_path / "cut.gds"
-    write_gds(ly, str(path))
-    found, _ = check(path, NOC_EXPECT)
+DELETED = re.compile(r"guard ring missing: driver: (\d+) MOS devices near \(([-\d.]+), ([-\d.]+)\) um "
+                     r"lie in n\+ alone, p\+ inside n\+ expected")
 
-    # Expect each side's 11 driver NMOS outside their p+ ring
-    assert len(found) >= 2
-    assert all(line.startswith("guard ring missing: driver: ") and "NMOS outside any closed p+ ring" in line
-               for line in found)
-    assert sum(int(line.split()[4]) for line in found) == 22
+
+@pytest.mark.parametrize("name", list(NOCS))
+def test_deleted_ring_found(name, nocs_without_ring):
+    print(f"case: {name} built with {RING_DELETED.name}")
+    gds, params = nocs_without_ring[name]
+    found, _ = check(gds, NOC_EXPECT)
+
+    # Expect one line for each side, over the driver gates at least 2 um wide: every
+    # PMOS, and the NMOS of the second and third stages
+    fingers = driver_fingers(params)
+    chosen = sum(fingers) + sum(fingers[1:])
+    matched = [DELETED.fullmatch(line) for line in found]
+    assert len(found) == 2 and all(matched)
+    assert [int(m.group(1)) for m in matched] == [chosen, chosen]
+    assert matched[0].group(2) == matched[1].group(2) and float(matched[0].group(3)) == -float(matched[1].group(3))
+
+
+def test_fault_command_on_the_default(nocs_without_ring):
+    print("case: the fault's own command on the default NOC with the ring deleted")
+    gds = nocs_without_ring["noc"][0]
+    done = run_natep(["check", "rings", str(gds), "--expect", str(NOC_EXPECT)], cwd=ROOT)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1 and done.stderr == ""
+    assert "guard ring missing" in done.stdout

@@ -16,9 +16,9 @@ from natep.measure.en_step import Step, measure  # noqa: E402
 from natep.measure.tran import MeasureError  # noqa: E402
 
 
-def schedule(corner: str) -> list[Step]:
-    """Return the EN steps of a corner's bench in seconds."""
-    return [Step(s.time * 1e-9, s.level, s.name) for s in make_en_step.plan(corner)[1]]
+def schedule() -> list[Step]:
+    """Return the EN steps of the bench in seconds."""
+    return [Step(s.time * 1e-9, s.level, s.name) for s in make_en_step.plan()[1]]
 
 
 def after(result, t: float) -> str:
@@ -53,11 +53,6 @@ def main() -> int:
     if not folder:
         print("en_step: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in make_en_step.CORNERS:
-        print(f"en_step: SIGNOFF_CORNER is {corner or 'not set'}, not one of {', '.join(make_en_step.CORNERS)}",
-              file=sys.stderr)
-        return 2
     path = Path(folder) / make_en_step.RAW
 
     # Read the waveforms and find every scheduled EN step in them
@@ -65,13 +60,12 @@ def main() -> int:
         print(f"en_step: reading {path}")
         raw = rawfile.read(path)
         print(f"en_step: {len(raw.time)} points, {raw.time[0]:g} to {raw.time[-1]:g} s")
-        result = measure(raw, schedule(corner))
+        result = measure(raw, schedule())
     except (rawfile.RawError, MeasureError) as e:
         print(f"en_step: {e}", file=sys.stderr)
         return 2
-    cases = {s.case for s in make_en_step.plan(corner)[1] if s.case}
-    print(f"en_step: {len(result.steps)} EN steps found where scheduled, {len(cases)} cases of the {corner} bench, "
-          f"VDD {result.vdd:g} V")
+    cases = {s.case for s in make_en_step.plan()[1] if s.case}
+    print(f"en_step: {len(result.steps)} EN steps found where scheduled, {len(cases)} cases, VDD {result.vdd:g} V")
 
     report(result)
     figures = result.figures()

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,15 +13,16 @@ from natep.check.layout import read
 from natep.tech import sky130
 
 MAX_CUT_GAP = 1000      # longest stretch of a ring side without a licon, or without an mcon
-CLUSTER = 2000          # unringed devices whose diffusions, grown by this, touch share one missing ring
+CLUSTER = 2000          # devices whose diffusions, grown by this, touch share one line
 
 LAYERS = ["tap", "diff", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm", "nwell"]
 CONDUCTORS = ["li", "met1"]
 CUTS = ["licon", "mcon"]
-GROUP_KEYS = ("name", "cells", "devices", "rings")
 
-# Ring kind that each device needs
-RING_OF = {"NMOS": "p+", "PMOS": "n+"}
+DEVICE_KINDS = ("NMOS", "PMOS")
+RING_KINDS = ("p+", "n+")
+GROUP_KEYS = ("name", "select", "rings")
+BOUNDS = {"length_min": "long", "length_max": "long", "width_min": "wide", "width_max": "wide"}
 
 
 class ExpectError(Exception):
@@ -28,11 +30,38 @@ class ExpectError(Exception):
 
 
 @dataclass
+class Select:
+    """The devices that name a group: a device kind and bounds on the gate, in nm."""
+
+    kind: str | None = None
+    bounds: dict = field(default_factory=dict)
+
+    def matches(self, device: Device) -> bool:
+        if self.kind and device.kind != self.kind:
+            return False
+        for key, limit in self.bounds.items():
+            value = device.length if key.startswith("length") else device.width
+            if (value < limit) if key.endswith("min") else (value > limit):
+                return False
+        return True
+
+    def __str__(self) -> str:
+        limits = [f"{'at least' if key.endswith('min') else 'at most'} {_um(limit)} um {BOUNDS[key]}"
+                  for key, limit in self.bounds.items()]
+        return " ".join([self.kind or "MOS device", " and ".join(limits)]).strip()
+
+
+@dataclass
 class Group:
     name: str
-    cells: list[str]
-    devices: int
-    rings: int
+    select: Select
+    rings: list[str]    # innermost first
+
+
+@dataclass
+class Expect:
+    kinds: dict[str, str]   # device kind -> ring kind that it needs
+    groups: list[Group]
 
 
 @dataclass
@@ -55,11 +84,14 @@ class Loop:
 
 @dataclass
 class Device:
-    """One gate, known by the diffusion polygon that holds it."""
+    """One gate, with the diffusion that holds it and the loops around that diffusion."""
 
     diff: kdb.Polygon
     kind: str | None
-    rings: list[int] = field(default_factory=list)
+    length: int
+    width: int
+    rings: list[int] = field(default_factory=list)      # closed rings, innermost first
+    broken: list[int] = field(default_factory=list)     # loops that are no ring
 
 
 def _um(value: float) -> str:
@@ -79,8 +111,42 @@ def _plural(count: int, word: str) -> str:
     return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
-def read_expect(path: str | Path) -> list[Group]:
-    """Read the [[group]] tables of an expectation file, or raise ExpectError."""
+def _nest(kinds: list[str], found: bool = False) -> str:
+    """Describe ring kinds, innermost first, as found around a device or as expected."""
+    if not kinds:
+        return "no closed ring"
+    if found and len(kinds) == 1:
+        return f"{kinds[0]} alone"
+    return " inside ".join(kinds)
+
+
+# Expectation file
+
+def _um_to_nm(value, where: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ExpectError(f"{where} must be a positive number of um, not {value!r}")
+    return round(value * 1000)
+
+
+def _read_select(table, where: str) -> Select:
+    if not isinstance(table, dict) or not table:
+        raise ExpectError(f"{where}: select must be a table with at least one key")
+    for key in table:
+        if key != "kind" and key not in BOUNDS:
+            raise ExpectError(f"{where}: select has unknown key {key!r}")
+    kind = table.get("kind")
+    if kind is not None and kind not in DEVICE_KINDS:
+        raise ExpectError(f"{where}: select kind must be NMOS or PMOS, not {kind!r}")
+    bounds = {key: _um_to_nm(table[key], f"{where}: select {key}") for key in BOUNDS if key in table}
+    for size in ("length", "width"):
+        low, high = bounds.get(f"{size}_min"), bounds.get(f"{size}_max")
+        if low is not None and high is not None and low > high:
+            raise ExpectError(f"{where}: select {size}_min is above {size}_max")
+    return Select(kind, bounds)
+
+
+def read_expect(path: str | Path) -> Expect:
+    """Read the [kinds] and [[group]] tables of an expectation file, or raise ExpectError."""
     path = Path(path)
     if not path.is_file():
         raise ExpectError(f"{path}: no such file")
@@ -90,14 +156,25 @@ def read_expect(path: str | Path) -> list[Group]:
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise ExpectError(f"{path}: not valid TOML ({e})") from None
 
-    # Allow [[group]] alone at the top level
     for key in data:
-        if key != "group":
+        if key not in ("kinds", "group"):
             raise ExpectError(f"{path}: unknown key {key!r}")
+
+    # Ring kind of each device kind
+    kinds = data.get("kinds")
+    if not isinstance(kinds, dict):
+        raise ExpectError(f"{path}: no [kinds] table")
+    for key in kinds:
+        if key not in DEVICE_KINDS:
+            raise ExpectError(f"{path}: [kinds] has unknown key {key!r}")
+    for key in DEVICE_KINDS:
+        if kinds.get(key) not in RING_KINDS:
+            raise ExpectError(f"{path}: [kinds] {key} must be p+ or n+, not {kinds.get(key)!r}")
+
+    # Groups
     tables = data.get("group")
     if not isinstance(tables, list) or not tables:
         raise ExpectError(f"{path}: no [[group]] tables")
-
     groups = []
     for number, table in enumerate(tables, 1):
         where = f"{path}: group {number}"
@@ -109,20 +186,19 @@ def read_expect(path: str | Path) -> list[Group]:
         for key in GROUP_KEYS:
             if key not in table:
                 raise ExpectError(f"{where} has no {key}")
-        name, cells = table["name"], table["cells"]
+        name, rings = table["name"], table["rings"]
         if not isinstance(name, str) or not name.strip():
             raise ExpectError(f"{where}: name must be a non-empty string")
-        if not isinstance(cells, list) or not cells or not all(isinstance(c, str) and c for c in cells):
-            raise ExpectError(f"{where} ({name}): cells must be a non-empty list of cell names")
-        for key in ("devices", "rings"):
-            value = table[key]
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise ExpectError(f"{where} ({name}): {key} must be a whole number of at least 1, not {value!r}")
+        where = f"{where} ({name})"
+        if not isinstance(rings, list) or not rings or not all(r in RING_KINDS for r in rings):
+            raise ExpectError(f"{where}: rings must be a non-empty list of p+ and n+, innermost first")
         if name in (g.name for g in groups):
             raise ExpectError(f"{where}: group name {name!r} is used twice")
-        groups.append(Group(name, list(cells), table["devices"], table["rings"]))
-    return groups
+        groups.append(Group(name, _read_select(table["select"], where), list(rings)))
+    return Expect(dict(kinds), groups)
 
+
+# Layout
 
 def _layer(ly: kdb.Layout, cell: kdb.Cell, tech, name: str) -> kdb.Region:
     """Return a layer of the cell and its subcells, flattened and merged, or nothing where absent."""
@@ -176,68 +252,83 @@ def _loop_problem(loop: Loop) -> str | None:
     return None
 
 
-class _Diffusions:
-    """The merged diffusion of the top cell, each polygon's implant found once."""
+def _kind(diff: kdb.Region, layers: dict) -> str | None:
+    kinds = _implant(diff, layers, [("NMOS", ["nsdm"]), ("PMOS", ["psdm", "nwell"])])
+    return kinds[0] if len(kinds) == 1 else None
 
-    def __init__(self, layers: dict):
-        self.layers = layers
-        self.kinds: dict[kdb.Polygon, str | None] = {}
 
-    def holder(self, gate: kdb.Polygon) -> kdb.Polygon | None:
-        found = list(self.layers["diff"].interacting(kdb.Region(gate)).each())
-        return found[0] if found else None
+def _why(diff: kdb.Region, layers: dict) -> str:
+    """Return why a diffusion has no device kind."""
+    n = (diff - layers["nsdm"]).is_empty()
+    p = (diff - layers["psdm"]).is_empty()
+    if n and p:
+        return "lies in both nsdm and psdm"
+    if p:
+        return "lies in psdm outside nwell"
+    return "lies wholly in neither nsdm nor psdm"
 
-    def kind(self, diff: kdb.Polygon) -> str | None:
-        if diff not in self.kinds:
-            kinds = _implant(kdb.Region(diff), self.layers, [("NMOS", ["nsdm"]), ("PMOS", ["psdm", "nwell"])])
-            self.kinds[diff] = kinds[0] if len(kinds) == 1 else None
-        return self.kinds[diff]
 
-    def why(self, diff: kdb.Polygon) -> str:
-        """Return why a diffusion has no device kind."""
+def _gate_size(gate: kdb.Polygon, diff: kdb.Region) -> tuple[int, int]:
+    """Return the length and width of a gate, its channel running towards the diffusion beside it."""
+    box = gate.bbox()
+    beside = kdb.Region()
+    beside.insert(kdb.Box(box.left - 1, box.bottom, box.left, box.top))
+    beside.insert(kdb.Box(box.right, box.bottom, box.right + 1, box.top))
+    if not (beside & diff).is_empty():
+        return box.width(), box.height()
+    return box.height(), box.width()
+
+
+def find_devices(layers: dict, loops: list[Loop]) -> tuple[list[Device], list[str]]:
+    """Return every gate of the layout with its loops, and a line for each diffusion of no device kind."""
+    devices, out = [], []
+    gates = (layers["poly"] & layers["diff"]).merged()
+    for diff in layers["diff"].interacting(gates).each():
         region = kdb.Region(diff)
-        n = (region - self.layers["nsdm"]).is_empty()
-        p = (region - self.layers["psdm"]).is_empty()
-        if n and p:
-            return "lies in both nsdm and psdm"
-        if p:
-            return "lies in psdm outside nwell"
-        return "lies wholly in neither nsdm nor psdm"
+        kind = _kind(region, layers)
+        own = gates.interacting(region)
+        if kind is None:
+            gates_held = _plural(own.count(), "gate")
+            out.append(f"MOS diffusion with {gates_held} at {_at(diff.bbox())} {_why(region, layers)}")
 
-
-def _instances(ly: kdb.Layout, top: kdb.Cell, cell: kdb.Cell) -> list[kdb.ICplxTrans]:
-    """Return the transformation into the top cell of every placement of cell, at any depth."""
-    if cell.cell_index() == top.cell_index():
-        return [kdb.ICplxTrans()]
-    it = kdb.RecursiveInstanceIterator(ly, top)
-    it.targets = [cell.cell_index()]
-    out = []
-    while not it.at_end():
-        out.append(it.trans() * it.inst_trans())
-        it.next()
-    return out
-
-
-def _gates(ly: kdb.Layout, cell: kdb.Cell, tech) -> list[kdb.Polygon]:
-    poly, diff = (_layer(ly, cell, tech, name) for name in ("poly", "diff"))
-    return list((poly & diff).merged().each())
+        # Find the loops around the whole diffusion, innermost first
+        around = [i for i, loop in enumerate(loops)
+                  if diff.bbox().inside(loop.hole.bbox()) and (region - loop.hole).is_empty()]
+        around.sort(key=lambda i: (loops[i].hole.area(), loops[i].band.bbox().left, loops[i].band.bbox().bottom))
+        rings = [i for i in around if loops[i].ring]
+        broken = [i for i in around if not loops[i].ring]
+        for gate in own.each():
+            length, width = _gate_size(gate, region)
+            devices.append(Device(diff, kind, length, width, rings, broken))
+    return devices, out
 
 
 def _clusters(devices: list[Device]) -> list[list[Device]]:
     """Split devices into sets whose diffusions, grown by CLUSTER, touch."""
     grown = kdb.Region()
-    for device in devices:
-        grown.insert(device.diff.sized(CLUSTER))
+    for diff in {d.diff for d in devices}:
+        grown.insert(diff.sized(CLUSTER))
     out = []
     for blob in grown.merged().each():
         area = kdb.Region(blob)
         out.append([d for d in devices if not (kdb.Region(d.diff) & area).is_empty()])
-    return sorted(out, key=lambda ds: (ds[0].diff.bbox().left, ds[0].diff.bbox().bottom))
+    return sorted(out, key=lambda ds: (_box(ds).left, _box(ds).bottom))
+
+
+def _box(devices: list[Device]) -> kdb.Box:
+    box = kdb.Box()
+    for device in devices:
+        box += device.diff.bbox()
+    return box
+
+
+def _near(devices: list[Device]) -> str:
+    return _at(_box(devices))
 
 
 def problems(gds: str | Path, expect: str | Path, tech=sky130) -> tuple[list[str], str]:
     """Return the problem lines of a layout against its expectation file, and a summary for a clean one."""
-    groups = read_expect(expect)
+    wanted = read_expect(expect)
     ly, top = read(gds)
     layers = {name: _layer(ly, top, tech, name) for name in LAYERS}
     out: list[str] = []
@@ -249,76 +340,69 @@ def problems(gds: str | Path, expect: str | Path, tech=sky130) -> tuple[list[str
         if line:
             out.append(line)
     rings = [i for i, loop in enumerate(loops) if loop.ring]
-    bad = [loop for loop in loops if not loop.ring]
 
-    # Report devices of no implant anywhere in the top cell
-    diffs = _Diffusions(layers)
-    gates = kdb.Region()
-    for gate in (layers["poly"] & layers["diff"]).merged().each():
-        gates.insert(gate)
-    for diff in layers["diff"].interacting(gates).each():
-        if diffs.kind(diff) is None:
-            count = gates.interacting(kdb.Region(diff)).count()
-            out.append(f"MOS diffusion with {_plural(count, 'gate')} at {_at(diff.bbox())} {diffs.why(diff)}")
+    # Find every gate, and report diffusions of no implant
+    devices, lines = find_devices(layers, loops)
+    out += lines
 
-    total = 0
-    for group in groups:
-        # Collect the gates of every placement of the group's cells, in top coordinates
-        devices: list[Device] = []
-        absent = []
-        for name in group.cells:
-            cell = ly.cell(name)
-            places = _instances(ly, top, cell) if cell is not None else []
-            if not places:
-                absent.append(name)
-                continue
-            own = _gates(ly, cell, tech)
-            for trans in places:
-                for gate in own:
-                    placed = gate.transformed(trans)
-                    diff = diffs.holder(placed)
-                    if diff is not None:
-                        devices.append(Device(diff, diffs.kind(diff)))
-        for name in absent:
-            out.append(f"{group.name}: no cell {name} in the layout")
-        if absent:
+    told: set[int] = set()
+    groups_of: dict[int, list[str]] = {}
+    found = []
+    for group in wanted.groups:
+        chosen = [d for d in devices if group.select.matches(d)]
+        if not chosen:
+            out.append(f"{group.name}: no {group.select} in the layout")
             continue
-        total += len(devices)
-        if len(devices) != group.devices:
-            out.append(f"{group.name}: {_plural(len(devices), 'MOS device')}, {group.devices} expected")
 
-        # Find the rings of the right kind around each device
-        unringed = []
-        for device in devices:
-            if device.kind is None:
+        # Check the rings around each chosen device, innermost first. Skip a device inside a
+        # broken loop, because the loop has had its own line.
+        depth = len(group.rings)
+        wrong = [d for d in chosen if [loops[i].kind for i in d.rings[:depth]] != group.rings]
+        wrong_ids = {id(d) for d in wrong}
+        told |= wrong_ids
+        by_nest: dict[tuple, list[Device]] = {}
+        for device in wrong:
+            if not device.broken:
+                by_nest.setdefault(tuple(loops[i].kind for i in device.rings[:depth]), []).append(device)
+        for nest, stray in sorted(by_nest.items()):
+            lead = "guard ring missing: " if Counter(group.rings) - Counter(nest) else ""
+            for cluster in _clusters(stray):
+                verb = "lies" if len(cluster) == 1 else "lie"
+                out.append(f"{lead}{group.name}: {_plural(len(cluster), 'MOS device')} near {_near(cluster)} "
+                           f"{verb} in {_nest(list(nest), found=True)}, {_nest(group.rings)} expected")
+
+        # The group's units are the innermost rings of its chosen devices, and every device in them belongs
+        units = sorted({d.rings[0] for d in chosen if id(d) not in wrong_ids})
+        for unit in units:
+            groups_of.setdefault(unit, []).append(group.name)
+        members = [d for d in devices if any(u in d.rings for u in units)]
+        found.append((group, len(units), len(members)))
+
+        # Check that each member sits in a ring of the kind that its device kind needs
+        stray = []
+        for device in members:
+            if device.kind is None or id(device) in told:
                 continue
-            wanted = RING_OF[device.kind]
-            diff = kdb.Region(device.diff)
-            device.rings = [i for i in rings if loops[i].kind == wanted and (diff - loops[i].hole).is_empty()]
-            if not device.rings:
-                # Skip a device inside a broken loop of its kind, because the loop has had its own line
-                told = any(loop.kind in (wanted, None) and (diff - loop.hole).is_empty() for loop in bad)
-                if not told:
-                    unringed.append(device)
-
-        for kind in ("NMOS", "PMOS"):
-            stray = [d for d in unringed if d.kind == kind]
-            for cluster in _clusters(stray) if stray else []:
-                box = kdb.Box()
-                for device in cluster:
-                    box += device.diff.bbox()
+            needs = wanted.kinds[device.kind]
+            if any(loops[i].kind == needs for i in device.rings):
+                continue
+            if not any(loops[i].kind in (needs, None) for i in device.broken):
+                stray.append(device)
+            told.add(id(device))
+        for kind in DEVICE_KINDS:
+            of_kind = [d for d in stray if d.kind == kind]
+            for cluster in _clusters(of_kind) if of_kind else []:
                 out.append(f"guard ring missing: {group.name}: {len(cluster)} {kind} outside any closed "
-                           f"{RING_OF[kind]} ring near {_at(box)}")
+                           f"{wanted.kinds[kind]} ring near {_near(cluster)}")
 
-        # Compare the ring count only when every device has its ring, so as not to report twice
-        if devices and all(d.rings for d in devices):
-            held = len({i for d in devices for i in d.rings})
-            if held != group.rings:
-                lead = "guard ring missing: " if held < group.rings else ""
-                out.append(f"{lead}{group.name}: {_plural(held, 'ring')} of its kind around its devices, "
-                           f"{group.rings} expected")
+    # Report a ring that is the innermost of two groups
+    for unit, names in sorted(groups_of.items()):
+        if len(names) > 1:
+            out.append(f"{' and '.join(names)} share the {loops[unit].kind} ring at {_span(loops[unit].band.bbox())}")
 
     kinds = [loops[i].kind for i in rings]
-    summary = (f"{_plural(len(rings), 'closed tap ring')} ({kinds.count('p+')} p+, {kinds.count('n+')} n+); "
-               f"{_plural(len(groups), 'group')}, {_plural(total, 'MOS device')}, each inside a ring of its kind")
+    parts = [f"{_plural(len(rings), 'closed tap ring')} ({kinds.count('p+')} p+, {kinds.count('n+')} n+)"]
+    for group, units, members in found:
+        parts.append(f"{group.name}: {_plural(members, 'MOS device')} in {units} x ({_nest(group.rings)})")
+    summary = "; ".join(parts) + "; each device inside a ring of its kind"
     return out, summary

@@ -16,8 +16,9 @@ from natep.noise.sources import STAGE_KINDS, amplitude
 TOLERANCE = 0.15
 
 # Sample time of each corner, one for every source of a run so that the breakpoints
-# coincide. ff runs at 15 ps because its driver stages read 0.865 at 20 ps.
-NT = {"tt": 20e-12, "ss": 20e-12, "ff": 15e-12}
+# coincide. At 25 ps the static case still holds, but the simulator's own floor at ff
+# rose to 0.082 of the noisy figure, against 0.046 at 15 ps.
+NT = {"tt": 20e-12, "ss": 20e-12, "ff": 20e-12}
 
 # Samples of each output on the source grid, after a tenth as many to settle
 COUNT = 100_000

@@ -1,19 +1,24 @@
-# Guard rings of the NOC at its default sizes (delay_stages 4, drive 8)
+# Guard rings of the NOC, at every size
 #
-# Each side holds the delay chain in a p+ ring on VSS inside an n+ ring on VDD, and the
-# driver, all three stages, in a pair of its own. Every finger is one NMOS and one PMOS gate.
-# The NAND3, the input inverter and the synchroniser are not ringed.
+# Each side holds its delay chain in a p+ ring on VSS inside an n+ ring on VDD, and its
+# driver, all three stages, in a pair of its own. The NAND3, the input inverter and the
+# synchroniser are not ringed. A group is found by the gates that only it has, and every
+# device in the innermost ring around those gates belongs to it.
 
-# 2 sides x 4 inverters x 2 gates = 16, in 2 sides x 2 rings = 4
+# Ring kind around each device kind
+[kinds]
+NMOS = "p+"
+PMOS = "n+"
+
+# The delay stages are 1.05 um long, every other gate 0.15 um
 [[group]]
 name = "delay chain"
-cells = ["noc_delay"]
-devices = 16
-rings = 4
+select = {length_min = 0.5}
+rings = ["p+", "n+"]
 
-# 2 sides x (1 + 2 + 8) fingers x 2 gates = 44, in 2 sides x 2 rings = 4
+# Driver fingers are 2 um (NMOS) and 2.5 or 5 um (PMOS) wide, every other gate at most
+# 1.68 um. The first stage's 1 um NMOS is held by the same rings.
 [[group]]
 name = "driver"
-cells = ["noc_drv1", "noc_drv2", "noc_drv3"]
-devices = 44
-rings = 4
+select = {width_min = 2.0}
+rings = ["p+", "n+"]
