@@ -193,6 +193,13 @@ def noc_copy(tmp_path_factory) -> Path:
                for word in shlex.split(recipe[1])]
     made = run_natep(["block", *noc_args, *options, "-o", "build/noc"], cwd=copy, timeout=300)
     assert made.returncode == 0, made.stderr
+
+    # Make the size corners too, because natep sim reads every cell of the library
+    for name in re.search(r"^NOC_SIZES\s*:=\s*(.+)$", makefile, re.M)[1].split():
+        size_args = shlex.split(re.search(rf"^ARGS_{name}\s*:=\s*(.+)$", makefile, re.M)[1])
+        print(f"making build/{name}/{name}.spice in {copy}", flush=True)
+        made = run_natep(["block", *size_args, *options, "--name", name, "-o", f"build/{name}"], cwd=copy, timeout=300)
+        assert made.returncode == 0, made.stderr
     return copy
 
 
