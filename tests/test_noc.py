@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import tomllib
 
 import pytest
 
@@ -144,3 +145,9 @@ def test_committed_benches_match_their_generator():
     for deck, args in (("tran.sp", []), ("disable.sp", ["--disable"])):
         made = subprocess.run([sys.executable, str(gen), *args], capture_output=True, text=True, check=True).stdout
         assert made == (ROOT / "benches" / "noc" / deck).read_text(), f"{deck} differs from make_noc.py"
+
+
+def test_signoff_runs_the_extracted_block_with_klu():
+    print("a tran run of the extracted block takes five times as long without KLU")
+    cfg = tomllib.loads((ROOT / "signoff" / "noc.toml").read_text())
+    assert "klu" in cfg["spice"]["options"].split()
