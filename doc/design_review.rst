@@ -67,7 +67,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - NT is the largest step that passes the static case (about 20 ps), K = 24, the floor runs over 3 periods, only v(clk) and v(clkb) are saved, and the bench's minutes come from a timed run.
      - ``signoff sim signoff/noc.toml jitter --corner ff``, timed
-     - Closed. The static case sets NT per corner: 20 ps at tt and ss and 15 ps at ff, where the driver stages' ratio averaged 0.865 at 20 ps, too close to 0.85 for a CI test (``tests/test_noise_static.py``, sweep by ``benches/noc/noise_sweep.py`` at commit a1ab443). K = 24, the floor runs over 3 periods with the sources at zero amplitude, and only v(clk) and v(clkb) are saved in the noisy run. ``signoff sim signoff/noc.toml jitter --corner ff`` took 21 min 40 s at commit 3f11719 (NT 15 ps) and 17 min 41 s at commit 92c83a2 (NT 20 ps), each on one core while other runs shared the machine, so the bench's minutes is 90, because ``make test`` shares two cores among up to five processes. Breakpoints every NT cost about 4.5 time points each, so a run is about 300,000 points at 20 ps. The tran, disable and en_step steps were raised to 35, 50 and 50 ps to pay for the three runs (Benches in the NOC datasheet).
+     - Closed. The static case sets NT per corner: 20 ps at tt and ss and 15 ps at ff, where the driver stages' ratio averaged 0.865 at 20 ps, too close to 0.85 for a CI test (``tests/test_noise_static.py``, sweep by ``benches/noc/noise_sweep.py`` at commit a1ab443). K = 24, the floor runs over 3 periods with the sources at zero amplitude, and only v(clk) and v(clkb) are saved in the noisy run. ``signoff sim signoff/noc.toml jitter --corner ff`` took 21 min 40 s at commit 3f11719 (NT 15 ps) and 17 min 41 s at commit 92c83a2 (NT 20 ps), each on one core while other runs shared the machine, so the bench's minutes is 90, because ``make test`` shares two cores among up to five processes. Breakpoints every NT cost about 4.5 time points each, so a run is about 300,000 points at 20 ps. With the seeded sources (DR21) the static case allows 20 ps at ff too, used from commit bd127cb. The tran, disable and en_step steps were raised to 35, 50 and 50 ps to pay for the three runs (Benches in the NOC datasheet).
    * - DR10, CI past 60 minutes on 2 cores
      - The planned runs came to 61 to 83 minutes on 2 cores, with the three sign-offs run one after another.
      - low
@@ -115,7 +115,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - low
      - One run per corner at its own temperature with 18 placed cases (about 15 core-minutes). The total is restated at 111 core-minutes with an order of cuts for a timed run past 50 minutes.
      - ``taskset -c 0,1 make test``, timed when the NOC's corners close
-     - Closed. On the extracted NOC one en_step run with all 18 cases took 16 to 17 minutes of one core (49 core-minutes for the three corners, commit 5706ae6), and ``taskset -c 0,1 make test`` took 62 min 17 s. As the plan orders, the nine rises before an edge and on a CLKINB edge were shared out, three to each corner, while every corner keeps the mid-phase steps, the falls and the low pulses. The three decks then took 32.5 core-minutes and make test 49 min 19 s (commit d0af872, DR10). No corner was dropped. A coarser time step (40 ps) was tried first on a copy and stopped ngspice with "timestep too small" at 400 ns, so it was not used.
+     - Closed. On the extracted NOC one en_step run with all 18 cases took 16 to 17 minutes of one core (49 core-minutes for the three corners, commit 5706ae6), and ``taskset -c 0,1 make test`` took 62 min 17 s. As the plan orders, the nine rises before an edge and on a CLKINB edge were shared out, three to each corner, while every corner keeps the mid-phase steps, the falls and the low pulses. The three decks then took 32.5 core-minutes and make test 49 min 19 s (commit d0af872, DR10). No corner was dropped. A coarser time step (40 ps) was tried first on a copy and stopped ngspice with "timestep too small" at 400 ns, so it was not used. At the 50 ps step (DR9) the three shares took 8.5 minutes in the sign-off on the tree of commit 804ed5d, and ``taskset -c 2-5 make test`` stayed within 40 minutes, so from commit bd127cb every corner runs all 18 cases again, in one deck (``benches/noc/en_step.sp``, rows gap_en_step, runts_en_step and disabled_en_fall).
    * - DR17, falling EN never simulated
      - A clear on the master alone leaves CLK at 1.8 V with EN low once CLKIN stops high, and a clear on the slave alone passes a stale master to ENS when EN returns while CLKINB is high.
      - high
@@ -169,7 +169,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - Budgets in measured core-minutes with the core count named, and cuts that weaken no check.
      - ``taskset -c 0,1 make test`` and ``taskset -c 0-3 make test`` timed in the README
-     - Open.
+     - Partly closed. The NOC's sign-off is measured bench by bench (Cost in the NOC datasheet). Cut: ff's noise sample time from 15 to 20 ps (the static case reads 0.986 there), and the vectors that tran and disable keep (same figures, 4% less time). Added back: every en_step case at every corner (DR16), and two size corners for DRC, LVS and PEX. At commit a2eb091 ``taskset -c 2-5 make test`` took 30 min 23 s and ``taskset -c 0,1 make test`` TWO_CORE, while other runs used the other cores. The primitives' and the monitor's benches are not yet added.
    * - DR25, comparator offset reaching the trip
      - The plan's pair gives a trip sigma of 29.5 mV, so the 16-sample trip row fails with a probability of about 0.78.
      - medium

@@ -38,22 +38,20 @@ is [doc/design_review.rst](doc/design_review.rst).
 | `make test` | runs pytest, then `signoff run signoff/prims.toml` and `signoff run signoff/noc.toml` side by side, then prints `signoff/pending` |
 
 Times measured in fresh clones with both venvs already made, while other runs shared
-the machine:
+the machine on other cores:
 
-| command | 8 cores | 2 cores (`taskset`) |
-|---|---|---|
-| `make` from an empty `build/` | 23 s (commit 27c2b1a) | not measured |
-| `make test` | not measured alone | 54 min 14 s (commit 02a2021, `taskset -c 0,1`) |
-| `signoff run signoff/noc.toml` alone | 20 min 38 s on 6 cores (commit 92c83a2, `-j 6`) | not measured |
-| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 26 min 34 s on 8 cores (commit 057a992) | not measured |
+| command | 8 cores | 4 cores (`taskset -c 2-5`) | 2 cores (`taskset -c 0,1`) |
+|---|---|---|---|
+| `make`, every cell remade | 30 s (tree of commit bd127cb) | not measured | not measured |
+| `make test` | not measured alone | 30 min 23 s (commit a2eb091) | TWO_CORE (commit a2eb091) |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 29 min 23 s (commit 47c1cbe, before the size corners and the en_step cases) | not measured | not measured |
 
-pytest takes about 10 minutes of one core (728 s in the clean-clone run of commit 02a2021, beside the sign-offs), and `make test` runs it beside the two
-sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, so one
-tran run takes 25 to 45 s of one core, a disable run about 15 s, each of the three
-en_step runs about 3 minutes and each of the three jitter runs 15 to 22 minutes. On two
-cores `make test` takes 54 minutes, over the 50 that the project plans and within the
-specification's 60, because the ff jitter run starts last and ends the run alone. `make` starts the Hdl21 venv once per cell (it took 1.6 s with the
-plain netlister, at commit 796ec9b).
+pytest takes 17 to 20 minutes beside the sign-offs (878 tests, 1013 s on 4 cores and
+1181 s on 2 at commit a2eb091), and `make test` runs it beside the two sign-offs. The
+NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU solver.
+Its cost by bench is in the NOC datasheet (Benches). The three jitter runs take most of
+it, and on 2 cores the last of them ends the run alone. `make` starts the Hdl21 venv once
+per cell (it took 1.6 s with the plain netlister, at commit 796ec9b).
 
 The jitter bench drives each stage net with ngspice's Gaussian `trrandom(2 NT 0 NA 0)`
 in place of the usual `trnoise`, because ngspice 45 draws trnoise afresh on every run
@@ -190,13 +188,16 @@ core with the KLU solver.
 
 This reads the layout alone and finds every closed tap ring: a loop of tap with li and
 met1 closed all round, licon and mcon cuts at most 1 um apart, wholly in psdm (p+) or
-nsdm (n+). FILE lists the ringed groups, each with the GDS cells that hold its devices,
-its count of MOS gates and its count of rings, and every gate of a group must lie with
-its whole diffusion inside a ring of its kind (p+ around NMOS, n+ around PMOS). The
-NOC's groups are in `tests/cases/rings/noc.toml`:
+nsdm (n+). FILE gives the ring kind of each device kind (p+ around NMOS, n+ around
+PMOS) and the ringed groups. A group is found by the gates that only it has (for the
+NOC, gates at least 0.5 um long for the delay chain, at least 2 um wide for the
+driver), and those gates must sit in the nested rings that the group names, innermost
+first. Every device inside a group's innermost ring must lie, with its whole
+diffusion, inside a ring of its kind. FILE holds no cell names and no counts, so one
+file serves every size of a block. The NOC's is `tests/cases/rings/noc.toml`:
 
     $ natep check rings build/noc/noc.gds --expect tests/cases/rings/noc.toml
-    8 closed tap rings (4 p+, 4 n+); 2 groups, 60 MOS devices, each inside a ring of its kind
+    8 closed tap rings (4 p+, 4 n+); delay chain: 16 MOS devices in 2 x (p+ inside n+); driver: 44 MOS devices in 2 x (p+ inside n+); each device inside a ring of its kind
 
 Each problem is one line (a missing ring begins `guard ring missing`) and the exit
 status is 1. An unreadable GDS or FILE gives one line and exit status 2.

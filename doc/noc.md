@@ -90,10 +90,37 @@ specification's 1.5 ns, that is at 1.725 ns or more. The gap is traded against d
 edges, current and jitter only. Duty falls by 0.02 points for every 10 ps of gap, and
 the binding duty cases are ss 125 C, at 1.8 V and in the 1.6 V stretch rows.
 
-Extraction adds a lot to this chain: at L = 1.05 um the schematic gives 1.575 ns at
-ff -40 C and the extracted block 2.015 ns, 28% more, because the schematic netlist
-carries neither diffusion areas nor wiring and the long-gate stages are weak. The chain
-is therefore centred on the extracted block, not on the schematic.
+Extraction adds a lot to this chain: at L = 1.05 um the schematic gave 1.575 ns at
+ff -40 C and the extracted block 2.015 ns, 28% more, because the schematic netlist then
+carried neither diffusion areas nor wiring and the long-gate stages are weak. The chain
+is therefore centred on the extracted block, not on the schematic. Size a chain with
+`natep sim noc --extracted`, on the netlist of `signoff extract`.
+
+### Schematic against extracted
+
+Both netlisters now give every MOS its drain and source areas and perimeters (ad, as,
+pd, ps) from its drawn strips: 0.29 um at each end of a row and 0.28 um between two
+gates, an inner strip split equally between its two gates as Magic splits it, and the
+perimeter taken all round the strip. Summed over the NOC, the schematic's areas and
+perimeters equal those of the extracted netlist exactly (36.63 um^2 and 313.48 um of
+NMOS, 58.61 um^2 and 467.80 um of PMOS). The rest of the difference is wiring, and
+nearly all of it sits on the delay chain's nets.
+
+| netlist, ff -40 C | gap CLK to CLKB (ns) | run |
+|---|---|---|
+| schematic without junctions | 1.720 | `signoff sim signoff/noc.toml tran --corner ff --schematic --samples 0 --at temp=-40`, commit 60674f5 |
+| schematic with junctions | 1.794 | the same command, commit 99890e1 |
+| the same with the extracted wiring of the 16 gap-path nets lumped to ground | 2.063 | `benches/noc/wiring_caps.py --schematic build/noc/noc.spice -o COPY`, then `benches/noc/tran.sp` on COPY in ngspice at ff -40 C outside the sign-off, commit 99890e1 |
+| the same with the chain nets' wiring only (NA, NB, DA1 to DA3, DB1 to DB3, FB_A, FB_B) | 2.069 | as above, the driver nets' lines deleted |
+| the same with the driver nets' wiring only (PA1, PA2, PB1, PB2, CLK, CLKB) | 1.791 | as above, the chain nets' lines deleted |
+| extracted | 2.080 | `signoff run signoff/noc.toml` on the tree of commit 804ed5d |
+
+Of the 0.360 ns between the first and the last row, the junctions give 0.074 ns (21%)
+and the wiring of the chain nets 0.275 ns (76%). The remaining 0.011 ns is wiring
+resistance and the driver nets. The schematic with junctions now comes within 13.8% of
+the extracted gap. The chain nets carry only 14.5 fF of wiring along one path (NB 2.8,
+DB1 to DB3 1.7 each, FB_B 6.7 fF, from `benches/noc/wiring_caps.py`), but each fF there
+costs about 19 ps, because the L = 1.05 um inverters that drive them are weak.
 
 | delay L (um) | schematic, ff -40 C (ns) | extracted, ff -40 C (ns) | extracted, ss 125 C (ns) | CLK duty, ss 125 C (%) | CLK duty, ss 125 C, 1.6 V (%) |
 |---|---|---|---|---|---|
@@ -173,8 +200,25 @@ are equal.
 `tests/test_noc_layout.py` checks that every port is labelled once in the top cell and
 no label stands in a subcell, that CLK and CLKB have the same wiring within 5%, and that
 each of the eight rings is on the net of the body rail that it encloses, at the default
-sizes and at the limits of each parameter. Only the default block is checked by DRC and
-LVS.
+sizes and at the limits of each parameter. DRC, LVS and PEX run on the default block and
+on two corners of the generator's range (Sizes below).
+
+### Sizes
+
+`natep block noc` takes 2 to 16 delay stages and 1 to 32 driver fingers. Besides the
+default, two corners of that range are signed off for DRC, LVS and PEX, with no bench
+(`make noc` builds all three):
+
+| cell | arguments | size (um) | area (um^2) | extracted wiring (fF) |
+|---|---|---|---|---|
+| noc | `--delay-stages 4 --cload 1p` (drive 8) | 65.695 x 32.79 | 2154.1 | 208.6 |
+| noc_d2_f1 | `--delay-stages 2 --drive 1` | 58.455 x 32.79 | 1916.7 | 170.8 |
+| noc_d16_f32 | `--delay-stages 16 --drive 32` | 101.395 x 32.79 | 3324.7 | 389.4 |
+
+The areas and wiring come from the `signoff run signoff/noc.toml` of
+`taskset -c 2-5 make test` at commit a2eb091, where LVS matched 106, 98 and 154 devices.
+Each corner has a name of its own, so that its subcells do not clash with the default's
+in one library. Only the default is simulated.
 
 ### Guard-ring check
 
@@ -182,42 +226,52 @@ LVS.
 
 The check reads the GDS alone. A ring is a closed loop of tap on which li and met1 are
 closed all round and licon and mcon cuts are never more than 1 um apart, lying wholly
-in psdm (p+) or nsdm (n+). Every MOS gate of a ringed group must lie, with its whole
-diffusion, inside a ring of its kind: p+ around NMOS, n+ around PMOS. The groups are
-written in `tests/cases/rings/noc.toml` from the design, each with its cells, its
-count of gates and its count of rings:
+in psdm (p+) or nsdm (n+). `tests/cases/rings/noc.toml` holds what the design sets and
+nothing tied to one size: p+ around NMOS and n+ around PMOS, and two groups, each found
+by the gates that only it has and each held in a p+ ring inside an n+ ring.
 
-| group | cells | gates | rings |
+| group | found by | rings, innermost first |
+|---|---|---|
+| delay chain | gates at least 0.5 um long (the delay stages are 1.05 um, every other gate 0.15 um) | p+ inside n+ |
+| driver | gates at least 2 um wide (every other gate is at most 1.68 um) | p+ inside n+ |
+
+Every device inside a group's innermost ring belongs to the group and must sit, with its
+whole diffusion, inside a ring of its kind, so the driver's first-stage NMOS (1 um) is
+checked there. A missing ring gives one line that begins `guard ring missing` and exit
+status 1, and an unreadable GDS or expectation file gives one line and exit status 2.
+The check prints the counts that it found:
+
+| cell | delay chain | driver | rings |
 |---|---|---|---|
-| delay chain | noc_delay | 2 sides x 4 inverters x 2 = 16 | 2 sides x (p+, n+) = 4 |
-| driver | noc_drv1, noc_drv2, noc_drv3 | 2 sides x (1 + 2 + 8) fingers x 2 = 44 | 4 |
+| noc (4 stages, drive 8) | 16 MOS devices | 44 | 8 |
+| noc_d2_f1 (2 stages, drive 1) | 8 | 12 | 8 |
+| noc_d16_f32 (16 stages, drive 32) | 64 | 164 | 8 |
 
-A missing ring gives one line that begins `guard ring missing` and exit status 1, and
-an unreadable GDS or expectation file gives one line and exit status 2. On the default
-block the check prints `8 closed tap rings (4 p+, 4 n+); 2 groups, 60 MOS devices, each
-inside a ring of its kind`, the same counts as those worked out from the generator's
-placement in `tests/test_rings.py::test_noc_rings`. The NAND3, the input inverter and
-the synchroniser have no ring and are not checked.
+`tests/test_rings.py` builds all three with `natep block noc` and checks these counts
+against each cell's parameters, and applies the ring-deleted patch at each size. The
+chain must stay the only gates 0.5 um long or more, and the driver the only ones 2 um
+wide or more; a `delay_l` under 0.5 um (settable from Python only) leaves the chain
+group without a gate, which the check reports as a failure. The NAND3, the input
+inverter and the synchroniser have no ring and are not checked.
 
 ## Benches
 
 The benches are plain ngspice decks, except jitter, which is a command.
 `benches/noc/make_noc.py` writes tran.sp and disable.sp, and `benches/noc/make_en_step.py`
-writes en_step_tt.sp, en_step_ss.sp and en_step_ff.sp.
+writes en_step.sp.
 
 | bench | stimulus | figures |
 |---|---|---|
 | tran | EN low to 20 ns, CLKIN falling at 25 ns, so ENS rises at 75 ns. One settling period, then 3 measured periods from 125 ns. | gaps, duty, edges, idd_avg, each the worst measured period |
 | disable | EN low throughout, CLKIN running for 4 periods | v_clk_max, v_clkb_max |
 | jitter (`benches/noc/jitter.py`) | tran's stimulus with a seeded noise source on every stage net, 2 settling and 24 measured periods, then the same with the sources at zero over 3 periods (Jitter below) | gap_clk_clkb_rms, gap_clkb_clk_rms (ps), periods, floor_ratio, hand_ratio |
-| en_step_tt, en_step_ss, en_step_ff | 18 EN cases placed against the CLKIN edges, 12 at each corner. Every corner has the same 9: the rise and the fall mid-way through each half period, the falls with CLKIN stopped high and low, and the EN low pulses of 1, 3 and 10 ns. The 9 rises 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge and on a CLKINB edge are shared out, three to each corner. | gap_min_ns, runts, v_disabled_max |
+| en_step | 18 EN cases placed against the CLKIN edges, every one at every corner: the rises 0.4, 0.8, 1.2 and 2.0 ns before each CLKIN edge and on a CLKINB edge, the rise and the fall mid-way through each half period, the falls with CLKIN stopped high and low, and the EN low pulses of 1, 3 and 10 ns | gap_min_ns, runts, v_disabled_max |
 
-Each en_step deck runs at its own corner only, because its rows name that corner. ff
-holds the rises 1.2 ns before both CLKIN edges and 2.0 ns before the rising edge, where
-EN taken straight to the NANDs gave runts, ss the rises 2.0 and 0.8 ns before the falling
-edge and 0.4 ns before the rising edge, and tt the rest. One deck with all 18 cases at
-each corner took 49 core-minutes in the sign-off on the extracted block, which took
-`taskset -c 0,1 make test` past its 50 minutes (Design review, DR16).
+The rises before the CLKIN edges were shared out over the corners, three to each, while
+en_step ran at a 10 ps step: one deck with all 18 cases at each corner took 49
+core-minutes then (Design review, DR16). At the 50 ps step a deck of all 18 cases
+runs in about 6 minutes of one core (Cost below), and `taskset -c 2-5 make test` stayed
+within 40 minutes with it, so every corner runs all of them again.
 
 The largest internal step is 35 ps in tran, and 50 ps in disable and en_step. Against
 10 ps, 35 ps moved tran's gaps by at most 1 ps, its edges by 2 ps and idd_avg by 0.15%
@@ -225,6 +279,34 @@ at tt 27 C, ss 125 C and ff -40 and 125 C, and each run took a third of the time
 moved en_step's least gap by 0.5 to 2 ps at the three corners, and the disabled
 phases by under 0.5 uV. The runs were the sign-off decks of commit 468d4d6 with only
 the step changed. The time saved pays for the jitter runs.
+
+### Cost
+
+Wall minutes of every run of each bench, summed, from the start and end times of its
+log in the sign-off's run folders. Before: `signoff run signoff/noc.toml` on 8 cores on
+the tree of commit 804ed5d, with up to about 8 runs at once and other work on the
+machine. After: `taskset -c 6,7 signoff run signoff/noc.toml -j 2` on the tree of commit
+a2eb091, two runs at once on two cores of their own.
+
+| bench | runs | before (min) | after (min) | change |
+|---|---|---|---|---|
+| tran | 29 | 17.72 | 13.45 | only the figures' vectors saved |
+| disable | 9 | 3.01 | 2.31 | only the figures' vectors saved |
+| en_step | 3 | 8.53 | 16.98 | every case at every corner (18 against 12 a corner) |
+| jitter | 3 | 57.98 | 60.31 | NT 20 ps at ff (was 15 ps) |
+| post scripts | 32 | 0.10 | 0.07 | |
+| all | | 87.3 | 93.1 | |
+
+The two runs differ in load, so compare runs within a column first. In the after run the
+tt and ss noisy jitter transients, unchanged, took 926 and 1030 s against 872 and 910 s
+before, so that run's machine was 6 to 13% slower. ff's noisy transient still fell from
+1140 to 1060 s, and tran, with fewer vectors kept, from 17.7 to 13.5 minutes. The en_step
+cases cost about twice their share before. The jitter runs are 65% of the sign-off's
+simulation time. Saving only the figures' vectors was measured on its own at ff -40 C
+(tran on the extracted block, 32.3 s against 31.1 s, 217 MB against 139 MB, every figure
+the same). The ff jitter figure at 20 ps is a new draw of the same noise, not the same
+numbers: 0.50 and 0.70 ps against 0.56 and 0.69 ps at 15 ps, within the 15% standard
+error of a 24-period figure, with the floor at 0.053 of it.
 
 The tran bench saves v(clk), v(clkb) and i(vdd) in `tran.raw`. Its post script,
 `benches/noc/remeasure.py`, measures every figure again with numpy and fails when a
@@ -373,16 +455,22 @@ seed). A source twice too large gives ratios of 1.75 to 1.94 and fails.
 |---|---|---|---|---|---|
 | tt | 11, 101, 102 | 0.991 (delay, drv3) | 0.989 (drv2) | 0.983 (drv2) | 20 ps |
 | ss | 12, 101, 102 | 0.986 (delay) | 0.988 (delay, drv2) | 0.983 (drv2) | 20 ps |
-| ff | 13, 101, 102 | 0.991 (drv3) | 0.986 (drv2) | 0.978 (drv2) | 15 ps |
+| ff | 13, 101, 102 | 0.991 (drv3) | 0.986 (drv2) | 0.978 (drv2) | 20 ps |
 
 The table comes from `benches/noc/noise_sweep.py --corner CORNER --nt 15,20,25
 --seeds S,101,102`, S being the corner's jitter seed, on the tree of commit 804ed5d,
 and gives the lowest ratio over the five stage kinds and three seeds. The highest was
 1.017. The same sweep with trnoise (commit a1ab443, 50,000 samples a run) gave lowest
 ratios of 0.873, 0.887 and 0.866 at 20 ps, and 0.840 at ff and 25 ps, because its
-interpolation cuts the density near the driver stages' poles at about 2.5 GHz. That
-is why ff runs at 15 ps. With trrandom every corner passes at 25 ps with room to
-spare, and NT was left as it was, so that this change alters the source alone.
+interpolation cuts the density near the driver stages' poles at about 2.5 GHz, and ff
+ran at 15 ps for that reason. With trrandom every corner passes at 25 ps with room to
+spare, so ff runs at 20 ps like tt and ss since commit bd127cb, which shortens its noisy
+run, the longest of the sign-off, from 1140 s to about 930 s of one core. 25 ps was
+tried and not taken. At ff it cut the noisy run to 722 s, but the simulator's own floor
+rose to 0.082 of the noisy figure, close to the tenth that jitter_floor allows
+(`signoff sim signoff/noc.toml jitter --corner ff` with NT 25 ps on the tree of commit
+99890e1; at 20 ps the same command gave a floor of 0.053).
+
 ### Figures
 
 | corner | NT (ps) | CLK to CLKB (ps) | CLKB to CLK (ps) | floor (ps) | hand estimate (ps) | simulated / hand | run |
@@ -396,6 +484,7 @@ spare, and NT was left as it was, so that this change alters the source alone.
 | tt, ss, ff | 20, 20, 15 | 0.92, 1.48, 0.72 | 0.93, 1.62, 0.68 | as above | 0.87, 1.31, 0.53 | 1.07, 1.18, 1.31 | `taskset -c 0,1 make test`, commit 02a2021, trnoise |
 | tt, ss, ff | 20, 20, 15 | 1.03, 2.01, 0.58 | 0.93, 1.48, 0.66 | as above | 0.87, 1.31, 0.53 | 1.13, 1.35, 1.16 | `.ci/run` on a clean clone, commit 057a992, trnoise |
 | tt, ss, ff | 20, 20, 15 | 0.98, 1.98, 0.56 | 0.83, 1.50, 0.69 | 0.042 and 0.008, 0.012 and 0.013, 0.013 and 0.032 | 0.87, 1.31, 0.53 | 1.04, 1.34, 1.18 | `signoff run signoff/noc.toml` on the tree of commit 804ed5d, trrandom, seeds 11, 12 and 13 |
+| tt, ss, ff | 20, 20, 20 | 0.98, 1.98, 0.50 | 0.83, 1.50, 0.70 | 0.042 and 0.008, 0.012 and 0.013, 0.027 and 0.035 | 0.87, 1.31, 0.53 | 1.04, 1.34, 1.14 | `taskset -c 2-5 make test` at commit a2eb091, trrandom, seeds 11, 12 and 13, junction areas in the stage cells of `.noise` |
 
 The rows marked trnoise are draws that no seed repeats. The last row is the figure
 that CI now reproduces. Its worst figure, 1.98 ps at ss (CLK to CLKB), is 1.02 ps under
@@ -465,8 +554,10 @@ nodes come to 471 fF in the signed-off circuit. At tt 27 C this gives 88.95 uA a
 part (`pytest tests/test_noc_idd.py -s` at commit 804ed5d). The agreement within 0.1%
 is partly chance. The estimate leaves out junction capacitance and the crowbar current
 of the slow delay edges, which add to the current, and takes the full oxide
-capacitance of every gate and twice each drain overlap, which overstate it. The test
-holds the estimate to 20% of the whole and 25% of the block's own part.
+capacitance of every gate and twice each drain overlap, which overstate it. Since the
+schematic carries junction areas (commit 99890e1) it gives 89.86 uA, and 17.86 uA for
+the block's own part, 5% over the estimate. The test holds the estimate to 20% of the
+whole and 25% of the block's own part.
 
 ## Planted faults
 
@@ -480,7 +571,7 @@ Each patch in `tests/faults/` says in its first lines that it is a deliberate te
 | CLK shorted to CLKB by a met2 bar across the channel | `clk_short.patch` | lvs | `the ports CLK and CLKB are shorted` |
 | FB_A's met3 track cut for 1 um, which leaves side B's NAND input C open | `feedback_open.patch` | lvs | 58 nets in the layout against 57 in the schematic, fb_a and fb_b unmatched |
 | a poly stub 50 nm from the input inverter's diffusion | `poly_diff.patch` | drc | 5 markers of poly.4 (75 nm) from Magic |
-| the driver's p+ ring left out of the side cell, so on both sides | `ring_deleted.patch` | `natep check rings` | `guard ring missing: driver: 11 NMOS outside any closed p+ ring near (58.43, -6.015) um` and the same at +6.015 um |
+| the driver's p+ ring left out of the side cell, so on both sides | `ring_deleted.patch` | `natep check rings` | `guard ring missing: driver: 21 MOS devices near (58.43, -9.255) um lie in n+ alone, p+ inside n+ expected` and the same at +9.255 um |
 
 The figures come from `signoff run signoff/noc.toml -j 6` with the venv first on PATH
 at commit 92c83a2, where the faults check passed with all five caught in 35 s. The
