@@ -6,7 +6,7 @@ import pytest
 
 from conftest import refused, run_natep, tree
 from natep.circuit import Instance
-from natep.layout.draw import new_layout
+from natep.layout.draw import copy_cell, new_layout
 from natep.prim.flop import GATES, Flop, Sync2
 from natep.prim import row as rows
 
@@ -152,6 +152,6 @@ def test_gates_of_unequal_rows_refused():
     ly3, d3 = f.gate(3).layout(labels=False)
     ly2, d2 = f.gate(2).layout(labels=False)
     ly, d = new_layout("t", f.tech)
-    layouts = {3: (rows._copy_cell(ly, ly3, "g3"), d3), 2: (rows._copy_cell(ly, ly2, "g2"), d2)}
+    layouts = {3: (copy_cell(ly, ly3, "g3"), d3), 2: (copy_cell(ly, ly2, "g2"), d2)}
     with pytest.raises(ValueError, match="share"):
         rows.place_gates(d, GATES, layouts)

@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from natep.layout import via
-from natep.layout.draw import Drawer, new_layout
+from natep.layout.draw import Drawer, copy_cell, new_layout
 from natep.layout.mos import PAD_M1, STRAP_W
 from natep.layout.ring import TAP_W, WELL_OVER, Ring, draw_ring
-from natep.prim.row import DROP_W, TRACK_W, VIA2, VIA2_PAD, _copy_cell, pad_via, via2_at
+from natep.prim.row import DROP_W, TRACK_W, VIA2, VIA2_PAD, pad_via, via2_at
 
 # Rings
 RING_CLEAR = 520        # cell box to the p+ tap, keeping the ring's psdm 380 nm (psdm.1) from the cells' own
@@ -269,7 +269,7 @@ def draw(noc):
     cells, metas, boxes = {}, {}, {}
     for role, part in parts.items():
         pl, pd = part.layout(labels=False)
-        cells[role] = _copy_cell(ly, pl, part.name)
+        cells[role] = copy_cell(ly, pl, part.name)
         metas[role] = dict(pd.meta)
         boxes[role] = pd.cell.bbox()
         if role == "nand":

@@ -55,6 +55,13 @@ def new_layout(top: str, tech) -> tuple[kdb.Layout, Drawer]:
     return ly, Drawer(ly, cell, tech)
 
 
+def copy_cell(ly: kdb.Layout, src_ly: kdb.Layout, name: str) -> kdb.Cell:
+    """Copy the top cell of src_ly, with every cell below it, into ly under the given name."""
+    cell = ly.create_cell(name)
+    cell.copy_tree(src_ly.top_cell())
+    return cell
+
+
 def write_gds(layout: kdb.Layout, path: str) -> None:
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from natep.circuit import Instance, Subckt
+from natep.prim import row
 from natep.prim.cell import Cell, check_length
 from natep.prim.nand import INPUT_NAMES, Nand
 
@@ -58,9 +59,7 @@ class Flop(Cell):
         return s
 
     def layout(self, labels: bool = True):
-        from natep.prim import row
-
-        return row.draw_flop(self, labels)
+        return row.draw_flop(self, GATES, labels)
 
 
 class Sync2(Cell):
@@ -86,6 +85,4 @@ class Sync2(Cell):
         return s
 
     def layout(self, labels: bool = True):
-        from natep.prim import row
-
         return row.draw_sync2(self, labels)

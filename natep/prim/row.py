@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from natep.layout import via
-from natep.layout.draw import new_layout
+from natep.layout.draw import copy_cell, new_layout
 from natep.layout.mos import PAD_M1, STRAP_W
 from natep.prim.nand import INPUT_NAMES
 
@@ -50,13 +50,6 @@ class Row:
     bands: dict = field(default_factory=dict)       # rail layers' y spans
     segs: dict = field(default_factory=dict)        # net -> track's x span
     t1: int = 0
-
-
-def _copy_cell(ly: kdb.Layout, src_ly: kdb.Layout, name: str) -> kdb.Cell:
-    """Copy the top cell of src_ly into ly under the given name."""
-    cell = ly.create_cell(name)
-    cell.copy_tree(src_ly.top_cell())
-    return cell
 
 
 def _meta_bands(d) -> dict:
@@ -292,10 +285,11 @@ def _drop(d, x: int, y0: int, y1: int, pad_w: int) -> None:
         d.rect("met2", x - w // 2, lo, x + w // 2, hi)
 
 
-def draw_flop(flop, labels: bool = True):
-    """Draw the six gates of a flop in one row, routed on met2 and met3."""
-    from natep.prim.flop import GATES
+def draw_flop(flop, gates: list, labels: bool = True):
+    """Draw the gates of a flop in one row in the order given, routed on met2 and met3.
 
+    gates holds (instance name, input nets, output net), as place_gates takes them.
+    """
     tech = flop.tech
     g3 = flop.gate(3)
     ly3, d3 = g3.layout(labels=False)
@@ -303,8 +297,8 @@ def draw_flop(flop, labels: bool = True):
     ly2, d2 = g2.layout(t1_min=d3.meta["pads"]["A"][1], labels=False)
 
     ly, d = new_layout(flop.name, tech)
-    layouts = {3: (_copy_cell(ly, ly3, g3.name), d3), 2: (_copy_cell(ly, ly2, g2.name), d2)}
-    row = place_gates(d, GATES, layouts)
+    layouts = {3: (copy_cell(ly, ly3, g3.name), d3), 2: (copy_cell(ly, ly2, g2.name), d2)}
+    row = place_gates(d, gates, layouts)
     assign_tracks(row, {"left": ("D", "CLK", "CLRB"), "right": ("Q", "CLK", "CLRB")}, share=("D", "Q"))
     route(d, row)
     _fill_rails(d, row.bands, row.x0, row.x1)
@@ -339,7 +333,7 @@ def draw_sync2(sync, labels: bool = True):
     width = frow.x1 - frow.x0
 
     ly, d = new_layout(sync.name, tech)
-    fcell = _copy_cell(ly, fly, sync.flop.name)
+    fcell = copy_cell(ly, fly, sync.flop.name)
     for i in range(2):
         d.cell.insert(kdb.CellInstArray(fcell.cell_index(), kdb.Trans(i * width, 0)))
 
