@@ -15,7 +15,7 @@ NATEP := PYTHONPATH=$(CURDIR) $(VENV)/bin/natep
 SRC := pyproject.toml $(wildcard natep/*.py natep/*/*.py)
 
 # cells of signoff/prims.toml
-PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1 flop sync2
+PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1 flop sync2 pairp_w4_m4 pair_w5_m8 mirror centroid_w1_m8 centroid_w4_m16
 ARGS_nfet_w1_f2 := nfet --w 1 --l 0.15 --fingers 2
 ARGS_pfet_w1_f2 := pfet --w 1 --l 0.15 --fingers 2
 ARGS_inv_1     := inv --wn 0.42 --wp 0.84 --l 0.15 --fingers 1
@@ -25,6 +25,16 @@ ARGS_nand2_1   := nand --inputs 2 --wn 0.84 --wp 0.84 --l 0.15
 ARGS_nand3_1   := nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15
 ARGS_flop      := flop --wn 0.84 --wp 0.84 --l 0.15
 ARGS_sync2     := sync2 --wn 0.84 --wp 0.84 --l 0.15
+ARGS_pairp_w4_m4     := pair --type p --w 4 --l 0.5 --m 4 --dummies 2 --ring
+ARGS_pair_w5_m8      := pair --w 5 --l 1.5 --m 8 --dummies 2 --ring
+ARGS_mirror          := mirror --w 2 --l 1 --m 2 --ratio 4 --dummies 2 --ring
+ARGS_centroid_w1_m8  := centroid --w 1 --l 0.15 --m 8 --rows 2 --dummies 2 --ring
+ARGS_centroid_w4_m16 := centroid --w 4 --l 1 --m 16 --rows 4 --dummies 2
+
+# The user's first two lines, as typed, which signoff/prims.toml judges as pair and pair_gr
+USER_PAIR := prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair
+USER_RING := prim ring --around build/pair --kind p+ -o build/pair_gr
+USER_FILES := $(foreach c,pair pair_gr,build/$(c)/$(c).gds build/$(c)/$(c).spice build/$(c)/$(c).json)
 
 # the NOC as signed off: --cload 1p gives the default drive of 8
 NOC_ARGS := noc --fclk 20e6 --cload 1p --delay-stages 4
@@ -38,7 +48,7 @@ NOC_FILES := $(foreach c,noc $(NOC_SIZES),build/$(c)/$(c).gds build/$(c)/$(c).sp
 
 all: prims noc
 
-prims: $(foreach c,$(PRIMS),build/prims/$(c)/$(c).gds build/prims/$(c)/$(c).spice build/prims/$(c)/$(c).json)
+prims: $(foreach c,$(PRIMS),build/prims/$(c)/$(c).gds build/prims/$(c)/$(c).spice build/prims/$(c)/$(c).json) $(USER_FILES)
 
 # Write the stamp last, so that a half-made venv is made again.
 $(STAMP): pyproject.toml
@@ -88,6 +98,12 @@ build/prims/$(1)/$(1).gds build/prims/$(1)/$(1).spice build/prims/$(1)/$(1).json
 	$(NATEP) prim $(ARGS_$(1)) --name $(1) --netlister $$(NETLISTER) -o build/prims/$(1)
 endef
 $(foreach c,$(PRIMS),$(eval $(call CELL,$(c))))
+
+build/pair/pair.gds build/pair/pair.spice build/pair/pair.json &: $(STAMP) $(HDL21_STAMP) $(SRC)
+	$(NATEP) $(USER_PAIR)
+
+build/pair_gr/pair_gr.gds build/pair_gr/pair_gr.spice build/pair_gr/pair_gr.json &: build/pair/pair.gds build/pair/pair.json $(STAMP) $(HDL21_STAMP) $(SRC)
+	$(NATEP) $(USER_RING)
 
 noc: $(NOC_FILES)
 

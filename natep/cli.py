@@ -44,7 +44,7 @@ def _out_dir(path: str) -> Path:
 
 def _given(args, *names) -> dict:
     # pass on only the sizes given, so that the cell's own defaults make the unit cell
-    return {n: getattr(args, n) for n in names if getattr(args, n) is not None}
+    return {n: getattr(args, n) for n in names if getattr(args, n, None) is not None}
 
 
 def _cell(args):
@@ -58,6 +58,15 @@ def _cell(args):
         from natep.prim.flop import Flop, Sync2
 
         return (Flop if args.kind == "flop" else Sync2)(**_given(args, "wn", "wp", "l"), **common)
+    if args.kind in ("pair", "mirror", "centroid"):
+        from natep.prim import matched
+
+        sizes = _given(args, "w", "l", "m", "dummies", "ratio", "rows", "devices", "pattern")
+        return matched.KINDS[args.kind](type=args.type, ring=args.ring, **sizes, **common)
+    if args.kind == "ring":
+        from natep.prim.ring import Ringed
+
+        return Ringed(around=args.around, kind=args.ring_kind, net=args.net, **common)
     if args.kind == "inv":
         from natep.prim.inverter import Inverter
 
@@ -226,6 +235,39 @@ def parser() -> argparse.ArgumentParser:
         mos.add_argument("--fingers", type=int, required=True, help="fingers, 1 .. 32")
         common(mos)
 
+    # matched devices: two-finger units around a shared drain, dummies split between the row ends
+    matched = {
+        "pair": "two matched devices interdigitated in one row: DA DB GA GB S B",
+        "mirror": "current mirror, reference and outputs interleaved in one row: IN OUT S B",
+        "centroid": "two matched devices in a 2-D common-centroid array (ABBA over BAAB): DA DB GA GB S B",
+    }
+    for kind, what in matched.items():
+        k = kinds.add_parser(kind, help=what)
+        k.add_argument("--w", type=float, required=True, help="width of one finger, um")
+        k.add_argument("--l", type=float, required=True, help="gate length, um")
+        if kind == "mirror":
+            k.add_argument("--m", type=int, required=True, help="fingers of the reference, even")
+            k.add_argument("--ratio", type=int, required=True, help="output fingers per reference finger, 1 .. 8")
+        else:
+            k.add_argument("--m", type=int, required=True, help="fingers of each device, even")
+        if kind == "pair":
+            k.add_argument("--pattern", choices=("ABBA", "ABAB"), help="order of the units (default ABBA)")
+        if kind == "centroid":
+            k.add_argument("--rows", type=int, help="rows, even, each mirrored from the one below (default 2)")
+            k.add_argument("--devices", type=int, help="matched devices; only 2 is drawn (default 2)")
+        k.add_argument("--dummies", type=int, help="dummy fingers of each row, even, half at each end (default 2)")
+        k.add_argument("--type", choices=("n", "p"), default="n", help="n for nfet_01v8, p for pfet_01v8 (default n)")
+        k.add_argument("--ring", action="store_true", help="a closed tap ring as the body tie, in place of a tap bar")
+        common(k)
+
+    ring = kinds.add_parser("ring", help="a closed tap ring around a built cell, tied to its body net of the ring's kind")
+    ring.add_argument("--around", required=True, metavar="DIR", help="folder of the built cell: its .gds and .json")
+    ring.add_argument("--kind", dest="ring_kind", required=True, choices=("p+", "n+"),
+                      help="p+ (ties the NMOS body) or n+ (ties the n-well)")
+    ring.add_argument("--net", default=None,
+                      help="port of a ring around a cell with no body of its kind (default VSS for p+, VDD for n+)")
+    common(ring)
+
     block = sub.add_parser("block", help="build one block: GDS, SPICE and JSON")
     blocks = block.add_subparsers(dest="kind", required=True, metavar="BLOCK")
     noc = blocks.add_parser("noc", help="non-overlapping clock generator: CLKIN EN CLK CLKB VDD VSS")
@@ -246,7 +288,8 @@ def parser() -> argparse.ArgumentParser:
     rings.add_argument("gds", metavar="GDS")
     rings.add_argument("--expect", required=True, metavar="FILE",
                        help="TOML with [kinds] (the ring kind of NMOS and PMOS) and a [[group]] table per ringed "
-                            "group: name, select (kind, length_min, length_max, width_min, width_max, um) and rings")
+                            "group: name, select (kind, length_min, length_max, width_min, width_max, um) and rings; "
+                            "or those two tables under [cell.NAME] for each top cell NAME")
 
     sim = sub.add_parser("sim", help="characterise BLOCK over corners, temperatures and mismatch (not a sign-off)")
     sim.add_argument("block", metavar="BLOCK")

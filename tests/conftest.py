@@ -82,6 +82,23 @@ def printed(done: subprocess.CompletedProcess) -> dict[str, float]:
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
 
 
+def bench_figures(tmp_path: Path, deck: Path, cells_text: str, timeout: float = 180):
+    """Run a bench on stand-in cells and return the run with the figures it printed."""
+    out = run_bench_on_stand_ins(tmp_path, deck, cells_text, timeout=timeout)
+    values = printed(out)
+    print(f"exit {out.returncode}, printed {values}")
+    return out, values
+
+
+def no_figure(out: subprocess.CompletedProcess, values: dict, names: tuple[str, ...], reason: str) -> None:
+    """Check that a failed run printed none of names, exited non-zero and gave its reason."""
+    for name in names:
+        assert name not in values, out.stdout[-2000:]
+        assert not re.search(rf"(?m)^\s*{name}\s*=", out.stdout)
+    assert out.returncode != 0
+    assert reason in out.stdout, out.stdout[-2000:]
+
+
 # SPICE reader for both netlisters
 
 def read_spice(text: str) -> dict:

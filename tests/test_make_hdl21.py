@@ -55,7 +55,9 @@ def project(tmp_path) -> Path:
 
 def targets() -> list[str]:
     sizes = re.search(r"^NOC_SIZES\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
-    cells = [f"build/prims/{name}/{name}" for name in makefile_cells()] + [f"build/{name}/{name}" for name in ["noc", *sizes]]
+    # The user's two lines build pair and pair_gr in folders of their own
+    cells = [f"build/prims/{name}/{name}" for name in makefile_cells()]
+    cells += [f"build/{name}/{name}" for name in ["noc", *sizes, "pair", "pair_gr"]]
     return sorted(f"{cell}{ext}" for cell in cells for ext in (".gds", ".spice", ".json"))
 
 

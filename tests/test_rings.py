@@ -53,14 +53,19 @@ def place(d, cell, x, y, rotate=False):
     d.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(1 if rotate else 0, False, x, y)))
 
 
-def expect(tmp_path, groups, kinds=KINDS, name="expect.toml"):
-    """Write [kinds] and [[group]] tables from {name: (select, rings)} in the order given."""
-    text = "[kinds]\n" + "".join(f"{k} = {json.dumps(v)}\n" for k, v in kinds.items())
+def tables(groups, kinds=KINDS, prefix=""):
+    """Return [kinds] and [[group]] tables from {name: (select, rings)} in the order given, names led by prefix."""
+    text = f"[{prefix}kinds]\n" + "".join(f"{k} = {json.dumps(v)}\n" for k, v in kinds.items())
     for group, (select, nest) in groups.items():
         table = ", ".join(f"{k} = {json.dumps(v)}" for k, v in select.items())
-        text += f'\n[[group]]\nname = "{group}"\nselect = {{{table}}}\nrings = {json.dumps(nest)}\n'
+        text += f'\n[[{prefix}group]]\nname = "{group}"\nselect = {{{table}}}\nrings = {json.dumps(nest)}\n'
+    return text
+
+
+def expect(tmp_path, groups, kinds=KINDS, name="expect.toml"):
+    """Write [kinds] and [[group]] tables from {name: (select, rings)} in the order given."""
     path = tmp_path / name
-    path.write_text(text)
+    path.write_text(tables(groups, kinds))
     return path
 
 
@@ -487,6 +492,132 @@ def test_command_as_run(case, code, tmp_path):
     print(done.stdout + done.stderr)
     assert done.returncode == code
     assert len(done.stdout.splitlines()) == 1 and done.stderr == ""
+
+
+# One table per cell
+
+LONE = {"lone": ({"kind": "NMOS"}, ["p+"])}
+GUARDED = {"nmos": ({"kind": "NMOS"}, ["p+", "p+"])}
+CELLS = {"pair_gr": GUARDED, "pair": PAIR, "lone": LONE}
+LONE_LINE = "guard ring missing: lone: 1 MOS device near (0.5, 0.25) um lies in no closed ring, p+ expected"
+
+
+def lone(tmp_path):
+    """Draw one NMOS with no ring, in the top cell lone."""
+    ly, d = new_layout("lone", tech)
+    place(d, device(ly, "dev_n", "n"), 0, 0)
+    return write(tmp_path, ly, "lone")
+
+
+def cell_expect(tmp_path, cells, name="cells.toml"):
+    """Write a [cell.NAME] table for each cell from {cell: groups} in the order given."""
+    path = tmp_path / name
+    path.write_text("\n".join(tables(groups, prefix=f"cell.{cell}.") for cell, groups in cells.items()))
+    return path
+
+
+@pytest.mark.parametrize("order", ["pair_gr, pair, lone", "lone, pair, pair_gr"])
+def test_table_of_the_top_cell_picked(order, tmp_path):
+    print(f"case: cell tables {order}, checked on the pair and on the lone NMOS")
+    toml = cell_expect(tmp_path, {cell: CELLS[cell] for cell in order.split(", ")})
+    found, summary = check(pair(tmp_path), toml)
+    assert (found, summary) == ([], PAIR_SUMMARY)
+    found, _ = check(lone(tmp_path), toml)
+    assert found == [LONE_LINE]
+
+
+def test_cell_table_finds_a_fault(tmp_path):
+    print("case: the pair against a [cell.pair] table that wants the NMOS in p+ inside p+")
+    found, _ = check(pair(tmp_path), cell_expect(tmp_path, {"pair": GUARDED, "lone": LONE}))
+    assert found == ["guard ring missing: nmos: 1 MOS device near (0.5, 0.25) um lies in p+ inside n+, "
+                     "p+ inside p+ expected"]
+
+
+def test_one_table_for_every_cell(tmp_path):
+    print("case: a file without cell tables, read for two top cell names and none")
+    path = expect(tmp_path, PAIR)
+    assert rings.read_expect(path, "pair") == rings.read_expect(path, "lone") == rings.read_expect(path)
+
+
+@pytest.mark.parametrize("names", [["pair_gr", "lone"], ["PAIR"], ["pai"]], ids=str)
+def test_top_cell_without_table_refused(names, tmp_path):
+    print(f"case: top cell pair against cell tables {', '.join(names)}")
+    path = cell_expect(tmp_path, {name: LONE for name in names})
+    with pytest.raises(rings.ExpectError) as e:
+        rings.problems(pair(tmp_path), path)
+    print(e.value)
+    assert str(e.value) == f"{path}: no [cell.pair] table for top cell pair (tables: {', '.join(names)})"
+
+
+@pytest.mark.parametrize("first", ["top-level", "cell"], ids=["top-level first", "cell first"])
+@pytest.mark.parametrize("top", ["kinds", "group", "kinds and group"])
+def test_both_forms_refused(top, first, tmp_path):
+    print(f"case: top-level {top} beside [cell.pair], {first} tables first")
+    old = tables(PAIR)
+    if top == "kinds":
+        old = old[:old.index("\n[[group]]")]
+    elif top == "group":
+        old = old[old.index("[[group]]"):]
+    cell = tables(PAIR, prefix="cell.pair.")
+    path = tmp_path / "both.toml"
+    path.write_text(old + "\n" + cell if first == "top-level" else cell + "\n" + old)
+    with pytest.raises(rings.ExpectError) as e:
+        rings.problems(pair(tmp_path), path)
+    print(e.value)
+    assert str(e.value) == (f"{path}: top-level [kinds] or [[group]] beside [cell.NAME] tables, "
+                            "keep one form (checking top cell pair)")
+
+
+PAIR_TABLE = tables(PAIR, prefix="cell.pair.")
+GUARDED_TABLE = tables(GUARDED, prefix="cell.pair_gr.")
+
+BAD_CELLS = {
+    "cell key empty": ("[cell]\n", "no [cell.NAME] tables (checking top cell pair)"),
+    "cell as text": ('cell = "pair"\n', "cell must hold [cell.NAME] tables, not 'pair' (checking top cell pair)"),
+    "cell table as number": ("[cell]\npair = 1\n", "[cell.pair] is not a table"),
+    "empty cell table": ("[cell.pair]\n" + GUARDED_TABLE, "[cell.pair] is empty"),
+    "unknown cell key": ("[cell.pair]\nring_gap = 1\n" + PAIR_TABLE, "[cell.pair] has unknown key 'ring_gap'"),
+    "no kinds": (PAIR_TABLE[PAIR_TABLE.index("[[cell.pair.group]]"):], "cell pair: no [kinds] table"),
+    "no groups": (PAIR_TABLE[:PAIR_TABLE.index("\n[[cell.pair.group]]")], "cell pair: no [[group]] tables"),
+    "group as one table": (tables(LONE, prefix="cell.pair.").replace("[[cell.pair.group]]", "[cell.pair.group]"),
+                           "cell pair: no [[group]] tables"),
+    "kinds misspelt": (PAIR_TABLE.replace('NMOS = "p+"', 'NMOS = "p"'), "cell pair: [kinds] NMOS must be p+ or n+"),
+    "ring kind misspelt": (tables({"nmos": ({"kind": "NMOS"}, ["p+", "nwell"])}, prefix="cell.pair."),
+                           "cell pair: group 1 (nmos): rings must be"),
+    "other cell garbled": (PAIR_TABLE + GUARDED_TABLE[:GUARDED_TABLE.index("\n[[cell.pair_gr.group]]")],
+                           "cell pair_gr: no [[group]] tables"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_CELLS))
+def test_bad_cell_table_refused(case, tmp_path):
+    print(f"case: cell tables with {case}")
+    text, message = BAD_CELLS[case]
+    path = tmp_path / "bad.toml"
+    path.write_text(text)
+    with pytest.raises(rings.ExpectError) as e:
+        rings.problems(pair(tmp_path), path)
+    print(e.value)
+    assert str(e.value).startswith(f"{path}: ") and message in str(e.value) and "\n" not in str(e.value)
+
+
+def test_cell_tables_need_the_cell(tmp_path):
+    print("case: cell tables read without a top cell name")
+    path = cell_expect(tmp_path, CELLS)
+    with pytest.raises(rings.ExpectError, match="the top cell name is needed"):
+        rings.read_expect(path)
+
+
+@pytest.mark.parametrize("case", ["table", "no table"])
+def test_command_cell_tables(case, tmp_path, capsys):
+    print(f"case: natep check rings on the pair, cell tables with {case} for it")
+    cells = CELLS if case == "table" else {"pair_gr": GUARDED, "lone": LONE}
+    code, out, err = run_main([pair(tmp_path), "--expect", cell_expect(tmp_path, cells)], capsys)
+    if case == "table":
+        assert (code, out, err) == (0, [PAIR_SUMMARY], [])
+    else:
+        assert (code, out, len(err)) == (2, [], 1)
+        assert err[0].startswith("natep: ") and "no [cell.pair] table for top cell pair" in err[0]
 
 
 # NOC at the default sizes and the corners that make noc builds

@@ -145,8 +145,48 @@ def _read_select(table, where: str) -> Select:
     return Select(kind, bounds)
 
 
-def read_expect(path: str | Path) -> Expect:
-    """Read the [kinds] and [[group]] tables of an expectation file, or raise ExpectError."""
+def _read_tables(data: dict, where: str) -> Expect:
+    """Read one [kinds] table and its [[group]] tables, each fault named after where."""
+    # Ring kind of each device kind
+    kinds = data.get("kinds")
+    if not isinstance(kinds, dict):
+        raise ExpectError(f"{where}: no [kinds] table")
+    for key in kinds:
+        if key not in DEVICE_KINDS:
+            raise ExpectError(f"{where}: [kinds] has unknown key {key!r}")
+    for key in DEVICE_KINDS:
+        if kinds.get(key) not in RING_KINDS:
+            raise ExpectError(f"{where}: [kinds] {key} must be p+ or n+, not {kinds.get(key)!r}")
+
+    # Groups
+    tables = data.get("group")
+    if not isinstance(tables, list) or not tables:
+        raise ExpectError(f"{where}: no [[group]] tables")
+    groups = []
+    for number, table in enumerate(tables, 1):
+        at = f"{where}: group {number}"
+        if not isinstance(table, dict):
+            raise ExpectError(f"{at} is not a table")
+        for key in table:
+            if key not in GROUP_KEYS:
+                raise ExpectError(f"{at} has unknown key {key!r}")
+        for key in GROUP_KEYS:
+            if key not in table:
+                raise ExpectError(f"{at} has no {key}")
+        name, rings = table["name"], table["rings"]
+        if not isinstance(name, str) or not name.strip():
+            raise ExpectError(f"{at}: name must be a non-empty string")
+        at = f"{at} ({name})"
+        if not isinstance(rings, list) or not rings or not all(r in RING_KINDS for r in rings):
+            raise ExpectError(f"{at}: rings must be a non-empty list of p+ and n+, innermost first")
+        if name in (g.name for g in groups):
+            raise ExpectError(f"{at}: group name {name!r} is used twice")
+        groups.append(Group(name, _read_select(table["select"], at), list(rings)))
+    return Expect(dict(kinds), groups)
+
+
+def read_expect(path: str | Path, cell: str | None = None) -> Expect:
+    """Read the expectation of the top cell named cell, the whole file or its [cell.NAME] table."""
     path = Path(path)
     if not path.is_file():
         raise ExpectError(f"{path}: no such file")
@@ -157,45 +197,38 @@ def read_expect(path: str | Path) -> Expect:
         raise ExpectError(f"{path}: not valid TOML ({e})") from None
 
     for key in data:
-        if key not in ("kinds", "group"):
+        if key not in ("kinds", "group", "cell"):
             raise ExpectError(f"{path}: unknown key {key!r}")
+    if "cell" not in data:
+        return _read_tables(data, str(path))
 
-    # Ring kind of each device kind
-    kinds = data.get("kinds")
-    if not isinstance(kinds, dict):
-        raise ExpectError(f"{path}: no [kinds] table")
-    for key in kinds:
-        if key not in DEVICE_KINDS:
-            raise ExpectError(f"{path}: [kinds] has unknown key {key!r}")
-    for key in DEVICE_KINDS:
-        if kinds.get(key) not in RING_KINDS:
-            raise ExpectError(f"{path}: [kinds] {key} must be p+ or n+, not {kinds.get(key)!r}")
+    # Refuse a file of both forms, or one without a cell table
+    if cell is None:
+        raise ExpectError(f"{path}: holds [cell.NAME] tables, so the top cell name is needed")
+    if "kinds" in data or "group" in data:
+        raise ExpectError(f"{path}: top-level [kinds] or [[group]] beside [cell.NAME] tables, "
+                          f"keep one form (checking top cell {cell})")
+    cells = data["cell"]
+    if not isinstance(cells, dict):
+        raise ExpectError(f"{path}: cell must hold [cell.NAME] tables, not {cells!r} (checking top cell {cell})")
+    if not cells:
+        raise ExpectError(f"{path}: no [cell.NAME] tables (checking top cell {cell})")
 
-    # Groups
-    tables = data.get("group")
-    if not isinstance(tables, list) or not tables:
-        raise ExpectError(f"{path}: no [[group]] tables")
-    groups = []
-    for number, table in enumerate(tables, 1):
-        where = f"{path}: group {number}"
+    # Read every cell table, so that a fault in one is found whichever cell is checked
+    expects = {}
+    for name, table in cells.items():
         if not isinstance(table, dict):
-            raise ExpectError(f"{where} is not a table")
+            raise ExpectError(f"{path}: [cell.{name}] is not a table")
+        if not table:
+            raise ExpectError(f"{path}: [cell.{name}] is empty")
         for key in table:
-            if key not in GROUP_KEYS:
-                raise ExpectError(f"{where} has unknown key {key!r}")
-        for key in GROUP_KEYS:
-            if key not in table:
-                raise ExpectError(f"{where} has no {key}")
-        name, rings = table["name"], table["rings"]
-        if not isinstance(name, str) or not name.strip():
-            raise ExpectError(f"{where}: name must be a non-empty string")
-        where = f"{where} ({name})"
-        if not isinstance(rings, list) or not rings or not all(r in RING_KINDS for r in rings):
-            raise ExpectError(f"{where}: rings must be a non-empty list of p+ and n+, innermost first")
-        if name in (g.name for g in groups):
-            raise ExpectError(f"{where}: group name {name!r} is used twice")
-        groups.append(Group(name, _read_select(table["select"], where), list(rings)))
-    return Expect(dict(kinds), groups)
+            if key not in ("kinds", "group"):
+                raise ExpectError(f"{path}: [cell.{name}] has unknown key {key!r}")
+        expects[name] = _read_tables(table, f"{path}: cell {name}")
+
+    if cell not in expects:
+        raise ExpectError(f"{path}: no [cell.{cell}] table for top cell {cell} (tables: {', '.join(expects)})")
+    return expects[cell]
 
 
 # Layout
@@ -328,8 +361,8 @@ def _near(devices: list[Device]) -> str:
 
 def problems(gds: str | Path, expect: str | Path, tech=sky130) -> tuple[list[str], str]:
     """Return the problem lines of a layout against its expectation file, and a summary for a clean one."""
-    wanted = read_expect(expect)
     ly, top = read(gds)
+    wanted = read_expect(expect, top.name)
     layers = {name: _layer(ly, top, tech, name) for name in LAYERS}
     out: list[str] = []
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from natep.layout import via
-from natep.layout.tap import TAP_H, TAP_Y0, tap_rail
+from natep.layout.tap import TAP_H, TAP_Y0, rail_box, tap_rail
 
 # Source and drain strip lengths
 # An end strip holds poly.7 (250 nm of diffusion past the gate) and a licon
@@ -163,6 +163,7 @@ def draw_device(d, kind: str, w: int, l: int, nf: int) -> dict:
 
     # Body tap and rail
     tap_rail(d, x_l, x_r, tap[0])
+    d.meta = {"ties": {"B": (rail_box(x_l, x_r, tap[0]), "bottom")}}
     yc = (tap[0] + tap[1]) // 2
 
     # Drains to met2, sources to a met1 bar

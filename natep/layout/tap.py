@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import klayout.db as kdb
+
 from natep.layout import via
 
 TAP_Y0 = 100            # bottom tap, whose implant reaches 25 nm below the origin
@@ -22,3 +24,9 @@ def tap_rail(d, x0: int, x1: int, y0: int) -> tuple[int, int]:
     via.mcon_row(d, yc, li0, li1)
     d.rect("met1", x0, yc - RAIL_H // 2, x1, yc + RAIL_H // 2)
     return (yc - h, yc + h)
+
+
+def rail_box(x0: int, x1: int, y0: int) -> kdb.Box:
+    """Return the met1 rail that tap_rail draws from (x0, y0)."""
+    yc = y0 + TAP_H // 2
+    return kdb.Box(x0, yc - RAIL_H // 2, x1, yc + RAIL_H // 2)

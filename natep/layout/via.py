@@ -57,3 +57,24 @@ def via1_pad(d, xc: int, yc: int) -> None:
     d.rect_c("via", xc, yc, r["via.1a"], r["via.1a"])
     d.rect_c("met1", xc, yc, VIA_PAD, VIA_PAD)
     d.rect_c("met2", xc, yc, VIA_PAD, VIA_PAD)
+
+
+VIA2_PAD = (280, 370)   # met2 around via2: via2.4 (40) across, via2.5 (85) along
+VIA2_M3 = 330           # met3 around via2: m3.4 (65) on every side
+
+
+def via2_pad(d, xc: int, yc: int) -> None:
+    """Draw one via2 with its met2 pad and a met3 pad."""
+    r = d.tech.RULES
+    d.rect_c("via2", xc, yc, r["via2.1a"], r["via2.1a"])
+    d.rect_c("met2", xc, yc, *VIA2_PAD)
+    d.rect_c("met3", xc, yc, VIA2_M3, VIA2_M3)
+
+
+def poly_contact(d, xc: int, yc: int, li: tuple[int, int] = (230, 350), met1: tuple[int, int] = (290, 350)) -> None:
+    """Draw a poly licon with its li pad, mcon and met1 pad."""
+    r = d.tech.RULES
+    d.rect_c("licon", xc, yc, r["licon.1"], r["licon.1"])
+    d.rect_c("li", xc, yc, *li)
+    d.rect_c("mcon", xc, yc, r["ct.1"], r["ct.1"])
+    d.rect_c("met1", xc, yc, *met1)

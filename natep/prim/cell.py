@@ -80,7 +80,25 @@ class Cell:
             "ports": list(self.ports),
             "bbox_um": [round(b.left * um, 3), round(b.bottom * um, 3), round(b.right * um, 3), round(b.top * um, 3)],
             "netlister": netlister,
+            "bodies": self.bodies(d),
+            "circuit": self.circuit().to_dict(),
         }
+
+    def bodies(self, drawer) -> list[dict]:
+        """Return each body net of the cell's ports with its tap kind and, where the layout gives one, its tie.
+
+        A tie is a met1 box of the net (nm) on the side of the cell that it faces, where a ring
+        drawn around the cell can strap to it.
+        """
+        ties = (getattr(drawer, "meta", None) or {}).get("ties", {})
+        out = []
+        for kind, net in body_nets(self.circuit()):
+            entry = {"kind": kind, "net": net}
+            if net in ties:
+                box, side = ties[net]
+                entry["tie"] = {"box": [box.left, box.bottom, box.right, box.top], "side": side}
+            out.append(entry)
+        return out
 
     def gds(self, path: str) -> None:
         ly, _ = self.layout()
@@ -132,6 +150,26 @@ class Cell:
             remove_made(made)
             raise
         return finals
+
+
+# Tap kind of the body of each device kind
+TAP_OF = {"nfet": "p+", "pfet": "n+"}
+
+
+def body_nets(top) -> list[tuple[str, str]]:
+    """Return (tap kind, port) for each port of top that is the body of a device anywhere below it."""
+    found = set()
+
+    def visit(s, nets: dict):
+        for dev in s.devices:
+            net = nets.get(dev.terminals["b"])
+            if net is not None:
+                found.add((TAP_OF[dev.kind], net))
+        for inst in s.instances:
+            visit(inst.subckt, {port: nets.get(outer) for port, outer in inst.conns.items()})
+
+    visit(top, {p: p for p in top.ports})
+    return sorted(found, key=lambda kn: (kn[0], top.ports.index(kn[1])))
 
 
 def check_folder(out: Path) -> None:

@@ -9,9 +9,8 @@ from natep.layout import via
 from natep.layout.draw import new_layout
 from natep.layout.mos import DIFF_TO_TAP, EDGE, PAD_M1, STRAP_W
 from natep.layout.mos import POLY_BAR_H as POLY_PAD_H
-from natep.layout.tap import TAP_H, TAP_Y0, tap_rail
+from natep.layout.tap import TAP_H, TAP_Y0, rail_box, tap_rail
 
-PAD_LI = (230, 350)     # li.5 along y, 0.0805 um^2 over li.6
 
 
 @dataclass
@@ -83,7 +82,7 @@ def draw(spec: GateSpec, tech):
         x_pa = p.strip_x(1) - STRAP_W // 2 - r["m1.2"] - PAD_M1[0] // 2
         bar_x0 = x_pa - half - r["licon.8a"]
         d.rect("poly", bar_x0, t_a - POLY_PAD_H // 2, n.fingers[-1][1], t_a + POLY_PAD_H // 2)
-        _poly_contact(d, x_pa, t_a)
+        via.poly_contact(d, x_pa, t_a)
         pads[spec.inputs[0]] = (x_pa, t_a)
         npc_boxes = [(x_pa, t_a)]
     else:
@@ -94,7 +93,7 @@ def draw(spec: GateSpec, tech):
             xc, yc = n.finger_x(i), tracks[i]
             pw = max(r["licon.1"] + 2 * r["licon.8"], spec.l)
             d.rect_c("poly", xc, yc, pw, POLY_PAD_H)
-            _poly_contact(d, xc, yc)
+            via.poly_contact(d, xc, yc)
             pads[spec.inputs[i]] = (xc, yc)
             npc_boxes.append((xc, yc))
     # Cover every poly licon with one npc box, licon.15 around each, because
@@ -180,6 +179,7 @@ def draw(spec: GateSpec, tech):
         "x_left": x_left, "x_right": x_rt, "tap_n": tap_n, "tap_p": tap_p, "pads": pads,
         "out_x": y_label[0], "out_y": (y_vn, y_vp) if not spec.shared_input else None,
         "ypb": ypb, "mid_n": mid_n, "mid_p": mid_p, "out_xs": [n.strip_x(i) for i in n_out],
+        "ties": {"VSS": (rail_box(x_left, x_rt, tap_n[0]), "bottom"), "VDD": (rail_box(x_left, x_rt, tap_p[0]), "top")},
     }
 
     # Pin labels on metal
@@ -190,16 +190,6 @@ def draw(spec: GateSpec, tech):
         d.label("met1_label", "VSS", (x_left + x_rt) // 2 // 5 * 5, sum(tap_n) // 2)
         d.label("met1_label", "VDD", (x_left + x_rt) // 2 // 5 * 5, sum(tap_p) // 2)
     return ly, d
-
-
-def _poly_contact(d, xc, yc):
-    """Draw a poly licon with its li pad, mcon and met1 pad."""
-    r = d.tech.RULES
-    c = r["licon.1"]
-    d.rect_c("licon", xc, yc, c, c)
-    d.rect_c("li", xc, yc, *PAD_LI)
-    d.rect_c("mcon", xc, yc, r["ct.1"], r["ct.1"])
-    d.rect_c("met1", xc, yc, *PAD_M1)
 
 
 def _mcons(d, xc, span):
