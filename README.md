@@ -16,7 +16,8 @@ the supply is invalid.
 | nfet_01v8, pfet_01v8 (`natep prim nfet`, `natep prim pfet`) | drawn; DRC, LVS and PEX pass in `signoff run signoff/prims.toml` |
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
-| pair, mirror, centroid, ring, resistor, MiM, PNP | not built (signoff/pending) |
+| matched pair, current mirror, common-centroid array (`natep prim pair`, `natep prim mirror`, `natep prim centroid`) and the guard ring around a built cell (`natep prim ring`) | drawn; DRC, LVS and PEX pass; the specification's pair_offset_layout, pair_offset_sigma and mirror_ratio_error rows and our own Pelgrom rows are met at tt, ss and ff after extraction; the ring-deleted fault on pair_gr is caught |
+| resistor, MiM, PNP | not built (signoff/pending) |
 | NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
@@ -72,10 +73,14 @@ the jitter bench printed came out the same to the last digit.
     natep prim sync2 [--wn 0.84] [--wp 0.84] [--l 0.15] [--name NAME] [--kit sky130] -o DIR
     natep prim nfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
     natep prim pfet --w 1 --l 0.15 --fingers 2 [--name NAME] [--kit sky130] -o DIR
+    natep prim pair --w 4 --l 0.5 --m 4 [--dummies 2] [--pattern ABBA] [--type n] [--ring] [--name NAME] -o DIR
+    natep prim mirror --w 2 --l 1 --m 2 --ratio 4 [--dummies 2] [--type n] [--ring] [--name NAME] -o DIR
+    natep prim centroid --w 1 --l 0.15 --m 8 [--rows 2] [--devices 2] [--dummies 2] [--type n] [--ring] [--name NAME] -o DIR
+    natep prim ring --around DIR --kind p+|n+ [--net NAME] [--name NAME] -o DIR
 
 Each command writes `DIR/NAME.gds`, `DIR/NAME.spice` and `DIR/NAME.json`.
-`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2`, `nand3`, `flop` or `sync2`).
-The JSON holds the parameters, the ports, the bounding box in um and the netlister that ran.
+`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2`, `nand3`, `flop`, `sync2`, `pair`, `mirror` or `centroid`), and for a ring to the enclosed cell's name with `_gr` added.
+The JSON holds the parameters, the ports, the bounding box in um, the netlister that ran, the circuit, and each body net with the tap kind that ties it and the met1 where a ring can strap to it.
 Sizes are in um. `DIR` and any missing parent folders are made, so `-o build/noc` works in a folder without `build/`.
 
 When you give no sizes, `natep prim inv` and `natep prim nand` build the unit cells
@@ -98,8 +103,37 @@ subcircuit twice.
 | `--l` | 0.15 .. 100 um, on a 10 nm step |
 | `--fingers` | 1 .. 32 |
 | `--inputs` | 2 or 3 |
+| `--m` (pair, mirror, centroid) | 2 .. 64 fingers, even |
+| `--dummies` | 0 .. 8, even, half at each end of every row |
+| `--ratio` | 1 .. 8, with m times (1 + ratio) at most 64 fingers |
+| `--rows` | 2 .. 8, even, with m a multiple of twice the rows |
 
 A bad parameter or output folder gives one line on stderr and exit status 2, and nothing is written.
+
+### Matched devices and rings
+
+The pair, the mirror and the centroid array are built of two-finger units, each unit two
+gates around one drain strip with sources on both sides, so that every device shares
+the common source `S`. A pair is `DA DB GA GB S B` (`--pattern ABBA` puts A's units at
+both ends), a mirror `IN OUT S B` (the reference's units spread among the outputs'), and
+a centroid array `DA DB GA GB S B` in rows where each row is the one below with A and B
+swapped. Gates are contacted under the row and run on met2 buses, drains run up to
+met2 buses, and sources to a met1 bar. Every bus runs the length of the row's units, so
+that both devices see the same wiring. Dummies have their gate, source and drain on `S`.
+With `--ring` the body tie is a closed tap ring (p+ for NMOS, n+ in the well for PMOS),
+and otherwise a tap bar under each row.
+
+`natep prim ring --around DIR --kind p+|n+` draws a closed tap ring around the cell built
+in `DIR`. It ties to the cell's body net of its kind with a met1 strap and adds no port
+(`natep prim ring --around build/pair --kind p+` gives pair_gr with the pair's six ports).
+Where the cell has no body of that kind, the ring adds one port, `--net` (VSS for p+ and
+VDD for n+ by default). A ring that would join two different body ports of the cell is
+refused, as is a missing or garbled `DIR`, with one line and nothing written.
+
+The user's two lines build the pair and its second ring that the sign-off judges:
+
+    natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair
+    natep prim ring --around build/pair --kind p+ -o build/pair_gr
 
 The cells that the sign-off judges are built by `make` into `build/prims/NAME/`:
 
@@ -114,6 +148,13 @@ The cells that the sign-off judges are built by `make` into `build/prims/NAME/`:
 | nand3_1 | `natep prim nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15` |
 | flop | `natep prim flop --wn 0.84 --wp 0.84 --l 0.15` |
 | sync2 | `natep prim sync2 --wn 0.84 --wp 0.84 --l 0.15` |
+| pairp_w4_m4 | `natep prim pair --type p --w 4 --l 0.5 --m 4 --dummies 2 --ring` |
+| pair_w5_m8 | `natep prim pair --w 5 --l 1.5 --m 8 --dummies 2 --ring` (60 um² of gate a side) |
+| mirror | `natep prim mirror --w 2 --l 1 --m 2 --ratio 4 --dummies 2 --ring` |
+| centroid_w1_m8 | `natep prim centroid --w 1 --l 0.15 --m 8 --rows 2 --dummies 2 --ring` |
+| centroid_w4_m16 | `natep prim centroid --w 4 --l 1 --m 16 --rows 4 --dummies 2` |
+
+`make` also runs the user's two lines above, which build pair and pair_gr in `build/pair/` and `build/pair_gr/`.
 
 ## Building the NOC
 

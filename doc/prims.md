@@ -1,6 +1,6 @@
 # Primitive cells
 
-The primitive library holds two MOS devices, three inverters, two NAND gates, a D flop with clear and the two-flop EN synchroniser, drawn by `natep prim` for the SKY130 PDK.
+The primitive library holds two MOS devices, three inverters, two NAND gates, a D flop with clear, the two-flop EN synchroniser, matched pairs, a current mirror, common-centroid arrays and the guard ring, drawn by `natep prim` for the SKY130 PDK.
 Every cell is one generator that writes its GDS, its SPICE netlist and a JSON record of its parameters and ports.
 `make` builds each cell into `build/prims/NAME/`, and `signoff run signoff/prims.toml` signs them off with DRC, LVS, RC extraction and the benches below, on the extracted netlists.
 Sizes are in um.
@@ -18,9 +18,16 @@ Sizes are in um.
 | nand3_1 | three-input NAND | `natep prim nand --inputs 3 --wn 1.26 --wp 0.84 --l 0.15` | A B C Y VDD VSS | 12.843 | yes |
 | flop | positive-edge D flop with active-low clear, six NAND gates in one row | `natep prim flop --wn 0.84 --wp 0.84 --l 0.15` | D CLK CLRB Q VDD VSS | 69.439 | no |
 | sync2 | two flops with a shared clear, the first one's D tied to VDD | `natep prim sync2 --wn 0.84 --wp 0.84 --l 0.15` | EN CLK ENS VDD VSS | 140.86 | no |
+| pair | the user's pair: nfet_01v8, four fingers of w 4 l 0.5 a side in ABBA, one dummy at each end, in a p+ ring | `natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring` | DA DB GA GB S B | 81.952 | no |
+| pair_gr | pair inside a second p+ ring, tied to B | `natep prim ring --around build/pair --kind p+` | DA DB GA GB S B | 124.03 | no |
+| pairp_w4_m4 | pair of pfet_01v8, in an n+ ring in its n-well | `natep prim pair --type p --w 4 --l 0.5 --m 4 --dummies 2 --ring` | DA DB GA GB S B | 85.252 | no |
+| pair_w5_m8 | pair of 60 um² of gate a side, eight fingers of w 5 l 1.5 in ABBAABBA | `natep prim pair --w 5 --l 1.5 --m 8 --dummies 2 --ring` | DA DB GA GB S B | 320.49 | no |
+| mirror | 1:4 mirror, reference two fingers of w 2 l 1 in the middle of eight output fingers | `natep prim mirror --w 2 --l 1 --m 2 --ratio 4 --dummies 2 --ring` | IN OUT S B | 105.52 | no |
+| centroid_w1_m8 | two devices of eight fingers of w 1 l 0.15, ABBA over BAAB | `natep prim centroid --w 1 --l 0.15 --m 8 --rows 2 --dummies 2 --ring` | DA DB GA GB S B | 92.01 | no |
+| centroid_w4_m16 | two devices of sixteen fingers of w 4 l 1 in four rows, a tap bar under each row | `natep prim centroid --w 4 --l 1 --m 16 --rows 4 --dummies 2` | DA DB GA GB S B | 551.13 | no |
 
 The unit cells are what `natep prim inv` and `natep prim nand` build when you give no size options: inv_1 (wn 0.42, wp 0.84, l 0.15, one finger), nand2_1 (wn 0.84, wp 0.84, l 0.15) and nand3_1 (wn 1.26, wp 0.84, l 0.15).
-The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices and at commit 7e6d765 for flop and sync2.
+The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices, at commit 7e6d765 for flop and sync2, and at commit 8bfef38 for the matched cells.
 
 ## Results
 
@@ -87,6 +94,82 @@ With the same cells and load driven by a 10 ps edge, the delay is 1.41 times the
 The rest of that gap is expected from the Miller charge of the gate-drain capacitances and from the drive current falling once VDS drops below vdsat (0.92 V for the nfet, about half the supply).
 The wiring capacitance of the extracted cell (1.70 fF in all, `inv_delay.wiring_fF`) is not in C_load.
 All three lines come from commit 5c6d473.
+
+## Matched devices
+
+A pair, a mirror and a centroid array are rows of two-finger units.
+A unit is two gates of one device around its drain strip, with a source strip on each side, so neighbouring units share their sources and every device has the common source S.
+Each row ends in dummies (half of `--dummies` at each end) whose gates, sources and drains are on S.
+Gates are joined in pairs by a poly bar under the row and contacted there, and run on met2 buses under the row.
+Drains run up on met1 to met2 buses over the row, and sources to a met1 bar above those.
+Every bus runs the length of the row's units, so both devices' buses are equally long, and the second drain bus's straps are 0.5 um longer than the first's.
+A net that has more than one bus (the mirror's IN, or every net of a centroid array) is joined by a met3 column beside the rows.
+The body tie is a closed tap ring with `--ring`, and a tap bar under each row without it.
+
+| cell | order of the units |
+|---|---|
+| pair (m 4) | A B B A |
+| pair_w5_m8 | A B B A A B B A |
+| mirror (m 2, ratio 4) | O O R O O, R the reference |
+| centroid_w1_m8 | A B B A over B A A B |
+| centroid_w4_m16 | four rows, A B B A and B A A B in turn |
+
+`natep prim ring --around DIR --kind p+|n+` copies the cell of `DIR` into a new top cell, moves its port labels up, and draws a closed tap ring around it.
+The ring sits 0.505 um outside the cell for p+ and 1.485 um for n+, which keeps the implant spacing and the n-well spacing whatever the cell holds.
+It ties to the cell's body net of its kind with a met1 strap to the met1 that the cell's JSON names for it, and adds no port, so pair_gr has the six ports of pair (Design review of the NATEP plan, DR3).
+
+### Benches and rows
+
+`benches/prims/pair.sp` biases the user's pair as a comparator input stage: 20 uA of tail current, 1.0 V of common mode and both drains held at VDD - 0.6 V.
+It sweeps the differential input from -30 to +30 mV in 0.5 mV steps and reads where the two drain currents cross, as `pair.vos_uv` = V(GA) - V(GB), positive when device A needs more gate voltage.
+`benches/prims/mirror.sp` forces 20 uA into the mirror's IN, holds OUT at V(IN), and reports `mirror.ratio_err_pct` = (I(OUT) / (4 I(IN)) - 1) × 100.
+A run that fails or does not converge prints no figure, so its row fails.
+
+| row | figure | limit |
+|---|---|---|
+| pair_offset_layout (the specification's) | pair.vos_abs_uv, no mismatch | at most 100 uV |
+| pair_offset_sigma (the specification's) | pair.vos_uv, sigma of 30 mismatch samples at tt | at most 3000 uV |
+| mirror_ratio_error (the specification's) | mirror.ratio_err_abs_pct, no mismatch | at most 1 % |
+| pair_sigma_pelgrom (our own) | pair.vos_uv, sigma of 30 samples | 1320.6 to 2971.1 uV, the estimate below within a factor of 1.5 |
+| mirror_sigma_hand (our own) | mirror.ratio_err_pct, sigma of 30 samples | 1.391 to 3.127 %, the estimate below within a factor of 1.5 |
+
+### Results
+
+| corner | process | temp (°C) | VDD (V) | pair.vos_uv | mirror.ratio_err_pct | command |
+|---|---|---|---|---|---|---|
+| tt | tt | 27 | 1.8 | -32.981 | 0.0909 | `signoff run signoff/prims.toml` |
+| ss | ss | 125 | 1.8 | -33.041 | 0.0749 | `signoff run signoff/prims.toml` |
+| ff | ff | -40 | 1.8 | -32.992 | 0.1096 | `signoff run signoff/prims.toml` |
+| ss_cold | ss | -40 | 1.8 | -33.082 | 0.1061 | `signoff sim signoff/prims-crossings.toml pair --corner ss_cold --samples 0`, and `mirror` |
+| ff_hot_1v6 | ff | 125 | 1.6 | -33.007 | 0.0776 | `signoff sim signoff/prims-crossings.toml pair --corner ff_hot_1v6 --samples 0`, and `mirror` |
+
+Under mismatch at tt, the pair's offset has a sigma of 2299.5 uV and the mirror's ratio error 1.966 % over 30 samples.
+The worst layout offset, 33.04 uV at ss, is a third of its limit, and the offset sigma is 23% under its limit.
+The worst ratio error, 0.1096 % at ff, is a ninth of its limit.
+All figures come from commit 8bfef38, on the extracted netlists.
+On the schematic the pair's offset is 2.4e-11 uV (`signoff sim signoff/prims.toml pair --corner tt --samples 0 --schematic`), so the 33 uV is the extracted wiring's.
+In the extracted netlist at tt, the source node of one A finger sits 45 uV below those of the other fingers, so A is the stronger device; which part of the source wiring gives that was not traced further.
+The offset hardly moves over the corners, because it comes from the wiring's IR drop at a fixed current and gm/I moves little at this bias.
+
+No bench measures the PMOS pair or the centroid arrays yet; the sign-off judges them, and pair_gr, by DRC, LVS and PEX alone.
+
+### Hand estimates
+
+The kit draws only a threshold mismatch for nfet_01v8, 3.356 mV·um / sqrt(l w mult) times a factor of the size (1.18 at w 4, l 0.5), and no beta mismatch.
+`benches/prims/pelgrom.py` reads those terms from the kit's models and gives, at tt:
+
+| estimate | value | sampled sigma (30, extracted) | ratio |
+|---|---|---|---|
+| pair offset: sqrt(2) × sigma(Vt) of one side, 1.401 mV a side | 1980.8 uV | 2299.5 uV | 1.16 |
+| mirror ratio error: gm/I (9.425 /V from an operating point) × sigma(Vt) of the reference (1.979 mV) and the output (0.990 mV) together | 2.085 % | 1.966 % | 0.94 |
+
+Both samples lie within the factor of 1.5 that the two rows hold.
+With 30 samples, a sigma is good to about 13% (one standard error).
+
+The pair of 60 um² a side (pair_w5_m8) is the size that the brown-out monitor's comparator is to use, whose budget is an input offset sigma of at most 0.65 mV for pair and load together (Design review of the NATEP plan, DR25).
+By the same formula its offset sigma is 647 uV (3.356 mV·um / sqrt(60 um²), times the size factor 1.056, times sqrt(2)).
+`benches/prims/pair_w5_m8.sp`, the pair bench on this cell, gives 713 uV over 30 samples at tt (`signoff sim signoff/prims-crossings.toml pair_w5_m8 --corner tt --samples 30`) and a layout offset of -9.22 uV without mismatch, at commit 8bfef38.
+The pair alone thus uses the whole budget of the comparator.
 
 ## Flop and synchroniser
 
