@@ -102,6 +102,9 @@ def _write(cell, args) -> int:
 def cmd_prim(args) -> int:
     from natep.prim.cell import ParamError
 
+    # Refuse a ring written into the folder it reads, which would then hold two cells
+    if args.kind == "ring" and Path(args.out).absolute().resolve() == Path(args.around).absolute().resolve():
+        raise Usage(f"-o {args.out} is the --around folder; write the ringed cell to a folder of its own")
     try:
         cell = _cell(args)
     except ParamError as e:

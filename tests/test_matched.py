@@ -191,3 +191,15 @@ def test_signed_off_cells_label_every_port_once(tmp_path):
     for folder in sorted(p for p in tmp_path.iterdir()):
         record = json.loads((folder / f"{folder.name}.json").read_text())
         assert port_problems(folder / f"{folder.name}.gds", record["ports"], sky130) == [], folder.name
+
+
+@pytest.mark.parametrize("dummies", [0, 2, 4])
+def test_outer_source_strips_get_every_other_contact(dummies):
+    _, d = Pair(**{**PAIR, "dummies": dummies}).layout()
+    core = d.meta["array"].strips[0]
+    end, nf = dummies // 2, core.nf
+    counts = {i: len(ys) for i, ys in core.contacts.items()}
+    print(f"dummies {dummies}: licons per strip {counts}")
+    for i in (end, nf - end):
+        assert counts[i] == (counts[end + 2] + 1) // 2
+    assert all(counts[i] == counts[end + 2] for i in range(nf + 1) if i not in (end, nf - end))

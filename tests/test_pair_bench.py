@@ -198,6 +198,39 @@ def test_committed_decks_are_generated():
     sys.path.insert(0, str(DECK.parent))
     import make_pair
 
-    for cell, name in make_pair.CELLS.items():
+    for cell, (name, _) in make_pair.CELLS.items():
         print(f"comparing {name} with make_pair.py")
         assert (DECK.parent / name).read_text() == make_pair.deck(cell)
+
+
+# The PMOS pair's deck, run outside CI, reads with the same sign
+PMOS_DECK = DECK.parent / "pairp_w4_m4.sp"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def _pairp(width_a, width_b, offset=0.0):
+    """A kit-device PMOS pair whose device A sees its gate `offset` V low, so that vos reads +offset."""
+    return (f".lib \"{LIBRARY}\" tt\n"
+            ".subckt pairp_w4_m4 DA DB GA GB S B\n"
+            f"Voffset GA gate_a {offset!r}\n"
+            f"XA DA gate_a S B {PFET} w={width_a} l=0.5 m=4 mult=4\n"
+            f"XB DB GB S B {PFET} w={width_b} l=0.5 m=4 mult=4\n"
+            ".ends pairp_w4_m4\n")
+
+
+@pytest.mark.parametrize("a_wider", [True, False])
+def test_pmos_deck_sign_in_both_orders(tmp_path, a_wider):
+    widths = (4.04, 4.0) if a_wider else (4.0, 4.04)
+    out, values = _run(tmp_path, _pairp(*widths), deck=PMOS_DECK)
+    print(f"PMOS widths {widths}: vos {values.get('vos_uv')} uV")
+    assert out.returncode == 0, out.stdout[-2000:]
+    # A stronger PMOS balances with its gate higher, that is with less drive
+    assert (values["vos_uv"] > 0) == a_wider
+    assert 100 < abs(values["vos_uv"]) < 2000
+
+
+@pytest.mark.parametrize("offset_uv", [250.0, -250.0])
+def test_pmos_deck_reads_a_known_offset(tmp_path, offset_uv):
+    out, values = _run(tmp_path, _pairp(4.0, 4.0, offset_uv * 1e-6), deck=PMOS_DECK)
+    assert out.returncode == 0, out.stdout[-2000:]
+    assert values["vos_uv"] == pytest.approx(offset_uv, abs=0.05)

@@ -483,3 +483,17 @@ def test_strap_notch_refused(tmp_path):
     folder = synthetic(tmp_path, [(700, 0, 2000, 400), (600, 600, 740, 1000)])
     with pytest.raises(ParamError, match="breaks the met1 spacing rule"):
         Ringed(around=folder, kind="p+")
+
+
+def test_ring_into_its_own_around_folder_refused(tmp_path):
+    around = tmp_path / "pair"
+    done = run_natep(["prim", "pair", "--w", "4", "--l", "0.5", "--m", "4", "--netlister", "plain", "-o", str(around)],
+                     tmp_path)
+    assert done.returncode == 0, done.stderr
+    before = sorted(p.name for p in around.iterdir())
+    for out in (around, tmp_path / "pair" / ".." / "pair"):
+        print(f"case: -o {out}")
+        done = run_natep(["prim", "ring", "--around", str(around), "--kind", "p+", "-o", str(out)], tmp_path)
+        assert done.returncode == 2
+        assert "is the --around folder" in done.stderr and len(done.stderr.splitlines()) == 1
+    assert sorted(p.name for p in around.iterdir()) == before

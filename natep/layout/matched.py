@@ -89,7 +89,11 @@ def draw_array(d, kind: str, w: int, l: int, rows: list[list[str]], nets: dict, 
         y_drain = {net: y0 + w + DRAIN_UP + BUS_PITCH * j for j, net in enumerate(drain_nets)}
         y_s = y_drain[drain_nets[-1]] + HALF_PAD + r["m1.2"] + S_BAR_H // 2
         core = mosl.layout_core(kind, w, l, nf, 0, y0)
-        mosl.draw_core(d, core, set(range(nf + 1)), y_gb - BAR_H // 2, y0 + w + r["poly.8"])
+        # Give the two outer source strips of the units, which carry one finger's current where
+        # every inner one carries two, every other contact, so that each finger sees about the
+        # same drop in its source contacts (the user's pair: 33 uV of offset without this, 17 with)
+        ends = {end, nf - end}
+        mosl.draw_core(d, core, set(range(nf + 1)), y_gb - BAR_H // 2, y0 + w + r["poly.8"], sparse=ends)
         units = [Unit(dev, end + 2 * u) for u, dev in enumerate(row)]
         out.strips.append(core)
         out.units.append(units)
@@ -133,7 +137,7 @@ def draw_array(d, kind: str, w: int, l: int, rows: list[list[str]], nets: dict, 
         drains = {}
         for i in range(nf + 1):
             xc = core.strip_x(i)
-            ys = via.mcon_column(d, xc, *core.li[i])
+            ys = via.mcon_column(d, xc, *core.li[i], 2 if i in ends else 1)
             bottom = ys[0] - r["ct.1"] // 2 - r["m1.5"]
             inner = end < i < nf - end
             if inner and (i - end) % 2 == 1:

@@ -104,11 +104,12 @@ def layout_core(kind: str, w: int, l: int, nf: int, x0: int = 0, y0: int = 0) ->
     return m
 
 
-def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int | None = None) -> MosCore:
+def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int | None = None,
+              sparse=()) -> MosCore:
     """Draw the diffusion, the poly fingers and the contacts of the strips in contacted.
 
-    Implants and wells are left to the caller, so that neighbouring devices can
-    share them.
+    Strips in sparse get every other contact. Implants and wells are left to the
+    caller, so that neighbouring devices can share them.
     """
     r = d.tech.RULES
     d.rect("diff", m.x0, m.y0, m.x1, m.y1)
@@ -121,7 +122,7 @@ def draw_core(d, m: MosCore, contacted, poly_lo: int | None = None, poly_hi: int
     half = r["licon.1"] // 2
     for i in sorted(contacted):
         xc = m.strip_x(i)
-        ys = via.licon_column(d, xc, m.y0 + CONTACT_EDGE, m.y1 - CONTACT_EDGE)
+        ys = via.licon_column(d, xc, m.y0 + CONTACT_EDGE, m.y1 - CONTACT_EDGE, 2 if i in sparse else 1)
         if not ys:
             raise ValueError(f"w = {m.w} nm leaves no room for a contact")
         m.contacts[i] = ys

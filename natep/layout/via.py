@@ -15,10 +15,10 @@ def fit(a: int, b: int, size: int, space: int, grid: int = 5) -> list[int]:
     return [start + size // 2 + i * (size + space) for i in range(n)]
 
 
-def licon_column(d, xc: int, y0: int, y1: int) -> list[int]:
-    """Draw licons at x = xc over [y0, y1] and return their y centres."""
+def licon_column(d, xc: int, y0: int, y1: int, every: int = 1) -> list[int]:
+    """Draw licons at x = xc over [y0, y1], every-th of those that fit, and return their y centres."""
     r = d.tech.RULES
-    ys = fit(y0, y1, r["licon.1"], r["licon.2"])
+    ys = fit(y0, y1, r["licon.1"], every * (r["licon.1"] + r["licon.2"]) - r["licon.1"])
     for y in ys:
         d.rect_c("licon", xc, y, r["licon.1"], r["licon.1"])
     return ys
@@ -32,9 +32,9 @@ def licon_row(d, yc: int, x0: int, x1: int) -> list[int]:
     return xs
 
 
-def mcon_column(d, xc: int, y0: int, y1: int) -> list[int]:
+def mcon_column(d, xc: int, y0: int, y1: int, every: int = 1) -> list[int]:
     r = d.tech.RULES
-    ys = fit(y0, y1, r["ct.1"], r["ct.2"])
+    ys = fit(y0, y1, r["ct.1"], every * (r["ct.1"] + r["ct.2"]) - r["ct.1"])
     for y in ys:
         d.rect_c("mcon", xc, y, r["ct.1"], r["ct.1"])
     return ys
