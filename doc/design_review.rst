@@ -19,7 +19,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - ``benches/prims/logic.sp``, ``pair.sp`` and ``mirror.sp`` print exactly the locked figures, and ``signoff/prims.toml`` lists the cells they measure.
      - ``signoff run signoff/prims.toml`` measuring logic_levels, pair_offset_layout, pair_offset_sigma and mirror_ratio_error, with ``tests/test_logic_bench.py::test_every_logic_cell_of_prims_is_benched``
-     - Closed. All four locked rows are measured and met at tt, ss and ff on the extracted cells in ``signoff run signoff/prims.toml`` at commit 8bfef38: logic_levels, pair_offset_layout (worst 33.04 uV at ss), pair_offset_sigma (2299.5 uV over 30 samples at tt) and mirror_ratio_error (worst 0.1096 % at ff). ``benches/prims/pair.sp`` and ``mirror.sp`` run on the cells pair and mirror.
+     - Closed. All four locked rows are measured and met at tt, ss and ff on the extracted cells in ``signoff run signoff/prims.toml`` at commit d14c1af: logic_levels, pair_offset_layout (worst 17.03 uV at ss), pair_offset_sigma (2299.2 uV over 30 samples at tt) and mirror_ratio_error (worst 0.0268 % at ff). ``benches/prims/pair.sp`` and ``mirror.sp`` run on the cells pair and mirror.
    * - DR2, delay fault aimed at the wrong gap
      - A short inverter in the CLK side's chain moves only the CLKB-to-CLK gap, so the row it named still passed, and an ff margin padded past one stage's delay could hide the fault.
      - high
@@ -31,7 +31,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - A ring ties to the enclosed body net of its kind and adds a port only where there is none. A ring that would join two different ports is refused with one line.
      - LVS of pair_gr built by ``natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair`` and ``natep prim ring --around build/pair --kind p+ -o build/pair_gr``, and a test that a ring joining two ports is refused
-     - Closed. In the NOC every ring ties to the body net that it encloses (p+ to VSS, n+ to VDD) and adds no port: ``tests/test_noc_layout.py::test_rings_tie_to_the_body_they_enclose`` checks all eight rings of the default block and of the blocks at each parameter's limits, ``::test_ring_on_the_wrong_net_found`` plants a p+ ring on VDD, and ``::test_every_port_labelled_once`` finds no port but the six of the schematic. LVS of the NOC passes at commit 5706ae6. ``natep check rings build/noc/noc.gds --expect tests/cases/rings/noc.toml`` finds the eight rings and every one of the 60 gates of the delay chains and drivers inside a ring of its kind, and catches the deleted driver ring (``tests/faults/ring_deleted.patch``, a ``[[fault]]`` caught in ``make signoff-noc`` at commit dd128d1). pair_gr, built by the user's two lines as typed (the Makefile runs them), passes LVS with the six ports of pair at commit 8bfef38: its ring ties to B with a met1 strap to the pair's own ring and adds no port. ``tests/test_ring_prim.py`` refuses a ring around a cell with two different body ports of its kind, and checks that a ring around a cell with a body of its kind adds no port.
+     - Closed. In the NOC every ring ties to the body net that it encloses (p+ to VSS, n+ to VDD) and adds no port: ``tests/test_noc_layout.py::test_rings_tie_to_the_body_they_enclose`` checks all eight rings of the default block and of the blocks at each parameter's limits, ``::test_ring_on_the_wrong_net_found`` plants a p+ ring on VDD, and ``::test_every_port_labelled_once`` finds no port but the six of the schematic. LVS of the NOC passes at commit 5706ae6. ``natep check rings build/noc/noc.gds --expect tests/cases/rings/noc.toml`` finds the eight rings and every one of the 60 gates of the delay chains and drivers inside a ring of its kind, and catches the deleted driver ring (``tests/faults/ring_deleted.patch``, a ``[[fault]]`` caught in ``make signoff-noc`` at commit dd128d1). pair_gr, built by the user's two lines as typed (the Makefile runs them), passes LVS with the six ports of pair at commit d14c1af: its ring ties to B with a met1 strap to the pair's own ring and adds no port. ``tests/test_ring_prim.py`` refuses a ring around a cell with two different body ports of its kind, and checks that a ring around a cell with a body of its kind adds no port.
    * - DR4, jitter sources sized once and placed by schematic names
      - One fixed set of trnoise amplitudes is wrong at every other corner, and sources named after schematic nodes land on nodes of their own in the flat extracted netlist.
      - high
@@ -175,7 +175,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - A trip budget that holds the comparator's input-referred offset sigma at most 0.65 mV.
      - The 16-sample row, and a hand estimate within a factor of 1.5
-     - Open. The brown-out monitor is not built yet. The pair of 60 um² of gate a side that the budget asks of its comparator is drawn and passes DRC, LVS and PEX (pair_w5_m8, ``natep prim pair --w 5 --l 1.5 --m 8 --dummies 2 --ring``, commit 8bfef38). Its offset sigma over 30 samples at tt is 713 uV on the extracted cell (``signoff sim signoff/prims-crossings.toml pair_w5_m8 --corner tt --samples 30``, commit 8bfef38), against 647 uV by Pelgrom from the kit's constants (3.356 mV um / sqrt(60 um²) times the kit's size factor of 1.056, times sqrt(2)). The pair alone thus takes the whole 0.65 mV budget, and the comparator will need more gate area or a smaller gain from the comparator to the trip.
+     - Open. The brown-out monitor is not built yet. The pair of 60 um² of gate a side that the budget asks of its comparator is drawn and passes DRC, LVS and PEX (pair_w5_m8, ``natep prim pair --w 5 --l 1.5 --m 8 --dummies 2 --ring``, commit d14c1af). Its offset sigma over 30 samples at tt is 713 uV on the extracted cell (``signoff sim signoff/prims-crossings.toml pair_w5_m8 --corner tt --samples 30``, commit d14c1af), against 647 uV by Pelgrom from the kit's constants (3.356 mV um / sqrt(60 um²) times the kit's size factor of 1.056, times sqrt(2)). The pair alone thus takes the whole 0.65 mV budget, and the comparator will need more gate area or a smaller gain from the comparator to the trip.
    * - DR26, noise and hysteresis figures left open
      - The trip noise reads 1.15 to 6.30 mV by the definition chosen, and a ramp too fast shows hysteresis where there is none.
      - medium

@@ -119,7 +119,9 @@ both ends), a mirror `IN OUT S B` (the reference's units spread among the output
 a centroid array `DA DB GA GB S B` in rows where each row is the one below with A and B
 swapped. Gates are contacted under the row and run on met2 buses, drains run up to
 met2 buses, and sources to a met1 bar. Every bus runs the length of the row's units, so
-that both devices see the same wiring. Dummies have their gate, source and drain on `S`.
+that both devices' buses are equally long. The two outer source strips, which carry one
+finger's current where the inner ones carry two, get every other contact, so that each
+finger sees about the same source drop. Dummies have their gate, source and drain on `S`.
 With `--ring` the body tie is a closed tap ring (p+ for NMOS, n+ in the well for PMOS),
 and otherwise a tap bar under each row.
 

@@ -27,7 +27,7 @@ Sizes are in um.
 | centroid_w4_m16 | two devices of sixteen fingers of w 4 l 1 in four rows, a tap bar under each row | `natep prim centroid --w 4 --l 1 --m 16 --rows 4 --dummies 2` | DA DB GA GB S B | 551.13 | no |
 
 The unit cells are what `natep prim inv` and `natep prim nand` build when you give no size options: inv_1 (wn 0.42, wp 0.84, l 0.15, one finger), nand2_1 (wn 0.84, wp 0.84, l 0.15) and nand3_1 (wn 1.26, wp 0.84, l 0.15).
-The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices, at commit 7e6d765 for flop and sync2, and at commit 8bfef38 for the matched cells.
+The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices, at commit 7e6d765 for flop and sync2, and at commit d14c1af for the matched cells.
 
 ## Results
 
@@ -137,21 +137,28 @@ A run that fails or does not converge prints no figure, so its row fails.
 
 | corner | process | temp (°C) | VDD (V) | pair.vos_uv | mirror.ratio_err_pct | command |
 |---|---|---|---|---|---|---|
-| tt | tt | 27 | 1.8 | -32.981 | 0.0909 | `signoff run signoff/prims.toml` |
-| ss | ss | 125 | 1.8 | -33.041 | 0.0749 | `signoff run signoff/prims.toml` |
-| ff | ff | -40 | 1.8 | -32.992 | 0.1096 | `signoff run signoff/prims.toml` |
-| ss_cold | ss | -40 | 1.8 | -33.082 | 0.1061 | `signoff sim signoff/prims-crossings.toml pair --corner ss_cold --samples 0`, and `mirror` |
-| ff_hot_1v6 | ff | 125 | 1.6 | -33.007 | 0.0776 | `signoff sim signoff/prims-crossings.toml pair --corner ff_hot_1v6 --samples 0`, and `mirror` |
+| tt | tt | 27 | 1.8 | -16.995 | 0.0223 | `signoff run signoff/prims.toml` |
+| ss | ss | 125 | 1.8 | -17.025 | 0.0184 | `signoff run signoff/prims.toml` |
+| ff | ff | -40 | 1.8 | -17.001 | 0.0268 | `signoff run signoff/prims.toml` |
+| ss_cold | ss | -40 | 1.8 | -17.049 | 0.0259 | `signoff sim signoff/prims-crossings.toml pair --corner ss_cold --samples 0`, and `mirror` |
+| ff_hot_1v6 | ff | 125 | 1.6 | -17.006 | 0.0191 | `signoff sim signoff/prims-crossings.toml pair --corner ff_hot_1v6 --samples 0`, and `mirror` |
 
-Under mismatch at tt, the pair's offset has a sigma of 2299.5 uV and the mirror's ratio error 1.966 % over 30 samples.
-The worst layout offset, 33.04 uV at ss, is a third of its limit, and the offset sigma is 23% under its limit.
-The worst ratio error, 0.1096 % at ff, is a ninth of its limit.
-All figures come from commit 8bfef38, on the extracted netlists.
-On the schematic the pair's offset is 2.4e-11 uV (`signoff sim signoff/prims.toml pair --corner tt --samples 0 --schematic`), so the 33 uV is the extracted wiring's.
-In the extracted netlist at tt, the source node of one A finger sits 45 uV below those of the other fingers, so A is the stronger device; which part of the source wiring gives that was not traced further.
-The offset hardly moves over the corners, because it comes from the wiring's IR drop at a fixed current and gm/I moves little at this bias.
+Under mismatch at tt, the pair's offset has a sigma of 2299.2 uV and the mirror's ratio error 1.964 % over 30 samples.
+The worst layout offset, 17.03 uV at ss, is a sixth of its limit, and the offset sigma is 23% under its limit.
+The worst ratio error, 0.0268 % at ff, is under a thirtieth of its limit.
+All figures come from commit d14c1af, on the extracted netlists.
+On the schematic the pair's offset is 2.4e-11 uV (`signoff sim signoff/prims.toml pair --corner tt --samples 0 --schematic`), so the 17 uV is the extracted wiring's.
+The two source strips at the ends of the units lie between a dummy (or the row's end) and an A finger, so each of their straps carries one finger's current, whereas every inner strap carries two.
+With the same contacts on every strip, A's end fingers saw less drop in their source wiring: at commit 8bfef38 the source nodes of A's four fingers sat 28 uV below B's on average at tt (an operating point of the sign-off's extracted deck, rerun by hand), and the offset was -33 uV.
+Those two strips now get every other contact, so that the drop in each finger's source contacts is about the same, and the offset is -17 uV. The mirror's ratio error fell from 0.110 % to 0.027 % with it.
+Moving the S label from the middle of the source bar to either end moved the offset only from -33 to -38 uV (copies of the GDS of commit 8bfef38 with the label moved, run through a scratch configuration outside the project), so the tail's connection point matters little.
+The offset hardly moves over the corners, because it comes from the wiring's IR drop at a fixed current.
 
-No bench measures the PMOS pair or the centroid arrays yet; the sign-off judges them, and pair_gr, by DRC, LVS and PEX alone.
+The sign-off judges the PMOS pair, the 60 um² pair, the centroid arrays and pair_gr by DRC, LVS and PEX alone, and no bench measures the centroid arrays.
+`benches/prims/pairp_w4_m4.sp` runs the PMOS pair outside CI with 20 uA from the supply into its sources, 0.7 V of common mode and the drains at 0.6 V.
+For a PMOS pair a positive `vos_uv` means that A is the stronger device, because a stronger PMOS balances with its gate higher.
+Its layout offset is 59.39 uV at tt, 59.47 at ss, 59.43 at ff, 59.34 at ss_cold and 60.43 uV at ff_hot_1v6, and its offset sigma over 30 samples at tt is 2650 uV (`signoff sim signoff/prims-crossings.toml pairp_w4_m4 --corner CORNER --samples 0`, and `--samples 30` at tt, commit d14c1af).
+A is the stronger device here too. Before the end strips lost half their contacts the offset was 105 uV at tt, and it is still three times the NMOS pair's, for a reason not traced.
 
 ### Hand estimates
 
@@ -160,15 +167,15 @@ The kit draws only a threshold mismatch for nfet_01v8, 3.356 mV·um / sqrt(l w m
 
 | estimate | value | sampled sigma (30, extracted) | ratio |
 |---|---|---|---|
-| pair offset: sqrt(2) × sigma(Vt) of one side, 1.401 mV a side | 1980.8 uV | 2299.5 uV | 1.16 |
-| mirror ratio error: gm/I (9.425 /V from an operating point) × sigma(Vt) of the reference (1.979 mV) and the output (0.990 mV) together | 2.085 % | 1.966 % | 0.94 |
+| pair offset: sqrt(2) × sigma(Vt) of one side, 1.401 mV a side | 1980.8 uV | 2299.2 uV | 1.16 |
+| mirror ratio error: gm/I (9.425 /V from an operating point) × sigma(Vt) of the reference (1.979 mV) and the output (0.990 mV) together | 2.085 % | 1.964 % | 0.94 |
 
 Both samples lie within the factor of 1.5 that the two rows hold.
 With 30 samples, a sigma is good to about 13% (one standard error).
 
 The pair of 60 um² a side (pair_w5_m8) is the size that the brown-out monitor's comparator is to use, whose budget is an input offset sigma of at most 0.65 mV for pair and load together (Design review of the NATEP plan, DR25).
 By the same formula its offset sigma is 647 uV (3.356 mV·um / sqrt(60 um²), times the size factor 1.056, times sqrt(2)).
-`benches/prims/pair_w5_m8.sp`, the pair bench on this cell, gives 713 uV over 30 samples at tt (`signoff sim signoff/prims-crossings.toml pair_w5_m8 --corner tt --samples 30`) and a layout offset of -9.22 uV without mismatch, at commit 8bfef38.
+`benches/prims/pair_w5_m8.sp`, the pair bench on this cell, gives 713 uV over 30 samples at tt (`signoff sim signoff/prims-crossings.toml pair_w5_m8 --corner tt --samples 30`) and a layout offset of -4.31 uV without mismatch, at commit d14c1af.
 The pair alone thus uses the whole budget of the comparator.
 
 ## Flop and synchroniser
