@@ -67,10 +67,11 @@ class Matched(Cell):
         raise NotImplementedError
 
     def nets(self) -> dict[str, tuple[str, str]]:
-        raise NotImplementedError
+        """Return the drain and gate net of each device, two matched devices unless a kind says otherwise."""
+        return {"A": ("DA", "GA"), "B": ("DB", "GB")}
 
     def names(self) -> dict[str, str]:
-        raise NotImplementedError
+        return {"A": "MA", "B": "MB", **({"dummy": "MDUM"} if self.dummies else {})}
 
     def params(self) -> dict:
         return {"w": self.w / 1000, "l": self.l / 1000, "m": self.m, "dummies": self.dummies,
@@ -145,12 +146,6 @@ class Pair(Matched):
     def rows(self):
         return [unit_order(self.m, self.pattern)]
 
-    def nets(self):
-        return {"A": ("DA", "GA"), "B": ("DB", "GB")}
-
-    def names(self):
-        return {"A": "MA", "B": "MB", **({"dummy": "MDUM"} if self.dummies else {})}
-
 
 class Mirror(Matched):
     """A current mirror: the reference's units spread among the outputs' in one row."""
@@ -203,12 +198,6 @@ class Centroid(Matched):
         base = unit_order(self.m // self.row_count, "ABBA")
         swap = {"A": "B", "B": "A"}
         return [base if r % 2 == 0 else [swap[dev] for dev in base] for r in range(self.row_count)]
-
-    def nets(self):
-        return {"A": ("DA", "GA"), "B": ("DB", "GB")}
-
-    def names(self):
-        return {"A": "MA", "B": "MB", **({"dummy": "MDUM"} if self.dummies else {})}
 
 
 KINDS = {"pair": Pair, "mirror": Mirror, "centroid": Centroid}
