@@ -21,10 +21,10 @@ BIAS = {
 * PMOS load.
 .param itail=20u vcm=1.0 vdrain={vdd-0.6}
 """,
-    "p": """* The bias is the NMOS pair's turned over: 20 uA from the supply into the sources, a common mode
-* of 0.7 V that leaves the tail about 0.45 V under a 1.8 V supply, and the drains at 0.6 V as over
-* a diode-connected NMOS load.
-.param itail=20u vcm=0.7 vdrain=0.6
+    "p": """* The bias is the NMOS pair's turned over: 20 uA from the supply into the sources, and the
+* drains at 0.6 V as over a diode-connected NMOS load. The pfet's threshold is near 1 V, so the
+* common mode sits at 0.3 V to leave the tail about 0.4 V at tt.
+.param itail=20u vcm=0.3 vdrain=0.6
 Vdd vdd 0 {vdd}
 """,
 }

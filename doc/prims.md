@@ -155,10 +155,11 @@ Moving the S label from the middle of the source bar to either end moved the off
 The offset hardly moves over the corners, because it comes from the wiring's IR drop at a fixed current.
 
 The sign-off judges the PMOS pair, the 60 um² pair, the centroid arrays and pair_gr by DRC, LVS and PEX alone, and no bench measures the centroid arrays.
-`benches/prims/pairp_w4_m4.sp` runs the PMOS pair outside CI with 20 uA from the supply into its sources, 0.7 V of common mode and the drains at 0.6 V.
+`benches/prims/pairp_w4_m4.sp` runs the PMOS pair outside CI with 20 uA from the supply into its sources, 0.3 V of common mode (the pfet's threshold is near 1 V) and the drains at 0.6 V.
 For a PMOS pair a positive `vos_uv` means that A is the stronger device, because a stronger PMOS balances with its gate higher.
-Its layout offset is 59.39 uV at tt, 59.47 at ss, 59.43 at ff, 59.34 at ss_cold and 60.43 uV at ff_hot_1v6, and its offset sigma over 30 samples at tt is 2650 uV (`signoff sim signoff/prims-crossings.toml pairp_w4_m4 --corner CORNER --samples 0`, and `--samples 30` at tt, commit d14c1af).
-A is the stronger device here too. Before the end strips lost half their contacts the offset was 105 uV at tt, and it is still three times the NMOS pair's, for a reason not traced.
+Its layout offset is 57.80 uV at tt, 58.26 at ss, 57.53 at ff, 57.51 at ss_cold and 58.83 uV at ff_hot_1v6, and its offset sigma over 30 samples at tt is 2660 uV (`signoff sim signoff/prims-crossings.toml pairp_w4_m4 --corner CORNER --samples 0`, and `--samples 30` at tt, on the tree of commit b17ec27 with this deck).
+A is the stronger device here too. Before the end strips lost half their contacts the offset was 105 uV at tt (at 0.7 V of common mode, commit 8bfef38).
+At commit d14c1af an operating point of the extracted deck, rerun by hand at tt and 0.7 V of common mode, put the source of one of A's end fingers 0.17 mV nearer the supply than those of the other fingers, so the end strips still favour A in the PMOS pair; why the effect is larger there than in the NMOS pair was not traced.
 
 ### Hand estimates
 
