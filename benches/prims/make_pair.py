@@ -8,9 +8,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 # Cells with a deck each, and their device type: the user's pair, whose figures the
-# specification judges, and the PMOS pair and the pair of 60 um^2 a side for the monitor's
-# comparator, run outside CI
-CELLS = {"pair": ("pair.sp", "n"), "pair_w5_m8": ("pair_w5_m8.sp", "n"), "pairp_w4_m4": ("pairp_w4_m4.sp", "p")}
+# specification judges, and, run outside CI, the PMOS pair, the pair of 60 um^2 a side for the
+# monitor's comparator and the two centroid arrays, which have the pair's ports
+CELLS = {"pair": ("pair.sp", "n"), "pair_w5_m8": ("pair_w5_m8.sp", "n"), "pairp_w4_m4": ("pairp_w4_m4.sp", "p"),
+         "centroid_w1_m8": ("centroid_w1_m8.sp", "n"), "centroid_w4_m16": ("centroid_w4_m16.sp", "n")}
 
 # Bias, tail and body of each type, the sign of a drain current read from its source, and the
 # device that carries more at each end of the sweep

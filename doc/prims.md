@@ -154,10 +154,22 @@ Those two strips now get every other contact, so that the drop in each finger's 
 Moving the S label from the middle of the source bar to either end moved the offset only from -33 to -38 uV (copies of the GDS of commit 8bfef38 with the label moved, run through a scratch configuration outside the project), so the tail's connection point matters little.
 The offset hardly moves over the corners, because it comes from the wiring's IR drop at a fixed current.
 
-The sign-off judges the PMOS pair, the 60 um² pair, the centroid arrays and pair_gr by DRC, LVS and PEX alone, and no bench measures the centroid arrays.
+The sign-off judges the PMOS pair, the 60 um² pair, the centroid arrays and pair_gr by DRC, LVS and PEX alone.
+`benches/prims/make_pair.py` also writes the pair bench for each of the first four, which have the pair's ports, and `signoff/prims-crossings.toml` runs them outside CI.
+The NMOS cells take the user's pair's bias, which puts the larger ones in weak inversion.
+
+| cell | layout offset, tt (uV) | range over the five corners (uV) | offset sigma, 30 samples at tt (uV) | by Pelgrom (uV) |
+|---|---|---|---|---|
+| pair_w5_m8 | -4.31 | not run | 713 | 647 |
+| centroid_w1_m8 | 1.379 | 1.339 to 1.410 | 11,800 | 10,206 |
+| centroid_w4_m16 | 2.284 | 2.283 to 2.289 | 757 | 651 |
+
+These come from `signoff sim signoff/prims-crossings.toml CELL --corner CORNER --samples 0`, and `--samples 30` at tt, at commit {COMMIT3}.
+The arrays' offsets are a tenth of the pair's, because each row is the one below with A and B swapped, so A holds the end strips of one row and B those of the next.
+The sweep of ±30 mV is only 2.5 sigma of centroid_w1_m8 (1.2 um² of gate a side), so a sample of that cell can fall outside it and void its run.
 `benches/prims/pairp_w4_m4.sp` runs the PMOS pair outside CI with 20 uA from the supply into its sources, 0.3 V of common mode (the pfet's threshold is near 1 V) and the drains at 0.6 V.
 For a PMOS pair a positive `vos_uv` means that A is the stronger device, because a stronger PMOS balances with its gate higher.
-Its layout offset is 57.80 uV at tt, 58.26 at ss, 57.53 at ff, 57.51 at ss_cold and 58.83 uV at ff_hot_1v6, and its offset sigma over 30 samples at tt is 2660 uV (`signoff sim signoff/prims-crossings.toml pairp_w4_m4 --corner CORNER --samples 0`, and `--samples 30` at tt, on the tree of commit b17ec27 with this deck).
+Its layout offset is 57.80 uV at tt, 58.26 at ss, 57.53 at ff, 57.51 at ss_cold and 58.83 uV at ff_hot_1v6, and its offset sigma over 30 samples at tt is 2660 uV (`signoff sim signoff/prims-crossings.toml pairp_w4_m4 --corner CORNER --samples 0`, and `--samples 30` at tt, commit 23b8ece).
 A is the stronger device here too. Before the end strips lost half their contacts the offset was 105 uV at tt (at 0.7 V of common mode, commit 8bfef38).
 At commit d14c1af an operating point of the extracted deck, rerun by hand at tt and 0.7 V of common mode, put the source of one of A's end fingers 0.17 mV nearer the supply than those of the other fingers, so the end strips still favour A in the PMOS pair; why the effect is larger there than in the NMOS pair was not traced.
 
