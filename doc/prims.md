@@ -164,7 +164,7 @@ The NMOS cells take the user's pair's bias, which puts the larger ones in weak i
 | centroid_w1_m8 | 1.379 | 1.339 to 1.410 | 11,800 | 10,206 |
 | centroid_w4_m16 | 2.284 | 2.283 to 2.289 | 757 | 651 |
 
-These come from `signoff sim signoff/prims-crossings.toml CELL --corner CORNER --samples 0`, and `--samples 30` at tt, at commit {COMMIT3}.
+These come from `signoff sim signoff/prims-crossings.toml CELL --corner CORNER --samples 0`, and `--samples 30` at tt, at commit 2a2cfdf.
 The arrays' offsets are a tenth of the pair's, because each row is the one below with A and B swapped, so A holds the end strips of one row and B those of the next.
 The sweep of ±30 mV is only 2.5 sigma of centroid_w1_m8 (1.2 um² of gate a side), so a sample of that cell can fall outside it and void its run.
 `benches/prims/pairp_w4_m4.sp` runs the PMOS pair outside CI with 20 uA from the supply into its sources, 0.3 V of common mode (the pfet's threshold is near 1 V) and the drains at 0.6 V.
