@@ -41,19 +41,19 @@ is [doc/design_review.rst](doc/design_review.rst).
 Times measured in fresh clones with both venvs already made, while other runs shared
 the machine on other cores:
 
-| command | 8 cores | 4 cores (`taskset -c 2-5`) | 2 cores (`taskset -c 0,1`) |
+| command | 8 cores | 4 cores | 2 cores |
 |---|---|---|---|
 | `make`, every cell remade | 30 s (tree of commit bd127cb) | not measured | not measured |
-| `make test` | not measured alone | 30 min 23 s (commit a2eb091) | 61 min 26 s (commit a2eb091) |
+| `make test` | not measured alone | 31 min 35 s (commit 0d1dd96, `taskset -c 0-3`, inside `.ci/run`); 30 min 23 s before the matched primitives (commit a2eb091) | 60 min 26 s (commit b17ec27, `taskset -c 6,7`); 61 min 26 s at commit a2eb091 |
 | `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 29 min 23 s (commit 47c1cbe, before the size corners and the en_step cases) | not measured | not measured |
 
-pytest takes 17 to 20 minutes beside the sign-offs (878 tests, 1013 s on 4 cores and
-1181 s on 2 at commit a2eb091), and `make test` runs it beside the two sign-offs. The
-NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU solver.
-Its cost by bench is in the NOC datasheet (Benches). The three jitter runs take most of
-it, and on 2 cores the last of them ends the run alone. On 2 cores `make test` now takes
-61 minutes, 1 min 26 s over the specification's 60, because every en_step case runs at
-every corner again; on 4 cores it takes 30 minutes. `make` starts the Hdl21 venv once
+pytest takes 27 to 33 minutes beside the sign-offs (1088 tests in 1644 s on 4 cores at commit
+0d1dd96, 1096 in 1991 s on 2 cores at commit b17ec27), and `make test` runs it beside the two
+sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU
+solver. Its cost by bench is in the NOC datasheet (Benches). The three jitter runs take most of
+it, and on 2 cores the last of them ends the run alone. On 2 cores `make test` takes 60 min
+26 s, 26 s over the specification's 60. On 4 cores pytest took 1013 s at commit a2eb091,
+before the matched primitives and their tests. `make` starts the Hdl21 venv once
 per cell (it took 1.6 s with the plain netlister, at commit 796ec9b).
 
 The jitter bench drives each stage net with ngspice's Gaussian `trrandom(2 NT 0 NA 0)`
