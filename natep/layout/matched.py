@@ -47,7 +47,6 @@ class Array:
     ports: dict = field(default_factory=dict)        # net -> (x, y, layer)
     ties: dict = field(default_factory=dict)         # net -> (kdb.Box, side)
     strips: list = field(default_factory=list)       # per row: the MosCore of the row
-    units: list = field(default_factory=list)        # per row: the Units
 
 
 def _check_rows(rows: list[list[str]], dummies: int) -> None:
@@ -96,7 +95,6 @@ def draw_array(d, kind: str, w: int, l: int, rows: list[list[str]], nets: dict, 
         mosl.draw_core(d, core, set(range(nf + 1)), y_gb - BAR_H // 2, y0 + w + r["poly.8"], sparse=ends)
         units = [Unit(dev, end + 2 * u) for u, dev in enumerate(row)]
         out.strips.append(core)
-        out.units.append(units)
         contacts = []
 
         # Unit gates: one bar under both fingers, contacted over the drain strip

@@ -22,7 +22,8 @@ def tap_rail(d, x0: int, x1: int, y0: int) -> tuple[int, int]:
     li0, li1 = xs[0] - h - r["li.5"], xs[-1] + h + r["li.5"]
     d.rect("li", li0, yc - h, li1, yc + h)
     via.mcon_row(d, yc, li0, li1)
-    d.rect("met1", x0, yc - RAIL_H // 2, x1, yc + RAIL_H // 2)
+    rail = rail_box(x0, x1, y0)
+    d.rect("met1", rail.left, rail.bottom, rail.right, rail.top)
     return (yc - h, yc + h)
 
 

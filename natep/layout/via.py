@@ -63,11 +63,16 @@ VIA2_PAD = (280, 370)   # met2 around via2: via2.4 (40) across, via2.5 (85) alon
 VIA2_M3 = 330           # met3 around via2: m3.4 (65) on every side
 
 
+def via2_at(d, xc: int, yc: int) -> None:
+    """Draw a via2 with its met2 pad, where a met2 drop meets a met3 track."""
+    r = d.tech.RULES
+    d.rect_c("met2", xc, yc, *VIA2_PAD)
+    d.rect_c("via2", xc, yc, r["via2.1a"], r["via2.1a"])
+
+
 def via2_pad(d, xc: int, yc: int) -> None:
     """Draw one via2 with its met2 pad and a met3 pad."""
-    r = d.tech.RULES
-    d.rect_c("via2", xc, yc, r["via2.1a"], r["via2.1a"])
-    d.rect_c("met2", xc, yc, *VIA2_PAD)
+    via2_at(d, xc, yc)
     d.rect_c("met3", xc, yc, VIA2_M3, VIA2_M3)
 
 

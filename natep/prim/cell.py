@@ -72,6 +72,7 @@ class Cell:
         d = drawer or self.layout()[1]
         b = d.bbox()
         um = self.tech.DBU_UM
+        circuit = self.circuit()
         return {
             "kind": self.kind,
             "name": self.name,
@@ -80,11 +81,11 @@ class Cell:
             "ports": list(self.ports),
             "bbox_um": [round(b.left * um, 3), round(b.bottom * um, 3), round(b.right * um, 3), round(b.top * um, 3)],
             "netlister": netlister,
-            "bodies": self.bodies(d),
-            "circuit": self.circuit().to_dict(),
+            "bodies": self.bodies(d, circuit),
+            "circuit": circuit.to_dict(),
         }
 
-    def bodies(self, drawer) -> list[dict]:
+    def bodies(self, drawer, circuit=None) -> list[dict]:
         """Return each body net of the cell's ports with its tap kind and, where the layout gives one, its tie.
 
         A tie is a met1 box of the net (nm) on the side of the cell that it faces, where a ring
@@ -92,7 +93,7 @@ class Cell:
         """
         ties = (getattr(drawer, "meta", None) or {}).get("ties", {})
         out = []
-        for kind, net in body_nets(self.circuit()):
+        for kind, net in body_nets(circuit or self.circuit()):
             entry = {"kind": kind, "net": net}
             if net in ties:
                 box, side = ties[net]

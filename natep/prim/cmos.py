@@ -12,7 +12,6 @@ from natep.layout.mos import POLY_BAR_H as POLY_PAD_H
 from natep.layout.tap import TAP_H, TAP_Y0, rail_box, tap_rail
 
 
-
 @dataclass
 class GateSpec:
     """The fingers and strip nets of a cell with one NMOS and one PMOS row."""

@@ -301,9 +301,9 @@ class Ringed(Cell):
         d.meta = {"ties": {self.net: (bottom, "bottom")}}
         return ly, d
 
-    def bodies(self, drawer) -> list[dict]:
+    def bodies(self, drawer, circuit=None) -> list[dict]:
         """Return the bodies below the ring, with the ring itself as the only tie."""
-        out = super().bodies(drawer)
+        out = super().bodies(drawer, circuit)
         if not any(b["kind"] == self.ring_kind and b["net"] == self.net for b in out):
             box, side = drawer.meta["ties"][self.net]
             out.append({"kind": self.ring_kind, "net": self.net,

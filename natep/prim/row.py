@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from natep.layout import via
+from natep.layout.via import VIA2_PAD, via2_at
 from natep.layout.draw import copy_cell, new_layout
 from natep.layout.mos import PAD_M1, STRAP_W
 from natep.prim.nand import INPUT_NAMES
@@ -18,7 +19,6 @@ TRACK_PITCH = TRACK_W + TRACK_SPACE
 TRACK_MIN_LEN = 730     # m3.6, 0.24 um^2 at 330 nm wide
 VIA2 = 200              # via2.1a
 PAD_VIA1 = (260, 320)   # met2 around via1 on an input pad: m2.4 (55) across, m2.5 (85) along
-VIA2_PAD = (280, 370)   # met2 around via2: via2.4 (40) across, 85 along the drop
 DROP_W = 140            # m2.1
 NECK_MIN = 500          # half a via1 pad, half a via2 pad and m2.2, rounded up
 M2_SPACE = 140          # m2.2
@@ -267,12 +267,6 @@ def pad_via(d, x: int, y: int) -> None:
     # Keep the met2 pad narrow across, so that a drop's via2 pad one finger away clears it
     d.rect_c("via", x, y, 150, 150)
     d.rect_c("met2", x, y, *PAD_VIA1)
-
-
-def via2_at(d, x: int, y: int) -> None:
-    """Draw a via2 with its met2 pad, where a drop meets a track."""
-    d.rect_c("met2", x, y, *VIA2_PAD)
-    d.rect_c("via2", x, y, VIA2, VIA2)
 
 
 def _drop(d, x: int, y0: int, y1: int, pad_w: int) -> None:
