@@ -15,7 +15,7 @@ NATEP := PYTHONPATH=$(CURDIR) $(VENV)/bin/natep
 SRC := pyproject.toml $(wildcard natep/*.py natep/*/*.py)
 
 # cells of signoff/prims.toml
-PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1 flop sync2 pairp_w4_m4 pair_w5_m8 mirror centroid_w1_m8 centroid_w4_m16
+PRIMS := nfet_w1_f2 pfet_w1_f2 inv_1 inv_delay inv_8 nand2_1 nand3_1 flop sync2 pairp_w4_m4 pair_w5_m8 mirror centroid_w1_m8 centroid_w4_m16 mim_w5 mim_w20_l10 cpair_w5_r1 cpair_w4_r2 pnp pnp_r8 res_w035_l10 res_w141_l20_s4 rpair_w141_r4 rpair_w069_r2
 ARGS_nfet_w1_f2 := nfet --w 1 --l 0.15 --fingers 2
 ARGS_pfet_w1_f2 := pfet --w 1 --l 0.15 --fingers 2
 ARGS_inv_1     := inv --wn 0.42 --wp 0.84 --l 0.15 --fingers 1
@@ -30,6 +30,18 @@ ARGS_pair_w5_m8      := pair --w 5 --l 1.5 --m 8 --dummies 2 --ring
 ARGS_mirror          := mirror --w 2 --l 1 --m 2 --ratio 4 --dummies 2 --ring
 ARGS_centroid_w1_m8  := centroid --w 1 --l 0.15 --m 8 --rows 2 --dummies 2 --ring
 ARGS_centroid_w4_m16 := centroid --w 4 --l 1 --m 16 --rows 4 --dummies 2
+
+# resistor, MiM and PNP cells, signed off with parasitics "c"
+ARGS_mim_w5          := mim --w 5 --l 5
+ARGS_mim_w20_l10     := mim --w 20 --l 10
+ARGS_cpair_w5_r1     := cpair --w 5 --l 5 --ratio 1
+ARGS_cpair_w4_r2     := cpair --w 4 --l 4 --ratio 2
+ARGS_pnp             := pnp
+ARGS_pnp_r8          := pnp --ratio 8
+ARGS_res_w035_l10    := res --w 0.35 --l 10
+ARGS_res_w141_l20_s4 := res --w 1.41 --l 20 --segments 4
+ARGS_rpair_w141_r4   := rpair --w 1.41 --l 5 --ratio 4 --dummies 2
+ARGS_rpair_w069_r2   := rpair --w 0.69 --l 10 --ratio 2 --dummies 2
 
 # The user's first two lines, as typed, which signoff/prims.toml judges as pair and pair_gr
 USER_PAIR := prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring -o build/pair

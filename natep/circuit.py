@@ -7,6 +7,18 @@ from dataclasses import dataclass, field
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 
+# Terminals of the passive and bipolar kinds, in the kit subcircuit's order
+TERMINALS = {
+    "nfet": MOS_TERMINALS,
+    "pfet": MOS_TERMINALS,
+    "res": ("r0", "r1", "b"),     # res_xhigh_po: two heads and the substrate under it
+    "mim": ("c0", "c1"),          # cap_mim_m3_1: top plate (capm, met4) first, then met3
+    "pnp": ("c", "b", "e"),       # pnp_05v5: collector (substrate), base (n-well), emitter
+}
+
+# Sizes each kind needs, um
+SIZES = {"nfet": ("w", "l"), "pfet": ("w", "l"), "res": ("w", "l"), "mim": ("w", "l"), "pnp": ()}
+
 # Drain and source areas (um^2) and perimeters (um)
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -21,23 +33,26 @@ class Device:
     params: dict[str, float | int]
 
     def __post_init__(self):
-        if self.kind in ("nfet", "pfet"):
-            if set(self.terminals) != set(MOS_TERMINALS):
-                raise ValueError(f"{self.name}: MOS terminals must be {MOS_TERMINALS}")
-            # Reorder the terminals to d g s b, because a JSON file sorts them.
-            object.__setattr__(self, "terminals", {k: self.terminals[k] for k in MOS_TERMINALS})
-            for key in ("w", "l", "m"):
-                v = self.params.get(key)
-                if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
-                    raise ValueError(f"{self.name}: MOS needs a positive number for {key}, not {v!r}")
-            if int(self.params["m"]) != self.params["m"] or self.params["m"] < 1:
-                raise ValueError(f"{self.name}: m must be a whole number of at least 1")
-            for key in JUNCTIONS:
-                v = self.params.get(key)
-                if key in self.params and (isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0):
-                    raise ValueError(f"{self.name}: {key} must be a positive number, not {v!r}")
-        else:
+        if self.kind not in TERMINALS:
             raise ValueError(f"{self.name}: unknown device kind '{self.kind}'")
+        order = TERMINALS[self.kind]
+        if set(self.terminals) != set(order):
+            raise ValueError(f"{self.name}: {self.kind} terminals must be {order}")
+
+        # Reorder the terminals as the kit does, because a JSON file sorts them.
+        object.__setattr__(self, "terminals", {k: self.terminals[k] for k in order})
+        for key in (*SIZES[self.kind], "m"):
+            v = self.params.get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+                raise ValueError(f"{self.name}: {self.kind} needs a positive number for {key}, not {v!r}")
+        if int(self.params["m"]) != self.params["m"] or self.params["m"] < 1:
+            raise ValueError(f"{self.name}: m must be a whole number of at least 1")
+        if self.kind == "mim" and self.params["m"] != 1:
+            raise ValueError(f"{self.name}: a MiM capacitor is drawn once; repeat the device for more")
+        for key in JUNCTIONS:
+            v = self.params.get(key)
+            if key in self.params and (isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0):
+                raise ValueError(f"{self.name}: {key} must be a positive number, not {v!r}")
 
     def nets(self) -> list[str]:
         return list(self.terminals.values())

@@ -63,6 +63,22 @@ def _cell(args):
 
         sizes = _given(args, "w", "l", "m", "dummies", "ratio", "rows", "devices", "pattern")
         return matched.KINDS[args.kind](type=args.type, ring=args.ring, **sizes, **common)
+    if args.kind in ("mim", "cpair"):
+        from natep.prim.mim import Mim, MimPair
+
+        if args.kind == "mim":
+            return Mim(w=args.w, l=args.l, **common)
+        return MimPair(w=args.w, l=args.l, ratio=args.ratio, **common)
+    if args.kind == "pnp":
+        from natep.prim.pnp import Pnp
+
+        return Pnp(ratio=args.ratio, **common)
+    if args.kind in ("res", "rpair"):
+        from natep.prim.res import Res, ResPair
+
+        if args.kind == "res":
+            return Res(**_given(args, "w", "l", "segments"), **common)
+        return ResPair(**_given(args, "w", "l", "ratio", "dummies"), **common)
     if args.kind == "ring":
         from natep.prim.ring import Ringed
 
@@ -261,6 +277,37 @@ def parser() -> argparse.ArgumentParser:
         k.add_argument("--dummies", type=int, help="dummy fingers of each row, even, half at each end (default 2)")
         k.add_argument("--type", choices=("n", "p"), default="n", help="n for nfet_01v8, p for pfet_01v8 (default n)")
         k.add_argument("--ring", action="store_true", help="a closed tap ring as the body tie, in place of a tap bar")
+        common(k)
+
+    # MiM capacitors: capm over met3, the top plate on met4
+    mim = kinds.add_parser("mim", help="one cap_mim_m3_1: TOP (met4) BOT (met3)")
+    cpair = kinds.add_parser("cpair", help="two cap_mim_m3_1 of 2 and 2 * ratio units in a common-centroid row: "
+                                           "TA TB BOT")
+    for k in (mim, cpair):
+        k.add_argument("--w", type=float, required=True, help="capm width of one unit, um, 1 .. 30")
+        k.add_argument("--l", type=float, required=True, help="capm length of one unit, um, 1 .. 30")
+    cpair.add_argument("--ratio", type=int, required=True, help="units of B per unit of A, 1 .. 4")
+    for k in (mim, cpair):
+        common(k)
+
+    # Vertical PNP: one unit, or Q1 in the middle of eight
+    pnp = kinds.add_parser("pnp", help="pnp_05v5_W3p40L3p40 with base and collector rings: C B E; "
+                                       "--ratio 8 gives a 3 x 3 common-centroid array: E1 E8 B C")
+    pnp.add_argument("--ratio", type=int, default=1, help="units around the middle one: 1 (one unit) or 8 (default 1)")
+    common(pnp)
+
+    # precision resistors: res_xhigh_po segments inside a p+ tap ring
+    res = kinds.add_parser("res", help="one res_xhigh_po of equal segments in a serpentine: R0 R1 B")
+    rpair = kinds.add_parser("rpair", help="two res_xhigh_po of 1 and ratio unit segments in a common-centroid row: "
+                                           "RA0 RA1 RB0 RB1 B")
+    for k in (res, rpair):
+        k.add_argument("--w", type=float, required=True, help="body width, um: 0.35, 0.69, 1.41, 2.85 or 5.73")
+    res.add_argument("--l", type=float, required=True, help="total body length, um, at least 0.5 for each segment")
+    res.add_argument("--segments", type=int, help="segments in series, 1 .. 16 (default 1)")
+    rpair.add_argument("--l", type=float, required=True, help="body length of one unit, um, at least 0.5")
+    rpair.add_argument("--ratio", type=int, required=True, help="units of RB per unit of RA, 1 .. 8")
+    rpair.add_argument("--dummies", type=int, help="dummy units, even, half at each end, 0 .. 4 (default 2)")
+    for k in (res, rpair):
         common(k)
 
     ring = kinds.add_parser("ring", help="a closed tap ring around a built cell, tied to its body net of the ring's kind")

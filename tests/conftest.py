@@ -137,7 +137,11 @@ def read_spice(text: str) -> dict:
                     params[key.lower()] = float(value.strip("'"))
             element = words[0][1:]
             if nets[-1].startswith("sky130_fd_pr__"):
-                assert params.get("mult") == params.get("m"), f"mult differs from m: {line}"
+                # The MiM takes neither, the pnp m alone (it draws no mismatch)
+                if "pnp_" in nets[-1]:
+                    assert "mult" not in params, f"mult on a pnp: {line}"
+                else:
+                    assert params.get("mult") == params.get("m"), f"mult differs from m: {line}"
                 current["devices"][element] = (nets[-1], tuple(nets[:-1]), params)
             else:
                 assert not params, f"parameters on a subckt call: {line}"

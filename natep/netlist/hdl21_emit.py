@@ -12,7 +12,15 @@ import sky130_hdl21
 
 from natep.circuit import Device, Subckt, from_dict
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+          "mim": "sky130_fd_pr__cap_mim_m3_1", "pnp": "sky130_fd_pr__pnp_05v5_W3p40L3p40"}
+RES_MODEL = "sky130_fd_pr__res_xhigh_po_{width}"
+
+# sky130-hdl21's port of each natep terminal
+PORTS = {"res": {"r0": "p", "r1": "n", "b": "b"}, "mim": {"c0": "p", "c1": "n"}}
+
+# Parameters that each kind's call is given, beside the MOS's own
+GIVEN = {"res": ("l", "m", "mult"), "mim": ("w", "l"), "pnp": ("m",)}
 
 
 class EmitError(ValueError):
@@ -24,12 +32,20 @@ def versions() -> str:
 
 
 def kit_modules() -> dict[str, h.ExternalModule]:
-    """Return sky130-hdl21's transistor module of each natep kind."""
+    """Return sky130-hdl21's module of each model name that natep draws."""
     by_name = {module.name: module for module in sky130_hdl21.xtors.values()}
+    for table in (sky130_hdl21.ress, sky130_hdl21.caps, sky130_hdl21.bjts):
+        by_name.update({module.name: module for module in table.values()})
     missing = [model for model in MODELS.values() if model not in by_name]
     if missing:
         raise EmitError(f"sky130-hdl21 has no module {', '.join(missing)}")
-    return {kind: by_name[model] for kind, model in MODELS.items()}
+    return by_name
+
+
+def model_name(device: Device) -> str:
+    if device.kind == "res":
+        return RES_MODEL.format(width=f"{device.params['w']:.2f}".replace(".", "p"))
+    return MODELS[device.kind]
 
 
 def mos_params(device: Device) -> sky130_hdl21.Sky130MosParams:
@@ -43,6 +59,18 @@ def mos_params(device: Device) -> sky130_hdl21.Sky130MosParams:
         values[field] = value
     values["mult"] = device.params["m"]
     return sky130_hdl21.Sky130MosParams(**values)
+
+
+def device_params(device: Device):
+    """Return the kit call's parameters of one device."""
+    if device.kind in ("nfet", "pfet"):
+        return mos_params(device)
+    p = device.params
+    if device.kind == "res":
+        return sky130_hdl21.Sky130PrecResParams(l=p["l"], m=p["m"], mult=p["m"])
+    if device.kind == "mim":
+        return sky130_hdl21.Sky130MimParams(w=p["w"], l=p["l"])
+    return sky130_hdl21.Sky130BipolarParams(m=p["m"])
 
 
 def build(top: Subckt) -> h.Module:
@@ -61,8 +89,12 @@ def build(top: Subckt) -> h.Module:
 
         # Add kit devices
         for device in subckt.devices:
-            call = kit[device.kind](mos_params(device))
-            conns = {terminal: nets[net] for terminal, net in device.terminals.items()}
+            name = model_name(device)
+            if name not in kit:
+                raise EmitError(f"{device.name}: sky130-hdl21 has no module {name}")
+            call = kit[name](device_params(device))
+            ports = PORTS.get(device.kind, {})
+            conns = {ports.get(terminal, terminal): nets[net] for terminal, net in device.terminals.items()}
             module.add(call(**conns), name=device.name)
 
         # Add subcircuit instances
@@ -85,7 +117,11 @@ def keep_own_params(package, top: Subckt) -> None:
     given = {}
     for subckt in top.children() + [top]:
         for device in subckt.devices:
-            given[(subckt.name, device.name)] = {key.lower() for key in device.params} | {"mult"}
+            if device.kind in GIVEN:
+                keys = set(GIVEN[device.kind])
+            else:
+                keys = {key.lower() for key in device.params} | {"mult"}
+            given[(subckt.name, device.name)] = keys
 
     # Hdl21 qualifies each module's name by the Python module that built it
     kit_names = {module.name.name for module in package.ext_modules}

@@ -13,15 +13,23 @@ def _num(v: float | int) -> str:
 
 
 def device_line(dev, tech) -> str:
-    model = tech.MODELS[dev.kind]
+    model = tech.model(dev.kind, dev.params)
     nets = " ".join(dev.terminals.values())
     p = dict(dev.params)
     m = int(p.pop("m"))
-    words = [f"w={_num(p.pop('w'))}", f"l={_num(p.pop('l'))}"]
+
+    # Give the sizes that the model takes: a resistor's width is in its model's name
+    if dev.kind == "res":
+        p.pop("w")
+    words = [f"{k}={_num(p.pop(k))}" for k in ("w", "l") if k in p]
     words += [f"{k}={_num(v)}" for k, v in sorted(p.items())]
+    if dev.kind == "mim":
+        return f"X{dev.name} {nets} {model} " + " ".join(words)
+
     # Write mult equal to m, because the kit scales mismatch by 1/sqrt(l*w*mult)
-    # and mult=1 would draw one mismatch value for all m copies.
-    words += [f"m={m}", f"mult={m}"]
+    # and mult=1 would draw one mismatch value for all m copies. The pnp draws no
+    # mismatch, and sky130-hdl21 gives it m alone, so it gets m alone here too.
+    words += [f"m={m}"] if dev.kind == "pnp" else [f"m={m}", f"mult={m}"]
     return f"X{dev.name} {nets} {model} " + " ".join(words)
 
 

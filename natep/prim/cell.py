@@ -153,8 +153,8 @@ class Cell:
         return finals
 
 
-# Tap kind of the body of each device kind
-TAP_OF = {"nfet": "p+", "pfet": "n+"}
+# Body terminal of each device kind and the tap kind that ties it; a MiM has none
+BODY_OF = {"nfet": ("b", "p+"), "pfet": ("b", "n+"), "res": ("b", "p+"), "pnp": ("c", "p+")}
 
 
 def body_nets(top) -> list[tuple[str, str]]:
@@ -163,9 +163,12 @@ def body_nets(top) -> list[tuple[str, str]]:
 
     def visit(s, nets: dict):
         for dev in s.devices:
-            net = nets.get(dev.terminals["b"])
+            if dev.kind not in BODY_OF:
+                continue
+            terminal, tap = BODY_OF[dev.kind]
+            net = nets.get(dev.terminals[terminal])
             if net is not None:
-                found.add((TAP_OF[dev.kind], net))
+                found.add((tap, net))
         for inst in s.instances:
             visit(inst.subckt, {port: nets.get(outer) for port, outer in inst.conns.items()})
 

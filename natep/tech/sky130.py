@@ -43,6 +43,12 @@ LAYERS = {
     "met4": (71, 20),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    # resistor, MiM and PNP markers, as the kit's KLayout DRC deck names them
+    "poly_rs": (66, 13),  # resistor body: Magic's POLYRES
+    "urpm": (79, 20),     # 2 kOhm/sq implant of res_xhigh_po
+    "rpm": (86, 20),
+    "capm": (89, 44),     # MiM top plate over met3
+    "pnp": (82, 44),      # PNP marker: Magic's PNPID
 }
 
 # Label and pin layers
@@ -53,13 +59,38 @@ PIN_OF = {"met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin", "met4": "m
 # Device models
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-MODELS = {"nfet": NFET, "pfet": PFET}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+MODELS = {"nfet": NFET, "pfet": PFET, "mim": MIM, "pnp": PNP}
+
+# res_xhigh_po comes in these widths only, um, each a model of its own
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def model(kind: str, params: dict) -> str:
+    """Return the kit's model of a device kind at its sizes."""
+    if kind != "res":
+        return MODELS[kind]
+    w = params["w"]
+    if not any(abs(w - width) < 1e-9 for width in RES_WIDTHS):
+        raise ValueError(f"res_xhigh_po has no model of width {w:g} um; the kit's widths are "
+                         + ", ".join(f"{width:g}" for width in RES_WIDTHS))
+    return f"sky130_fd_pr__res_xhigh_po_{w:.2f}".replace(".", "p")
 
 # 1.8 V device sizes, um
 MOS_W_MIN = 0.42        # difftap.2: least channel width of a 1.8 V device
 MOS_L_MIN = 0.15        # poly.1a: least poly width, the least gate length
 MOS_W_MAX = 100.0       # the models' largest bin width
 MOS_L_MAX = 100.0       # the models' largest bin length
+
+# MiM capacitor sides, um
+MIM_SIDE_MIN = 1.0      # capm.1: least capm width
+MIM_SIDE_MAX = 30.0     # wmax and lmax of the kit's cap_mim_m3_1 generator in Magic
+
+# res_xhigh_po body length of one segment, um. The periphery rules give no least
+# length, so the least is lmin of the kit's res_xhigh_po generators in Magic.
+RES_L_MIN = 0.5
+RES_L_MAX = 1000.0      # total body length of a cell
 
 # Rules, nm
 # Each key names a kit rule as Magic's tech file or a KLayout deck does. Keep
@@ -102,6 +133,16 @@ RULES = {
     "nsd.2": 380,        # nsdm spacing
     "nsd.5a": 125,       # nsdm enclosure of n-diffusion / n-tap
     "psd.5a": 125,       # psdm enclosure of p-diffusion / p-tap
+    # precision poly resistor (res_xhigh_po)
+    "poly.9": 480,       # poly resistor to poly, diffusion or tap spacing
+    "psdm.1": 380,       # psdm spacing
+    "licon.1b + 2 * li.5": 350,  # li over a head's licon slot (licon.1b, 190 nm wide)
+    "licon.1c + li.5": 2160,     # head reach past the body, a 2 um slot (licon.1c) and li.5 at both ends
+    "licon.2c": 510,     # spacing of slots along their long edges
+    "rpm.3": 200,        # rpm (urpm) enclosure of the resistor
+    "rpm.4": 110,        # psdm enclosure of the resistor
+    "rpm.5": 95,         # npc enclosure of the resistor
+    "urpm.1a": 1270,     # urpm width
     # li
     "li.1": 170,         # li width
     "li.3": 170,         # li spacing
@@ -112,6 +153,7 @@ RULES = {
     "ct.2": 190,         # mcon spacing
     "m1.1": 140,         # met1 width
     "m1.2": 140,         # met1 spacing
+    "m1.3ab": 280,       # spacing of met1 wider than 3 um (Magic's met1.3b)
     "m1.4": 30,          # met1 enclosure of mcon
     "m1.5": 60,          # met1 enclosure of mcon, two adjacent edges
     "m1.6": 83000,       # met1 area, nm^2 (0.083 um^2)
@@ -143,6 +185,12 @@ RULES = {
     "m4.2": 300,         # met4 spacing
     "m4.3": 65,          # met4 enclosure of via3
     "m4.4a": 240000,     # met4 area, nm^2 (0.24 um^2)
+    # MiM capacitor
+    "capm.1": 1000,      # capm width
+    "capm.2a": 840,      # capm spacing
+    "capm.2b": 1200,     # spacing of the met3 bottom plates (capm grown by capm.3)
+    "capm.3": 140,       # met3 enclosure of capm
+    "capm.4": 140,       # capm enclosure of via3
 }
 
 
