@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -21,11 +22,21 @@ POST = BENCHES / "devices_post.py"
 DECKS = {name: BENCHES / f"{name}.sp" for name in devices.BENCHES}
 COMBINED = techs.get("sky130").kit_dir() / "libs.tech" / "combined"
 
-# Bounds of the rows proposed for these benches, %
-ROW_MAX = 5.0
-VBE_MAX = 1.0
-RES_RATIO_MAX = 0.1
-MIM_RATIO_MAX = 0.3
+# Bounds of these benches' rows in signoff/prims.toml, %
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())["spec"]}
+VALUE_ROWS = [name for name in ROWS if name.endswith(("_value", "_value_ngspice")) or name == "pnp_r8_dvbe"]
+ROW_MAX = ROWS["res_w035_l10_value"]["max"]
+VBE_MAX = ROWS["pnp_vbe_hand"]["max"]
+RES_RATIO_MAX = ROWS["rpair_w141_r4_ratio"]["max"]
+MIM_RATIO_MAX = ROWS["cpair_w5_r1_ratio"]["max"]
+
+
+def test_rows_share_their_bounds():
+    print(f"{len(VALUE_ROWS)} value rows at most {ROW_MAX} %")
+    assert len(VALUE_ROWS) == 13
+    assert {ROWS[name]["max"] for name in VALUE_ROWS} == {ROW_MAX}
+    assert ROWS["rpair_w069_r2_ratio"]["max"] == RES_RATIO_MAX
+    assert ROWS["cpair_w4_r2_ratio"]["max"] == MIM_RATIO_MAX
 
 TT = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ", "SIGNOFF_TEMP": "27"}
 SS = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high", "SIGNOFF_TEMP": "125"}

@@ -17,7 +17,7 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | matched pair, current mirror, common-centroid array (`natep prim pair`, `natep prim mirror`, `natep prim centroid`) and the guard ring around a built cell (`natep prim ring`) | drawn; DRC, LVS and PEX pass; the specification's pair_offset_layout, pair_offset_sigma and mirror_ratio_error rows and our own Pelgrom rows are met at tt, ss and ff after extraction; the ring-deleted fault on pair_gr is caught |
-| resistor, MiM, PNP | not built (signoff/pending) |
+| res_xhigh_po resistor and resistor pair, cap_mim_m3_1 capacitor and MiM pair, pnp_05v5 and its 1:8 array (`natep prim res`, `rpair`, `mim`, `cpair`, `pnp`) | drawn; DRC, LVS and PEX pass with parasitics "c"; our own rows hold each value within 5% of its hand value at tt (resistors) or at tt, ss and ff (MiM, PNP delta-VBE), and the pairs' ratios within 0.1% (resistors) and 0.15% (MiM) after extraction |
 | NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
@@ -77,9 +77,14 @@ the jitter bench printed came out the same to the last digit.
     natep prim mirror --w 2 --l 1 --m 2 --ratio 4 [--dummies 2] [--type n] [--ring] [--name NAME] -o DIR
     natep prim centroid --w 1 --l 0.15 --m 8 [--rows 2] [--devices 2] [--dummies 2] [--type n] [--ring] [--name NAME] -o DIR
     natep prim ring --around DIR --kind p+|n+ [--net NAME] [--name NAME] -o DIR
+    natep prim res --w 0.35 --l 10 [--segments 1] [--name NAME] -o DIR
+    natep prim rpair --w 1.41 --l 5 --ratio 4 [--dummies 2] [--name NAME] -o DIR
+    natep prim mim --w 5 --l 5 [--name NAME] -o DIR
+    natep prim cpair --w 5 --l 5 --ratio 1 [--name NAME] -o DIR
+    natep prim pnp [--ratio 1|8] [--name NAME] -o DIR
 
 Each command writes `DIR/NAME.gds`, `DIR/NAME.spice` and `DIR/NAME.json`.
-`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2`, `nand3`, `flop`, `sync2`, `pair`, `mirror` or `centroid`), and for a ring to the enclosed cell's name with `_gr` added.
+`NAME` defaults to the kind (`nfet`, `pfet`, `inv`, `nand2`, `nand3`, `flop`, `sync2`, `pair`, `mirror`, `centroid`, `res`, `rpair`, `mim`, `cpair` or `pnp`), and for a ring to the enclosed cell's name with `_gr` added.
 The JSON holds the parameters, the ports, the bounding box in um, the netlister that ran, the circuit, and each body net with the tap kind that ties it and the met1 where a ring can strap to it.
 Sizes are in um. `DIR` and any missing parent folders are made, so `-o build/noc` works in a folder without `build/`.
 
@@ -107,6 +112,12 @@ subcircuit twice.
 | `--dummies` | 0 .. 8, even, half at each end of every row |
 | `--ratio` | 1 .. 8, with m times (1 + ratio) at most 64 fingers |
 | `--rows` | 2 .. 8, even, with m a multiple of twice the rows |
+| `--w` (res, rpair) | 0.35, 0.69, 1.41, 2.85 or 5.73 um, the kit's widths of res_xhigh_po |
+| `--l` (res, rpair) | 0.5 .. 1000 um for each segment or unit, on the 5 nm grid |
+| `--segments` (res) | 1 .. 16, equal, in series |
+| `--ratio` (rpair) | 1 .. 8 units of RB for one of RA; `--dummies` 0 .. 4, even |
+| `--w`, `--l` (mim, cpair) | 1 .. 30 um, on the 5 nm grid; `--ratio` (cpair) 1 .. 4 |
+| `--ratio` (pnp) | 1 (one unit) or 8 (3 x 3 array) |
 
 A bad parameter or output folder gives one line on stderr and exit status 2, and nothing is written.
 
@@ -128,6 +139,19 @@ and otherwise a tap bar under each row.
 `natep prim ring --around DIR --kind p+|n+` draws a closed tap ring around the cell built
 in `DIR`. It ties to the cell's body net of its kind with a met1 strap and adds no port
 (`natep prim ring --around build/pair --kind p+` gives pair_gr with the pair's six ports).
+
+### Resistors, MiM capacitors and PNPs
+
+`natep prim res` draws res_xhigh_po as equal segments side by side, joined on met1 at
+alternate ends, inside a p+ tap ring that ties the substrate `B` (`R0 R1 B`). `natep prim
+rpair` draws two resistors of one (RA) and `--ratio` (RB) unit segments in one row, RB's
+units split around RA, with dummies at both ends (`RA0 RA1 RB0 RB1 B`). `natep prim mim`
+draws cap_mim_m3_1 as capm over a met3 plate (`BOT`), its top plate taken to a met4 strap
+(`TOP`); `natep prim cpair` puts two and `2 * ratio` units of it on one met3 plate in a
+common-centroid row (`TA TB BOT`). `natep prim pnp` draws pnp_05v5 in the W3p40L3p40
+geometry, an emitter of 3.4 x 3.4 um in an n-well with an n+ base ring and a p+
+collector ring (`C B E`), and `--ratio 8` nine such units in a 3 x 3 array with the unit
+E1 in the middle (`E1 E8 B C`).
 Where the cell has no body of that kind, the ring adds one port, `--net` (VSS for p+ and
 VDD for n+ by default). A ring that would join two different body ports of the cell is
 refused, as is a missing or garbled `DIR`, with one line and nothing written.

@@ -1,6 +1,6 @@
 # Primitive cells
 
-The primitive library holds two MOS devices, three inverters, two NAND gates, a D flop with clear, the two-flop EN synchroniser, matched pairs, a current mirror, common-centroid arrays and the guard ring, drawn by `natep prim` for the SKY130 PDK.
+The primitive library holds two MOS devices, three inverters, two NAND gates, a D flop with clear, the two-flop EN synchroniser, matched pairs, a current mirror, common-centroid arrays, the guard ring, and the resistor, MiM capacitor and PNP devices with their matched arrays, drawn by `natep prim` for the SKY130 PDK.
 Every cell is one generator that writes its GDS, its SPICE netlist and a JSON record of its parameters and ports.
 `make` builds each cell into `build/prims/NAME/`, and `signoff run signoff/prims.toml` signs them off with DRC, LVS, RC extraction and the benches below, on the extracted netlists.
 Sizes are in um.
@@ -25,9 +25,19 @@ Sizes are in um.
 | mirror | 1:4 mirror, reference two fingers of w 2 l 1 in the middle of eight output fingers | `natep prim mirror --w 2 --l 1 --m 2 --ratio 4 --dummies 2 --ring` | IN OUT S B | 105.52 | no |
 | centroid_w1_m8 | two devices of eight fingers of w 1 l 0.15, ABBA over BAAB | `natep prim centroid --w 1 --l 0.15 --m 8 --rows 2 --dummies 2 --ring` | DA DB GA GB S B | 92.01 | no |
 | centroid_w4_m16 | two devices of sixteen fingers of w 4 l 1 in four rows, a tap bar under each row | `natep prim centroid --w 4 --l 1 --m 16 --rows 4 --dummies 2` | DA DB GA GB S B | 551.13 | no |
+| res_w035_l10 | res_xhigh_po of w 0.35 and l 10 in a p+ ring | `natep prim res --w 0.35 --l 10` | R0 R1 B | 43.619 | no |
+| res_w141_l20_s4 | res_xhigh_po of w 1.41, four segments of l 5 in series | `natep prim res --w 1.41 --l 20 --segments 4` | R0 R1 B | 107.49 | no |
+| rpair_w141_r4 | 1:4 resistor pair, units of w 1.41 l 5 in the order B B A B B, one dummy at each end | `natep prim rpair --w 1.41 --l 5 --ratio 4 --dummies 2` | RA0 RA1 RB0 RB1 B | 172.47 | no |
+| rpair_w069_r2 | 1:2 resistor pair, units of w 0.69 l 10 in the order B A B, one dummy at each end | `natep prim rpair --w 0.69 --l 10 --ratio 2 --dummies 2` | RA0 RA1 RB0 RB1 B | 126.25 | no |
+| mim_w5 | cap_mim_m3_1 of 5 x 5 | `natep prim mim --w 5 --l 5` | TOP BOT | 38.438 | no |
+| mim_w20_l10 | cap_mim_m3_1 of 20 x 10 | `natep prim mim --w 20 --l 10` | TOP BOT | 229.04 | no |
+| cpair_w5_r1 | 1:1 MiM pair, units of 5 x 5 in the order A B B A | `natep prim cpair --w 5 --l 5 --ratio 1` | TA TB BOT | 328.12 | no |
+| cpair_w4_r2 | 1:2 MiM pair, units of 4 x 4 in the order B A B B A B | `natep prim cpair --w 4 --l 4 --ratio 2` | TA TB BOT | 379.91 | no |
+| pnp | pnp_05v5, emitter 3.4 x 3.4, base and collector rings | `natep prim pnp` | C B E | 49.985 | no |
+| pnp_r8 | nine pnp_05v5 units in 3 x 3, E1 in the middle of the eight of E8 | `natep prim pnp --ratio 8` | E1 E8 B C | 395.61 | no |
 
 The unit cells are what `natep prim inv` and `natep prim nand` build when you give no size options: inv_1 (wn 0.42, wp 0.84, l 0.15, one finger), nand2_1 (wn 0.84, wp 0.84, l 0.15) and nand3_1 (wn 1.26, wp 0.84, l 0.15).
-The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices, at commit 7e6d765 for flop and sync2, and at commit d14c1af for the matched cells.
+The area is the cell's `CELL.area_um2` figure from `signoff run signoff/prims.toml`, at commit 5c6d473 for the gates and devices, at commit 7e6d765 for flop and sync2, at commit d14c1af for the matched cells, and at commit 8a14f08 for the resistor, MiM and PNP cells.
 
 ## Results
 
@@ -63,9 +73,10 @@ Note that inv_delay is as slow at ff_hot_1v6 (2.312 ns) as at ss (2.314 ns), so 
 
 ## Passive crossings
 
-The two passive crossings (ss transistors with low resistors and capacitors, ff transistors with high ones) do not apply to these cells.
+The two passive crossings (ss transistors with low resistors and capacitors, ff transistors with high ones) do not apply to the logic cells.
 The kit's res and cap corners change only its resistors and capacitors, not nfet_01v8 or pfet_01v8 and not the extracted wiring, and the cells contain no kit resistor or capacitor (Design review of the NATEP plan, DR19).
-Those crossings would repeat the ss and ff figures, so they are not run.
+Those crossings would repeat the ss and ff figures, so they are not run for them.
+They are run for the resistor, MiM and PNP cells (see Resistors, MiM capacitors and PNPs below).
 
 ## Hand estimate
 
@@ -190,6 +201,98 @@ The pair of 60 um² a side (pair_w5_m8) is the size that the brown-out monitor's
 By the same formula its offset sigma is 647 uV (3.356 mV·um / sqrt(60 um²), times the size factor 1.056, times sqrt(2)).
 `benches/prims/pair_w5_m8.sp`, the pair bench on this cell, gives 713 uV over 30 samples at tt (`signoff sim signoff/prims-crossings.toml pair_w5_m8 --corner tt --samples 30`) and a layout offset of -4.31 uV without mismatch, at commit d14c1af.
 The pair alone thus uses the whole budget of the comparator.
+
+## Resistors, MiM capacitors and PNPs
+
+### Devices
+
+res_xhigh_po is drawn as poly strips of one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um).
+The body is marked by poly_rs exactly `l` long, and each head holds 2.08 um of poly outside it with licon slots (190 nm by 2 um, one to eight by width) under li and met1.
+Magic reads each head as reaching 80 nm into the body and writes `l` equal to the drawn body length, which the schematic gives too.
+urpm, psdm and npc cover the whole row, and a closed p+ tap ring 615 nm from the poly ties the substrate `B`.
+A resistor of several segments joins them on met1 at alternate ends.
+The kit's rules give no least body length, so the 0.5 um of the kit's Magic resistor generator is used.
+In a resistor pair the units stand in one row, RB's units split around RA, with dummies whose heads are strapped to the ring.
+RB's one link across RA runs on met2.
+
+cap_mim_m3_1 is capm over a met3 plate that encloses it by 0.14 um, with a 1 um tab of met3 at each end where `BOT` is labelled.
+The top plate is taken to met4 through two columns of via3 down its middle, under a met4 strap.
+Only a strap is drawn, because Magic counts met4 over the capm as coupling to the met3 plate below it, which the capm screens in silicon.
+With met4 over the whole capm (the first drawing, run with `signoff sim` before commit 8a14f08), the extracted capacitors read 4.1 to 5.1% over their hand values at tt and up to 6.8% at ff, and with the strap 0.26 to 1.96% at tt and at most 3.09% at ff.
+A MiM pair shares one met3 plate.
+A's units are joined by a met4 track above the row and B's by one below, so the two nets never cross.
+Both tracks lie 2.5 um off the met3 plate, so that neither couples much to it: at 1 um off, the track of A, which spans the whole row of A B B A, made the 1:1 pair's ratio 0.31% at ff, and at 2.5 um it is 0.076%.
+
+pnp_05v5 is drawn in the W3p40L3p40 geometry that Magic recognises: a p+ emitter of 3.4 x 3.4 um (11.56 um², which Magic reads as that device) in an n-well marked by the pnp layer, an n+ tap ring in the well as the base and a p+ tap ring outside it as the collector.
+In the 1:8 array each of the nine units has its own n-well and base ring, the bases joined on met3, and one collector ring holds them all.
+E8 is one device with m = 8, which LVS matches against the eight extracted units.
+The kit's pnp_05v5 models carry no mismatch, so no mismatch of the array is simulated.
+
+### Benches and rows
+
+`benches/prims/res.sp` puts 0.1 V across each resistor with its ring at 0 V and reads the resistance.
+`benches/prims/mim.sp` drives one top plate with 1 V AC at 1 MHz and reads the capacitance from the current out of the bottom plate, once for each side of a pair.
+`benches/prims/pnp.sp` forces 1 uA into each emitter with base and collector at 0 V and reads VBE of the unit, and VBE of E1 less VBE of E8 in the array (equal currents, 1:8 in density).
+The post step of each (`benches/prims/devices_post.py`, from `natep/measure/devices.py`) works out the hand values at the run's corner and temperature and prints each error.
+
+| row (all our own) | figure | limit | corners |
+|---|---|---|---|
+| CELL_value, each of the four resistor cells | error against the hand value with the kit's temperature coefficients (the worse side of a pair) | at most 5 % | tt |
+| CELL_value_ngspice, each resistor cell | error against the same hand value without the body's temperature coefficients | at most 5 % | tt, ss, ff |
+| rpair_w141_r4_ratio, rpair_w069_r2_ratio | RB / RA against the drawn ratio | at most 0.1 % | tt, ss, ff |
+| CELL_value, each of the four MiM cells | error against the hand value | at most 5 % | tt, ss, ff |
+| cpair_w5_r1_ratio, cpair_w4_r2_ratio | CB / CA against the drawn ratio | at most 0.15 % | tt, ss, ff |
+| pnp_r8_dvbe | delta-VBE against kT/q ln 8 | at most 5 % | tt, ss, ff, each at -40, 27 and 125 C |
+| pnp_vbe_hand | VBE at 1 uA against the hand value | at most 1 % | tt, ss, ff, each at -40, 27 and 125 C |
+
+The resistor rows with temperature coefficients hold at tt only, because ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po.
+The body's value depends on the voltage across it, which makes it a behavioural resistor, and ngspice drops the tc1 (-2.47e-3 /K at 2000 ohm/sq) and tc2 of its model.
+A run of res_xhigh_po_0p35 of l 10 at tt gave 73,540, 73,546 and 73,508 ohm at -40, 27 and 125 C, and only the heads' own coefficients move it.
+The kit's equations give about 22% less at 125 C than at 27 C, so the simulated resistors are too high when hot and too low when cold, and a circuit whose function rests on a resistor's temperature coefficient cannot be simulated with this kit in ngspice.
+The _ngspice rows check the value at every corner as ngspice computes it, and they will fail if ngspice comes to apply the coefficients.
+
+### Hand values
+
+The resistor's hand value follows the kit's library that the sign-off simulates: a body of 2000 ohm/sq times (l - 0.0592 um) over an effective width of w - 0.056 um (less 0.0672 (0.69 - w) below 0.69 um), and two heads of 188.2 / (weff + 1.41) ohm, with the corner's sheet resistance (2300 high, 1700 low) and head factor (1.125, 0.875).
+The kit's reference model of res_xhigh_po (rsheet times l / w plus 2 rcon(w)) gives 58,319 ohm for res_w035_l10, 26% under the run, and is within 1.6% at w 1.41 and 5.9% at w 0.69.
+The two descriptions of the kit differ there, not the layout: the post step prints the reference figure as a note and judges against the simulated library's equations.
+The MiM's hand value is camimc (2.0 fF/um² at tt) times the area plus cpmimc (0.19 fF/um) times the perimeter, each side less 0.025 um (m3_dw) and the corner's tol_m3.
+The PNP's VBE is solved from the model's IS, BF, NF and reverse Early voltage at the run's temperature, and delta-VBE is compared with kT/q ln 8.
+
+| cell | figure | tt | hand, tt | ss (125 C) | ff (-40 C) |
+|---|---|---|---|---|---|
+| res_w035_l10 | R (ohm) | 73,542 | 73,185 | 84,525 | 62,512 |
+| res_w141_l20_s4 | R (ohm) | 29,736 | 29,593 | 34,077 | 25,277 |
+| rpair_w141_r4 | RA, RB (ohm) | 7,433.5, 29,736 | 7,398.2, 29,593 | 8,518.8, 34,077 | 6,318.8, 25,277 |
+| rpair_w069_r2 | RA, RB (ohm) | 31,541, 63,084 | 31,388, 62,777 | 36,232, 72,466 | 26,810, 53,622 |
+| mim_w5 | C (fF) | 53.954 | 53.282 | 62.257 | 46.394 |
+| mim_w20_l10 | C (fF) | 410.95 | 409.88 | 464.43 | 360.84 |
+| cpair_w5_r1 | CA, CB (fF) | 108.23, 108.16 | 106.56, 106.56 | 124.84, 124.76 | 93.109, 93.037 |
+| cpair_w4_r2 | CA, CB (fF) | 70.602, 141.13 | 69.245, 138.49 | 82.082, 164.09 | 60.249, 120.42 |
+| pnp | VBE at 1 uA, 27 C (mV) | 679.57 | 679.64 | 683.72 | 674.76 |
+| pnp_r8 | delta-VBE at -40, 27, 125 C (mV) | 42.255, 54.423, 72.283 | 41.779, 53.785, 71.346 | 42.282, 54.447, 72.304 | 42.227, 54.398, 72.263 |
+
+The ss and ff resistors run hot and cold, and ngspice applies no body coefficient, so those columns show the corner's sheet resistance alone.
+The resistor pairs' ratios are 4.00023 and 2.00006 at every corner (0.0059 and 0.0032 %), and the MiM pairs' ratios 0.99934 and 1.9989 at tt, at most 0.076 % from the drawn ratio at any corner.
+The resistors sit 0.49 % over the hand value at tt, which is the body's coefficient over the 2 degrees between the model's 25 C and 27 C that ngspice leaves out, and under 0.01 % from the hand value without body coefficients at every corner.
+The MiMs read 0.26 to 1.96 % over theirs at tt, the extracted wiring and Magic's count of the met4 strap over the capm.
+Delta-VBE sits 1.1 to 1.3 % over kT/q ln 8, from the base current and the model's NF of 1.0009.
+All figures come from `signoff run signoff/prims.toml` at commit 8a14f08, on the extracted netlists with parasitics "c".
+
+### Crossings
+
+`signoff sim signoff/prims-crossings.toml BENCH --corner CORNER` for res, mim and pnp at commit 8a14f08:
+
+| corner | process, temp, res and cap | worst resistor error without body coefficients | resistor ratio errors | worst MiM error | MiM ratio errors | delta-VBE error (worst of -40, 27, 125 C) |
+|---|---|---|---|---|---|---|
+| ss_low_rc | ss, 125 C, low | 0.0087 % | 0.0058, 0.0032 % | 3.09 % | 0.076, 0.065 % | 1.30 % |
+| ff_high_rc | ff, -40 C, high | 0.0087 % | 0.0058, 0.0032 % | 2.73 % | 0.058, 0.048 % | 1.32 % |
+| ss_cold | ss, -40 C, high | 0.0087 % | 0.0058, 0.0032 % | 2.73 % | 0.058, 0.048 % | 1.34 % |
+| ff_hot_1v6 | ff, 125 C, low | 0.0087 % | 0.0058, 0.0032 % | 3.09 % | 0.076, 0.065 % | 1.29 % |
+
+Every row that holds at ss and ff holds at the four crossings.
+The resistor rows with temperature coefficients read 25.3 to 25.7 % at ss_low_rc and miss there, as they would at ss and ff, for the reason above, and `signoff sim` exits non-zero for them.
+The transistors do not enter these values, so the crossings repeat the locked corners with the same res and cap setting.
 
 ## Flop and synchroniser
 
