@@ -209,7 +209,7 @@ The pair alone thus uses the whole budget of the comparator.
 res_xhigh_po is drawn as poly strips of one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um).
 The body is marked by poly_rs exactly `l` long, and each head holds 2.08 um of poly outside it with licon slots (190 nm by 2 um, one to eight by width) under li and met1.
 Magic reads each head as reaching 80 nm into the body and writes `l` equal to the drawn body length, which the schematic gives too.
-urpm, psdm and npc cover the whole row, and a closed p+ tap ring 615 nm from the poly ties the substrate `B`.
+urpm and psdm cover the whole row and npc each strip, and a closed p+ tap ring 615 nm from the poly ties the substrate `B`.
 A resistor of several segments joins them on met1 at alternate ends.
 The kit's rules give no least body length, so the 0.5 um of the kit's Magic resistor generator is used.
 In a resistor pair the units stand in one row, RB's units split around RA, with dummies whose heads are strapped to the ring.
