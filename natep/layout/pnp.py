@@ -30,7 +30,7 @@ class Geometry:
 
         # Base tap, clear of the emitter by diff/tap spacing and by wide-met1 spacing
         gap = max(r["difftap.3"], r["m1.3ab"], r["psd.5a"] + r["nsd.5a"])
-        self.base_in = snap(half + gap, tech)
+        self.base_in = tech.snap(half + gap)
         self.base_line = self.base_in + TAP_W // 2
 
         # N-well around the base tap
@@ -38,20 +38,11 @@ class Geometry:
 
         # Collector tap, far enough out that two units' wells keep nwell.2a across a shared tap
         gap = max(r["difftap.11"], (r["nwell.2a"] - TAP_W + 1) // 2)
-        self.collector_in = snap(self.well + gap, tech)
+        self.collector_in = tech.snap(self.well + gap)
         self.collector_line = self.collector_in + TAP_W // 2
 
         # Unit pitch, two units sharing one collector tap
         self.pitch = 2 * self.collector_line
-
-
-def snap(v: int, tech) -> int:
-    return -(-int(v) // tech.GRID) * tech.GRID
-
-
-def cuts(d, lo: int, hi: int, size: int, space: int) -> list[int]:
-    """Return the centres of as many cuts as fit in [lo, hi], centred."""
-    return via.fit(lo, hi, size, space, d.tech.GRID)
 
 
 def emitter(d, xc: int, yc: int) -> kdb.Box:
@@ -65,15 +56,15 @@ def emitter(d, xc: int, yc: int) -> kdb.Box:
 
     # Licons in a square array, licon.5c inside the diffusion
     edge = r["licon.5c"]
-    for x in cuts(d, box.left + edge, box.right - edge, r["licon.1"], r["licon.2"]):
-        for y in cuts(d, box.bottom + edge, box.top - edge, r["licon.1"], r["licon.2"]):
+    for x in via.fit(box.left + edge, box.right - edge, r["licon.1"], r["licon.2"]):
+        for y in via.fit(box.bottom + edge, box.top - edge, r["licon.1"], r["licon.2"]):
             d.rect_c("licon", x, y, r["licon.1"], r["licon.1"])
     d.rect("li", box.left, box.bottom, box.right, box.top)
 
     # Mcons, m1.5 inside the plate on every side
     edge = r["m1.5"]
-    for x in cuts(d, box.left + edge, box.right - edge, r["ct.1"], r["ct.2"]):
-        for y in cuts(d, box.bottom + edge, box.top - edge, r["ct.1"], r["ct.2"]):
+    for x in via.fit(box.left + edge, box.right - edge, r["ct.1"], r["ct.2"]):
+        for y in via.fit(box.bottom + edge, box.top - edge, r["ct.1"], r["ct.2"]):
             d.rect_c("mcon", x, y, r["ct.1"], r["ct.1"])
     d.rect("met1", box.left, box.bottom, box.right, box.top)
     return box
@@ -84,8 +75,8 @@ def emitter_via1(d, xc: int, yc: int) -> kdb.Box:
     r = d.tech.RULES
     half = EMITTER_M2 // 2
     edge = r["via.5a"]
-    for x in cuts(d, xc - half + edge, xc + half - edge, r["via.1a"], r["via.2"]):
-        for y in cuts(d, yc - half + edge, yc + half - edge, r["via.1a"], r["via.2"]):
+    for x in via.fit(xc - half + edge, xc + half - edge, r["via.1a"], r["via.2"]):
+        for y in via.fit(yc - half + edge, yc + half - edge, r["via.1a"], r["via.2"]):
             d.rect_c("via", x, y, r["via.1a"], r["via.1a"])
     return d.rect_c("met2", xc, yc, EMITTER_M2, EMITTER_M2)
 
@@ -115,9 +106,9 @@ def tap_grid(d, kind: str, xs: list[int], ys: list[int]) -> None:
     # Cuts along the horizontal lines, licon.7 in from the tap's ends
     edge = r["licon.7"]
     for y in ys:
-        for x in cuts(d, x0 + edge, x1 - edge, r["licon.1"], r["licon.2"]):
+        for x in via.fit(x0 + edge, x1 - edge, r["licon.1"], r["licon.2"]):
             d.rect_c("licon", x, y, r["licon.1"], r["licon.1"])
-        for x in cuts(d, x0 + edge, x1 - edge, r["ct.1"], r["ct.2"]):
+        for x in via.fit(x0 + edge, x1 - edge, r["ct.1"], r["ct.2"]):
             d.rect_c("mcon", x, y, r["ct.1"], r["ct.1"])
 
     # Cuts along the vertical lines, between the horizontal ones
@@ -126,9 +117,9 @@ def tap_grid(d, kind: str, xs: list[int], ys: list[int]) -> None:
     for x in xs:
         for below, above in zip(ys, ys[1:]):
             lo, hi = below + half, above - half
-            for y in cuts(d, lo + licon_clear, hi - licon_clear, r["licon.1"], r["licon.2"]):
+            for y in via.fit(lo + licon_clear, hi - licon_clear, r["licon.1"], r["licon.2"]):
                 d.rect_c("licon", x, y, r["licon.1"], r["licon.1"])
-            for y in cuts(d, lo + mcon_clear, hi - mcon_clear, r["ct.1"], r["ct.2"]):
+            for y in via.fit(lo + mcon_clear, hi - mcon_clear, r["ct.1"], r["ct.2"]):
                 d.rect_c("mcon", x, y, r["ct.1"], r["ct.1"])
 
 
@@ -212,8 +203,8 @@ def draw_array(d) -> tuple[dict, int]:
     w = EXIT_M3 // 2
     half = EMITTER_M2 // 2
     edge = r["via2.5"]
-    for x in cuts(d, -half + edge, half - edge, r["via2.1a"], r["via2.2"]):
-        for y in cuts(d, -w + edge, w - edge, r["via2.1a"], r["via2.2"]):
+    for x in via.fit(-half + edge, half - edge, r["via2.1a"], r["via2.2"]):
+        for y in via.fit(-w + edge, w - edge, r["via2.1a"], r["via2.2"]):
             d.rect_c("via2", x, y, r["via2.1a"], r["via2.1a"])
     d.rect("met3", -half, -w, lines[-1] + TAP_W // 2, w)
     return {"E1": (0, 0), "E8": (p, 0), "B": (-line, 0), "C": (lines[0], 0)}, lines[-1]
