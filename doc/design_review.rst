@@ -169,7 +169,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - high
      - Budgets in measured core-minutes with the core count named, and cuts that weaken no check.
      - ``taskset -c 0,1 make test`` and ``taskset -c 0-3 make test`` timed in the README
-     - Partly closed. The NOC's sign-off is measured bench by bench (Cost in the NOC datasheet). Cut: ff's noise sample time from 15 to 20 ps (the static case reads 0.986 there), and the vectors that tran and disable keep (same figures, 4% less time). Added back: every en_step case at every corner (DR16), and two size corners for DRC, LVS and PEX. At commit a2eb091 ``taskset -c 2-5 make test`` took 30 min 23 s and ``taskset -c 0,1 make test`` 61 min 26 s, while other runs used the other cores: 1 min 26 s over the specification's 60, with the ff jitter run ending the NOC's sign-off alone. With the matched primitives, their pair and mirror benches and their tests, ``taskset -c 0-3 make test`` took 31 min 35 s inside a clean-clone ``.ci/run`` at commit 0d1dd96, and ``taskset -c 6,7 make test`` 60 min 26 s in a fresh clone at commit b17ec27 (pytest 1991 s of it), 26 s over the specification's 60. The monitor's benches are not yet added.
+     - Partly closed. The NOC's sign-off is measured bench by bench (Cost in the NOC datasheet). Cut: ff's noise sample time from 15 to 20 ps (the static case reads 0.986 there), and the vectors that tran and disable keep (same figures, 4% less time). Added back: every en_step case at every corner (DR16), and two size corners for DRC, LVS and PEX. At commit a2eb091 ``taskset -c 2-5 make test`` took 30 min 23 s and ``taskset -c 0,1 make test`` 61 min 26 s, while other runs used the other cores: 1 min 26 s over the specification's 60, with the ff jitter run ending the NOC's sign-off alone. With the matched primitives, their pair and mirror benches and their tests, ``taskset -c 0-3 make test`` took 31 min 35 s inside a clean-clone ``.ci/run`` at commit 0d1dd96, and ``taskset -c 6,7 make test`` 60 min 26 s in a fresh clone at commit b17ec27 (pytest 1991 s of it), 26 s over the specification's 60. With the resistor, MiM and PNP cells (14 more cells, their benches and 250 more tests), ``taskset -c 0-3 make test`` took 53 min 54 s alone on the machine at commit 9a9164b, pytest 3047 s of it beside the sign-offs against 1303 s alone on 6 cores. The 2-core time was not measured; from the 4-core time it will lie well over the specification's 60 minutes. The monitor's benches are not yet added.
    * - DR25, comparator offset reaching the trip
      - The plan's pair gives a trip sigma of 29.5 mV, so the 16-sample trip row fails with a probability of about 0.78.
      - medium

@@ -44,12 +44,14 @@ the machine on other cores:
 | command | 8 cores | 4 cores | 2 cores |
 |---|---|---|---|
 | `make`, every cell remade | 30 s (tree of commit bd127cb) | not measured | not measured |
-| `make test` | not measured alone | 31 min 35 s (commit 0d1dd96, `taskset -c 0-3`, inside `.ci/run`); 30 min 23 s before the matched primitives (commit a2eb091) | 60 min 26 s (commit b17ec27, `taskset -c 6,7`); 61 min 26 s at commit a2eb091 |
+| `make test` | not measured alone | 53 min 54 s (commit 9a9164b, `taskset -c 0-3`, alone on the machine); 31 min 35 s before the resistor, MiM and PNP cells (commit 0d1dd96, inside `.ci/run`); 30 min 23 s before the matched primitives (commit a2eb091) | 60 min 26 s before the resistor, MiM and PNP cells (commit b17ec27, `taskset -c 6,7`); 61 min 26 s at commit a2eb091 |
 | `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 29 min 23 s (commit 47c1cbe, before the size corners and the en_step cases) | not measured | not measured |
 
-pytest takes 27 to 33 minutes beside the sign-offs (1088 tests in 1644 s on 4 cores at commit
-0d1dd96, 1096 in 1991 s on 2 cores at commit b17ec27), and `make test` runs it beside the two
-sign-offs. The NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU
+pytest took 27 to 33 minutes beside the sign-offs before the resistor, MiM and PNP cells (1088
+tests in 1644 s on 4 cores at commit 0d1dd96, 1096 in 1991 s on 2 cores at commit b17ec27), and
+51 minutes with them (1339 tests in 3047 s on 4 cores at commit 9a9164b), though alone on 6
+cores it takes 21 min 43 s (1303 s, commit 32eb716). `make test` runs it beside the two
+sign-offs, so on 4 cores the three jitter runs and pytest share the cores for most of the run. The NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU
 solver. Its cost by bench is in the NOC datasheet (Benches). The three jitter runs take most of
 it, and on 2 cores the last of them ends the run alone. On 2 cores `make test` takes 60 min
 26 s, 26 s over the specification's 60. On 4 cores pytest took 1013 s at commit a2eb091,

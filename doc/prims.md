@@ -222,6 +222,7 @@ With met4 over the whole capm (the first drawing, run with `signoff sim` before 
 A MiM pair shares one met3 plate.
 A's units are joined by a met4 track above the row and B's by one below, so the two nets never cross.
 Both tracks lie 2.5 um off the met3 plate, so that neither couples much to it: at 1 um off, the track of A, which spans the whole row of A B B A, made the 1:1 pair's ratio 0.31% at ff, and at 2.5 um it is 0.076%.
+The extracted 1:1 pair then holds 2.14 fF from TA and 2.07 fF from TB to BOT beside the devices, 0.18 fF between TA and TB, and 2.13 fF from TA and 0.87 fF from TB to the substrate, because A's track spans the whole row.
 
 pnp_05v5 is drawn in the W3p40L3p40 geometry that Magic recognises: a p+ emitter of 3.4 x 3.4 um (11.56 um², which Magic reads as that device) in an n-well marked by the pnp layer, an n+ tap ring in the well as the base and a p+ tap ring outside it as the collector.
 In the 1:8 array each of the nine units has its own n-well and base ring, the bases joined on met3, and one collector ring holds them all.
