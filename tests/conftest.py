@@ -37,6 +37,30 @@ def make_variable(name: str, *assignments: str, cwd: Path = ROOT, env: dict | No
     return done.stdout.strip()
 
 
+# The continuous MOS models of the kit's combined library
+MOS_FILES = ("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice")
+
+
+def kit_combined() -> Path:
+    from natep import tech as techs
+
+    return techs.get("sky130").kit_dir() / "libs.tech" / "combined"
+
+
+def kit_mos(process: str = "tt") -> str:
+    """Return the lines that load the kit's nfet and pfet models at a process corner.
+
+    The library's corner section also reads the legacy discrete models, which take about 7 s of
+    ngspice's time where these files take 0.2 s. test_kit_mos_reads_as_the_whole_library holds
+    the two to the same figures.
+    """
+    combined = kit_combined()
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f'.include "{combined / name.format(process=process)}"' for name in MOS_FILES]
+    return "\n".join(lines) + "\n"
+
+
 def natep_env(pythonpath: Path = ROOT, **extra) -> dict[str, str]:
     env = dict(os.environ)
     # Put the natep under test ahead of any installed copy
@@ -45,8 +69,15 @@ def natep_env(pythonpath: Path = ROOT, **extra) -> dict[str, str]:
     return env
 
 
-def run_natep(args: list[str], cwd: Path, env: dict | None = None, timeout: float = 60) -> subprocess.CompletedProcess:
-    """Run the natep command as a user does."""
+def run_natep(args: list[str], cwd: Path, env: dict | None = None, timeout: float = 60,
+              netlister: str | None = "plain") -> subprocess.CompletedProcess:
+    """Run the natep command as a user does.
+
+    A build that names no netlister gets this one: the Hdl21 emitter takes about 4 s of CPU a cell,
+    and test_hdl21 tests it. Give netlister=None to run the command's own default.
+    """
+    if netlister and args[:1] in (["prim"], ["block"]) and not any(a.startswith("--netlister") for a in args):
+        args = [*args, "--netlister", netlister]
     return subprocess.run(
         [sys.executable, "-m", "natep.cli", *args],
         cwd=cwd, env=env or natep_env(), capture_output=True, text=True, timeout=timeout,
@@ -137,11 +168,8 @@ def read_spice(text: str) -> dict:
                     params[key.lower()] = float(value.strip("'"))
             element = words[0][1:]
             if nets[-1].startswith("sky130_fd_pr__"):
-                # The MiM takes neither, the pnp m alone (it draws no mismatch)
-                if "pnp_" in nets[-1]:
-                    assert "mult" not in params, f"mult on a pnp: {line}"
-                else:
-                    assert params.get("mult") == params.get("m"), f"mult differs from m: {line}"
+                # The MiM takes neither
+                assert params.get("mult") == params.get("m"), f"mult differs from m: {line}"
                 current["devices"][element] = (nets[-1], tuple(nets[:-1]), params)
             else:
                 assert not params, f"parameters on a subckt call: {line}"
@@ -169,3 +197,23 @@ def tree(folder: Path) -> list[str]:
 @pytest.fixture(scope="session")
 def cells() -> dict[str, list[str]]:
     return makefile_cells()
+
+
+def natep_sources(root: Path = ROOT) -> list[Path]:
+    """Return the files that every cell of the Makefile depends on (its SRC)."""
+    return [root / "pyproject.toml", *sorted(root.glob("natep/*.py")), *sorted(root.glob("natep/*/*.py"))]
+
+
+@pytest.fixture(scope="session")
+def made_prims(cells) -> Path:
+    """Return build/prims, where make builds the cells of the Makefile, once each is newer than every source."""
+    folder = ROOT / "build" / "prims"
+    newest = max(natep_sources(), key=lambda path: path.stat().st_mtime)
+    for name in cells:
+        for ext in (".gds", ".spice", ".json"):
+            path = folder / name / f"{name}{ext}"
+            if not path.is_file():
+                pytest.fail(f"{path} is missing: run make first", pytrace=False)
+            if path.stat().st_mtime < newest.stat().st_mtime:
+                pytest.fail(f"{path} is older than {newest.relative_to(ROOT)}: run make first", pytrace=False)
+    return folder

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -27,6 +28,7 @@ ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "prims.tom
 VALUE_ROWS = [name for name in ROWS if name.endswith(("_value", "_value_ngspice")) or name == "pnp_r8_dvbe"]
 ROW_MAX = ROWS["res_w035_l10_value"]["max"]
 VBE_MAX = ROWS["pnp_vbe_hand"]["max"]
+DENSITY_MIN = ROWS["pnp_density"]["min"]
 RES_RATIO_MAX = ROWS["rpair_w141_r4_ratio"]["max"]
 MIM_RATIO_MAX = ROWS["cpair_w5_r1_ratio"]["max"]
 
@@ -133,7 +135,9 @@ def _hand_figures(bench, scale=1.0, corner=devices.Corner("tt", "typ", "typ", 27
     if bench == "mim":
         return {f"c_{cell}{'_' + side if side else ''}_ff": scale * devices.mim_hand(w, l, units, corner)
                 for cell, sides in devices.CAPACITORS.items() for side, (w, l, units) in sides.items()}
-    return {"vbe_pnp_mv": scale * devices.vbe_hand(corner) * 1e3, "dvbe_mv": scale * devices.dvbe_hand(27.0) * 1e3}
+    current = devices.PNP_CURRENT * 1e6
+    return {"vbe_pnp_mv": scale * devices.vbe_hand(corner) * 1e3, "dvbe_mv": scale * devices.dvbe_hand(27.0) * 1e3,
+            "ie_pnp_ua": current, "ie_e1_ua": current, "ie_e8_ua": current}
 
 
 # Hand values against arithmetic done here
@@ -193,10 +197,10 @@ def test_pnp_hand_values():
     slope = 1.0009 * (1 + 5.972e-6 * -3 - 3e-8 * 9) * vt
     vbe = 0.68
     for _ in range(20):
-        vbe = slope * math.log(1e-6 / (saturation * (1 - vbe / 4.3 + 1 / beta)))
+        vbe = slope * math.log(2e-6 / (saturation * (1 - vbe / 4.3 + 1 / beta)))
     print(f"VBE by hand: {vbe * 1e3:.3f} mV")
     assert devices.vbe_hand(devices.Corner("tt", "typ", "typ", 27.0)) == pytest.approx(vbe, rel=1e-9)
-    assert vbe * 1e3 == pytest.approx(679.64, abs=0.01)
+    assert vbe * 1e3 == pytest.approx(697.71, abs=0.01)
 
 
 def test_pnp_hand_follows_the_corner():
@@ -263,6 +267,36 @@ def test_pair_value_error_is_the_greater_side(tmp_path, side_a, side_b):
     assert values["err_rpair_w069_r2_pct"] == pytest.approx(3.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("step,under", [(0.9999, True), (1.0001, False)])
+def test_density_at_the_bound(tmp_path, step, under):
+    figures = _hand_figures("pnp")
+    figures["ie_e8_ua"] = DENSITY_MIN * devices.PNP_EMITTER_AREA * devices.PNP_RATIO * step
+    done, values = post_on(tmp_path, "pnp", figures)
+    assert done.returncode == 0, done.stderr
+    print(f"E8 at {figures['ie_e8_ua']:.6g} uA: density {values['density_min_ua_um2']} uA/um2")
+    assert values["density_min_ua_um2"] == pytest.approx(DENSITY_MIN * step, rel=1e-5)
+    assert (values["density_min_ua_um2"] < DENSITY_MIN) == under
+
+
+@pytest.mark.parametrize("least", ["ie_pnp_ua", "ie_e1_ua", "ie_e8_ua"])
+def test_density_is_the_least_unit(tmp_path, least):
+    # Each emitter in turn carries the least current a unit, the other two more
+    units = {"ie_pnp_ua": 1, "ie_e1_ua": 1, "ie_e8_ua": devices.PNP_RATIO}
+    figures = _hand_figures("pnp")
+    for name, count in units.items():
+        figures[name] = count * (0.3 if name == least else 0.5)
+    done, values = post_on(tmp_path, "pnp", figures)
+    assert done.returncode == 0, done.stderr
+    print(f"{least} least: density {values['density_min_ua_um2']} uA/um2")
+    assert values["density_min_ua_um2"] == pytest.approx(0.3 / devices.PNP_EMITTER_AREA, rel=1e-5)
+
+
+def test_hand_current_is_the_bench_bias():
+    found = re.findall(r"(?m)^\.param iemitter=(\d+)u$", DECKS["pnp"].read_text())
+    print(f"pnp bench: iemitter {found} uA, hand values at {devices.PNP_CURRENT * 1e6:g} uA")
+    assert found and float(found[0]) * 1e-6 == pytest.approx(devices.PNP_CURRENT)
+
+
 # Inputs that must fail
 
 def _fails(done, says):
@@ -295,6 +329,17 @@ def test_missing_figure_fails(tmp_path, bench):
     figures.pop(list(figures)[-1])
     done, _ = post_on(tmp_path, bench, figures)
     _fails(done, "printed no")
+
+
+@pytest.mark.parametrize("name", ["ie_pnp_ua", "ie_e1_ua", "ie_e8_ua"])
+def test_garbled_or_missing_current_fails(tmp_path, name):
+    figures = _hand_figures("pnp")
+    (tmp_path / "run.log").write_text("".join(f"{key} = {value!r}{'x' * (key == name)}\n"
+                                              for key, value in figures.items()))
+    _fails(run_post("pnp", tmp_path), f"{name} = '{figures[name]!r}x', not a number")
+    figures.pop(name)
+    done, _ = post_on(tmp_path, "pnp", figures)
+    _fails(done, f"the run printed no {name}")
 
 
 def test_nan_figure_fails(tmp_path):
@@ -366,6 +411,23 @@ def test_pnp_deck_near_its_hand_values(tmp_path, corner):
     found = printed(done)
     assert found["vbe_err_pct"] < 0.1
     assert found["dvbe_err_pct"] < 2
+    for name in ("ie_pnp_ua", "ie_e1_ua", "ie_e8_ua"):
+        assert values[name] == pytest.approx(devices.PNP_CURRENT * 1e6, rel=1e-6)
+    assert found["density_min_ua_um2"] == pytest.approx(0.25 / 11.56, rel=1e-4)
+    assert found["density_min_ua_um2"] >= DENSITY_MIN
+
+
+def test_old_bias_fails_the_density_row(tmp_path):
+    # The bench at its former 1 uA runs E8's units at 0.0108 uA/um2
+    deck = tmp_path / "pnp_1u.sp"
+    deck.write_text(DECKS["pnp"].read_text().replace(".param iemitter=2u", ".param iemitter=1u"))
+    out, values = bench_figures(tmp_path, deck, _header(TT) + pnp_cells())
+    assert out.returncode == 0, out.stdout[-2000:]
+    (tmp_path / "run.log").write_text(out.stdout)
+    found = printed(run_post("pnp", tmp_path))
+    print(f"at 1 uA: density {found['density_min_ua_um2']} uA/um2")
+    assert found["density_min_ua_um2"] == pytest.approx(0.125 / 11.56, rel=1e-4)
+    assert found["density_min_ua_um2"] < DENSITY_MIN
 
 
 def test_open_resistor_gives_no_figure(tmp_path):
@@ -389,7 +451,14 @@ def test_shorted_top_plate_gives_no_figure(tmp_path):
 
 def test_open_emitter_gives_no_figure(tmp_path):
     out, values = deck_and_post(tmp_path, "pnp", cells=pnp_cells(emitter="open"))
-    no_figure(out, values, tuple(devices.measured_names("pnp")), "no vbe: unit_e is")
+    # The sense source in series leaves an open emitter with no DC solution at all
+    no_figure(out, values, tuple(devices.measured_names("pnp")), "no vbe: no operating point")
+
+
+def test_shorted_emitter_gives_no_figure(tmp_path):
+    cells = pnp_cells().replace(".ends pnp_r8", "Rshort E8 B 1\n.ends pnp_r8")
+    out, values = deck_and_post(tmp_path, "pnp", cells=cells)
+    no_figure(out, values, tuple(devices.measured_names("pnp")), "no vbe: r8_e8 is under 0.3 V")
 
 
 def test_wrong_unit_count_reads_a_wrong_dvbe(tmp_path):

@@ -83,14 +83,14 @@ def test_plain_lines():
         "XR1 A mid SUB sky130_fd_pr__res_xhigh_po_1p41 l=5 m=1 mult=1",
         "XR2 mid B SUB sky130_fd_pr__res_xhigh_po_1p41 l=5 m=2 mult=2",
         "XC1 TOP B sky130_fd_pr__cap_mim_m3_1 w=5 l=4",
-        "XQ1 SUB SUB E sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8",
+        "XQ1 SUB SUB E sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8",
     ]
 
 
 def test_plain_reads_back():
     parsed = read_spice(plain.netlist(three(), SKY))["three"]["devices"]
     assert parsed["R2"] == ("sky130_fd_pr__res_xhigh_po_1p41", ("mid", "B", "SUB"), {"l": 5.0, "m": 2.0, "mult": 2.0})
-    assert parsed["Q1"] == ("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("SUB", "SUB", "E"), {"m": 8.0})
+    assert parsed["Q1"] == ("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("SUB", "SUB", "E"), {"m": 8.0, "mult": 8.0})
 
 
 def test_hdl21_as_plain():

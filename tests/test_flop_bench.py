@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_bench_on_stand_ins, run_natep
+from conftest import kit_mos, run_bench_on_stand_ins, run_natep
 from natep import tech as techs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,7 +103,7 @@ def test_worse_of_two_delays(tmp_path, first, second):
 
 def _cells(tmp_path, cells, kind, patch=None):
     """Build a cell with make's parameters, with inv_1, and return the netlists, the cell's patched if asked."""
-    text = f".lib {LIBRARY} tt\n.option temp=27\n"
+    text = kit_mos("tt") + ".option temp=27\n"
     for name in dict.fromkeys((kind, "inv_1")):
         out_dir = tmp_path / name
         # Build the plain netlist, the one the fault patches are written against

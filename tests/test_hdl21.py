@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, makefile_cells, natep_env, read_spice, run_natep, tree
+from conftest import ROOT, kit_mos, makefile_cells, natep_env, read_spice, run_natep, tree
 from natep import cli
 from natep import tech as techs
 from natep.circuit import Device, Instance, Subckt
@@ -126,7 +126,7 @@ def supply_current(spice: str, tmp_path: Path, label: str) -> float:
     folder.mkdir()
     deck = "\n".join([
         f"* inv_8 at half supply, netlist from {label}",
-        f".lib {LIBRARY} tt",
+        kit_mos("tt"),
         ".temp 27",
         spice,
         "Xdut in out vdd 0 inv_8",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_figures, no_figure, printed
+from conftest import bench_figures, kit_mos, no_figure, printed
 from natep import tech as techs
 from natep.sim.deck import read_bench
 
@@ -25,7 +25,7 @@ CORNERS = [("tt", 1.8, 27), ("ss", 1.8, 125), ("ff", 1.8, -40), ("ss", 1.6, -40)
 
 def _mirror(output_m=8, reference="IN", output="OUT", extra="", corner="tt"):
     """A kit-device mirror with 2 reference fingers and `output_m` output fingers."""
-    return (f".lib \"{LIBRARY}\" {corner}\n"
+    return (kit_mos(corner) +
             ".subckt mirror IN OUT S B\n"
             f"XR {reference} {reference} S B {DEVICE} w=2 l=1 m=2 mult=2\n"
             f"XO {output} {reference} S B {DEVICE} w=2 l=1 m={output_m} mult={output_m}\n"
@@ -152,7 +152,7 @@ def test_no_operating_point_gives_no_figure(tmp_path):
 
 
 def test_missing_cell_gives_no_figure(tmp_path):
-    out, values = _run(tmp_path, f".lib \"{LIBRARY}\" tt\n")
+    out, values = _run(tmp_path, kit_mos("tt"))
     assert not values
     assert out.returncode != 0
     assert "unknown subckt" in out.stdout + out.stderr

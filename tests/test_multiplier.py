@@ -8,6 +8,7 @@ import subprocess
 
 import pytest
 
+from conftest import kit_mos
 from natep import tech as techs
 from natep.circuit import Device, Instance, Subckt
 from natep.netlist import plain
@@ -46,7 +47,7 @@ def bench_circuit() -> Subckt:
 def deck() -> str:
     return "\n".join([
         "* multiplier of kit devices, from the plain netlister",
-        f".lib {LIBRARY} tt",
+        kit_mos("tt"),
         ".option temp=27",
         plain.netlist(bench_circuit(), SKY),
         "Xbench d_single d_multiplied d_repeated g 0 multiplier",

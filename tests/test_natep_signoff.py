@@ -43,7 +43,10 @@ def project(tmp_path):
     fake.mkdir()
     marker = tmp_path / "signoff-ran"
     script(fake / "signoff", f'#!/bin/sh\necho "$@" > "{marker}"\necho "SIGNOFF PASS"\nexit 3\n')
-    env = natep_env(copy, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}")
+    # Name an interpreter that is not there, so that the copy's make gives up on the Hdl21 venv
+    # at once and builds with the plain netlister, in place of installing Hdl21 from PyPI
+    env = natep_env(copy, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}",
+                    HDL21_PYTHON=str(tmp_path / "no-python"))
     return copy, env, marker
 
 

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, kit_mos
 from natep import tech as techs
 from natep.blocks import Noc
 
@@ -76,7 +76,7 @@ def test_idd_against_hand_estimate(tmp_path):
     noc = Noc()
     deck = (ROOT / "benches" / "noc" / "tran.sp").read_text().split("\n", 1)[1]
     (tmp_path / "t.sp").write_text(
-        f"* tran at tt for the idd estimate\n.lib {LIBRARY} tt\n.option temp=27\n.param vdd={VDD}\n"
+        f"* tran at tt for the idd estimate\n{kit_mos('tt')}.option temp=27\n.param vdd={VDD}\n"
         + noc.spice() + deck)
     print("running the tran bench at tt 27 C")
     r = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600,

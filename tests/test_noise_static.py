@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shlex
 import tomllib
 from pathlib import Path
@@ -22,6 +23,7 @@ from natep.sim import config as simconfig
 from natep.sim import deck as simdeck
 
 CORNERS = {corner.name: corner for corner in simconfig.load(ROOT, "noc").corners}
+LEGACY = re.compile(r"^\.include .*/combined/(corners|rescap)/")
 
 
 def jitter_seeds() -> dict[str, int]:
@@ -41,7 +43,11 @@ def prepare(folder: Path, corner: str) -> tuple[list[str], Path]:
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     schematic = folder / "noc.spice"
     schematic.write_text(plain.netlist(Noc().circuit()))
-    return simdeck.header(CORNERS[corner]), schematic
+
+    # Drop the kit's legacy discrete models, which the NOC does not use and which take most of a
+    # run's load time (test_kit_mos holds the MOS figures without them to the whole library's)
+    header = [line for line in simdeck.header(CORNERS[corner]) if not LEGACY.search(line)]
+    return header, schematic
 
 
 @pytest.fixture(scope="module")

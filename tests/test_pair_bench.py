@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_figures, no_figure, printed, run_bench_on_stand_ins
+from conftest import bench_figures, kit_mos, no_figure, printed, run_bench_on_stand_ins
 from natep import tech as techs
 from natep.sim.deck import read_bench
 
@@ -23,7 +23,7 @@ CORNERS = [("tt", 1.8, 27), ("ss", 1.8, 125), ("ff", 1.8, -40), ("ss", 1.6, -40)
 
 def _pair(width_a=4.0, width_b=4.0, offset=0.0, drain_a="DA", drain_b="DB", extra="", corner="tt"):
     """A kit-device pair whose device A sees its gate `offset` V low, so that vos reads +offset."""
-    return (f".lib \"{LIBRARY}\" {corner}\n"
+    return (kit_mos(corner) +
             ".subckt pair DA DB GA GB S B\n"
             f"Voffset GA gate_a {offset!r}\n"
             f"XA {drain_a} gate_a S B {DEVICE} w={width_a} l=0.5 m=4 mult=4\n"
@@ -142,7 +142,7 @@ def test_sweep_that_stops_part_way_gives_no_figure(tmp_path):
 
 
 def test_missing_cell_gives_no_figure(tmp_path):
-    out, values = _run(tmp_path, f".lib \"{LIBRARY}\" tt\n")
+    out, values = _run(tmp_path, kit_mos("tt"))
     assert not values
     assert out.returncode != 0
     assert "unknown subckt" in out.stdout + out.stderr
@@ -210,7 +210,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 
 def _pairp(width_a, width_b, offset=0.0):
     """A kit-device PMOS pair whose device A sees its gate `offset` V low, so that vos reads +offset."""
-    return (f".lib \"{LIBRARY}\" tt\n"
+    return (kit_mos("tt") +
             ".subckt pairp_w4_m4 DA DB GA GB S B\n"
             f"Voffset GA gate_a {offset!r}\n"
             f"XA DA gate_a S B {PFET} w={width_a} l=0.5 m=4 mult=4\n"

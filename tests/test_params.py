@@ -107,7 +107,8 @@ def test_cli_missing_out(tmp_path):
 
 def test_cli_limit_accepted(tmp_path):
     out = tmp_path / "out"
-    r = run_natep(swap(swap(INV_ARGS, "--wn", "0.42"), "--fingers", "32") + ["-o", str(out)], cwd=tmp_path)
+    r = run_natep(swap(swap(INV_ARGS, "--wn", "0.42"), "--fingers", "32") + ["-o", str(out)], cwd=tmp_path,
+                  netlister=None)
     assert r.returncode == 0, r.stderr
     assert tree(out) == ["inv.gds", "inv.json", "inv.spice"]
     # auto takes Hdl21 where its venv runs, and says which netlister ran

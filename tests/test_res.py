@@ -86,7 +86,7 @@ def test_same_parameters_same_gds(tmp_path):
         print("building twice:", " ".join(args))
         data = []
         for run in ("a", "b"):
-            done = natep("prim", *args, "--name", "twice", "-o", str(tmp_path / run))
+            done = natep("prim", *args, "--name", "twice", "--netlister", "plain", "-o", str(tmp_path / run))
             assert done.returncode == 0, done.stderr
             data.append((tmp_path / run / "twice.gds").read_bytes())
         assert data[0] == data[1]

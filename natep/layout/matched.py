@@ -90,7 +90,8 @@ def draw_array(d, kind: str, w: int, l: int, rows: list[list[str]], nets: dict, 
         core = mosl.layout_core(kind, w, l, nf, 0, y0)
         # Give the two outer source strips of the units, which carry one finger's current where
         # every inner one carries two, every other contact, so that each finger sees about the
-        # same drop in its source contacts (the user's pair: 33 uV of offset without this, 17 with)
+        # same drop in its source contacts. The extracted offset that this was judged on is mostly
+        # Magic's, which gives the rightmost end finger less drop however the cell is turned.
         ends = {end, nf - end}
         mosl.draw_core(d, core, set(range(nf + 1)), y_gb - BAR_H // 2, y0 + w + r["poly.8"], sparse=ends)
         units = [Unit(dev, end + 2 * u) for u, dev in enumerate(row)]

@@ -77,7 +77,8 @@ CAPACITORS = {
     "cpair_w4_r2": {"a": (4.0, 4.0, 2), "b": (4.0, 4.0, 4)},
 }
 PNP_RATIO = 8
-PNP_CURRENT = 1e-6      # A into each emitter
+PNP_CURRENT = 2e-6      # A into each emitter
+PNP_EMITTER_AREA = 11.56    # um^2 a unit, 3.4 x 3.4
 
 BENCHES = ("res", "mim", "pnp")
 
@@ -187,6 +188,17 @@ def dvbe_hand(temp: float, ratio: int = PNP_RATIO) -> float:
     return thermal_voltage(temp) * math.log(ratio)
 
 
+def unit_density(measured: dict[str, float]) -> tuple[float, str]:
+    """Return the least emitter current density of a unit, uA/um^2, and where it is, from the currents read.
+
+    E8's units are taken to share its current equally, since the bench reads their sum.
+    """
+    units = {"ie_pnp_ua": ("the pnp cell", 1), "ie_e1_ua": ("E1", 1), "ie_e8_ua": ("an E8 unit", PNP_RATIO)}
+    densities = {place: measured[name] / count / PNP_EMITTER_AREA for name, (place, count) in units.items()}
+    least = min(densities, key=densities.get)
+    return densities[least], least
+
+
 # Figures
 
 def error_pct(value: float, hand: float) -> float:
@@ -220,7 +232,7 @@ def measured_names(bench: str) -> list[str]:
     if bench == "mim":
         return [f"c_{cell}{'_' + side if side else ''}_ff" for cell, sides in CAPACITORS.items() for side in sides]
     if bench == "pnp":
-        return ["vbe_pnp_mv", "dvbe_mv"]
+        return ["vbe_pnp_mv", "dvbe_mv", "ie_pnp_ua", "ie_e1_ua", "ie_e8_ua"]
     raise DeviceError(f"no bench {bench!r}; the benches are {', '.join(BENCHES)}")
 
 
@@ -266,10 +278,25 @@ def figures(bench: str, text: str, corner: Corner) -> tuple[list[tuple[str, floa
     if bench == "mim":
         def other(w, l, units, at):
             return "as the combined library models it", mim_model_hand(w, l, units, at)
-        return _values(bench, CAPACITORS, measured, corner, "ff", mim_hand, other)
+        found, notes = _values(bench, CAPACITORS, measured, corner, "ff", mim_hand, other)
+
+        # Compare with the area-only card that ngspice runs
+        for cell, sides in CAPACITORS.items():
+            errors = []
+            for side, (w, l, units) in sides.items():
+                name = f"{cell}{'_' + side if side else ''}"
+                model = mim_model_hand(w, l, units, corner)
+                errors.append(error_pct(measured[f"c_{name}_ff"], model))
+                found += [(f"hand_model_{name}_ff", model), (f"err_model_{name}_pct", errors[-1])]
+            if len(sides) > 1:
+                found.append((f"err_model_{cell}_pct", max(errors)))
+        return found, notes
     vbe, dvbe = vbe_hand(corner) * 1e3, dvbe_hand(corner.temp) * 1e3
+    density, least = unit_density(measured)
     found = [("hand_vbe_pnp_mv", vbe), ("vbe_err_pct", error_pct(measured["vbe_pnp_mv"], vbe)),
-             ("hand_dvbe_mv", dvbe), ("dvbe_err_pct", error_pct(measured["dvbe_mv"], dvbe))]
+             ("hand_dvbe_mv", dvbe), ("dvbe_err_pct", error_pct(measured["dvbe_mv"], dvbe)),
+             ("density_min_ua_um2", density)]
     notes = [f"pnp: at {corner.temp:g} C, IS {PNP_IS * DRAIN_OHM['typ'] / DRAIN_OHM[corner.res]:.4g} A at "
-             f"{PNP_TREF:g} C and BF {PNP_BF * NWELL_FACTOR[corner.process] ** 0.95:.4g}"]
+             f"{PNP_TREF:g} C and BF {PNP_BF * NWELL_FACTOR[corner.process] ** 0.95:.4g}",
+             f"pnp: least unit density {density:.5g} uA/um2, in {least}"]
     return found, notes

@@ -114,7 +114,7 @@ def keep_own_params(package, top: Subckt) -> None:
     netlister leaves the kit's own defaults in force (ad = as = 0, nrd = 0.14/w),
     so the defaults are removed to keep both netlists simulating the same circuit.
     """
-    given = {}
+    given, kinds = {}, {}
     for subckt in top.children() + [top]:
         for device in subckt.devices:
             if device.kind in GIVEN:
@@ -122,6 +122,7 @@ def keep_own_params(package, top: Subckt) -> None:
             else:
                 keys = {key.lower() for key in device.params} | {"mult"}
             given[(subckt.name, device.name)] = keys
+            kinds[(subckt.name, device.name)] = device.kind
 
     # Hdl21 qualifies each module's name by the Python module that built it
     kit_names = {module.name.name for module in package.ext_modules}
@@ -132,6 +133,15 @@ def keep_own_params(package, top: Subckt) -> None:
                 continue
             keep = given[(subckt_name, instance.name)]
             kept = [param for param in instance.parameters if param.name.lower() in keep]
+
+            # Add mult equal to m on the pnp, whose Sky130BipolarParams has m alone, because the
+            # kit scales its mm_is and mm_bf by 1/sqrt(mult)
+            if kinds[(subckt_name, instance.name)] == "pnp":
+                multiplier = next(param for param in kept if param.name.lower() == "m")
+                mult = type(multiplier)()
+                mult.CopyFrom(multiplier)
+                mult.name = "mult"
+                kept.append(mult)
             del instance.parameters[:]
             instance.parameters.extend(kept)
 

@@ -27,9 +27,9 @@ def device_line(dev, tech) -> str:
         return f"X{dev.name} {nets} {model} " + " ".join(words)
 
     # Write mult equal to m, because the kit scales mismatch by 1/sqrt(l*w*mult)
-    # and mult=1 would draw one mismatch value for all m copies. The pnp draws no
-    # mismatch, and sky130-hdl21 gives it m alone, so it gets m alone here too.
-    words += [f"m={m}"] if dev.kind == "pnp" else [f"m={m}", f"mult={m}"]
+    # (the pnp's mm_is and mm_bf by 1/sqrt(mult)), and mult=1 would draw one
+    # mismatch value for all m copies
+    words += [f"m={m}", f"mult={m}"]
     return f"X{dev.name} {nets} {model} " + " ".join(words)
 
 

@@ -217,10 +217,10 @@ class Ringed(Cell):
         top = self.source.top_cell()
         index = self.source.find_layer(*self.tech.LAYERS["met1"])
         met1 = kdb.Region(top.begin_shapes_rec(index)).merged() if index is not None else kdb.Region()
-        if not (kdb.Region(tie) - met1).is_empty():
-            raise self._fault(f"the tie of {self.net} at {_box_um(tie)} is not all met1")
         if not tie.inside(b):
             raise self._fault(f"the tie of {self.net} at {_box_um(tie)} lies outside the cell")
+        if not (kdb.Region(tie) - met1).is_empty():
+            raise self._fault(f"the tie of {self.net} at {_box_um(tie)} is not all met1")
         others = met1.not_interacting(kdb.Region(tie))
 
         # Free stretch of the tie's edge, clear of other nets by m1.2

@@ -159,10 +159,43 @@ The worst layout offset, 17.03 uV at ss, is a sixth of its limit, and the offset
 The worst ratio error, 0.0268 % at ff, is under a thirtieth of its limit.
 All figures come from commit d14c1af, on the extracted netlists.
 On the schematic the pair's offset is 2.4e-11 uV (`signoff sim signoff/prims.toml pair --corner tt --samples 0 --schematic`), so the 17 uV is the extracted wiring's.
-The two source strips at the ends of the units lie between a dummy (or the row's end) and an A finger, so each of their straps carries one finger's current, whereas every inner strap carries two.
-With the same contacts on every strip, A's end fingers saw less drop in their source wiring: at commit 8bfef38 the source nodes of A's four fingers sat 28 uV below B's on average at tt (an operating point of the sign-off's extracted deck, rerun by hand), and the offset was -33 uV.
-Those two strips now get every other contact, so that the drop in each finger's source contacts is about the same, and the offset is -17 uV. The mirror's ratio error fell from 0.110 % to 0.027 % with it.
-Moving the S label from the middle of the source bar to either end moved the offset only from -33 to -38 uV (copies of the GDS of commit 8bfef38 with the label moved, run through a scratch configuration outside the project), so the tail's connection point matters little.
+The 17 uV is not the drawing's, because the cell is mirror-symmetric.
+An XOR of each layer of build/pair/pair.gds with its mirror image about the cell's centre line is empty, and the mirror maps each of A's fingers onto another of A's.
+The offset comes from the source network that Magic extracts with "rc", which is not symmetric.
+At balance every finger carries 2.50 uA, and A's rightmost finger sees 54.6 uV of source drop where its mirror twin, the leftmost, sees 106.1 uV.
+`benches/prims/rotate_pair.py` writes a copy of the cell rotated by 180 degrees about its centre (build/pair_rot180/pair.gds), which puts the drawn leftmost finger on the right.
+The low drop is again on the rightmost finger, so it follows the place in Magic's extraction and not the drawn finger, and the offset is -16.996 uV against -16.995 uV as drawn (`signoff sim signoff/pair-rotated.toml pair --corner tt --samples 0`, with `-D pair=build/pair` for the cell as drawn).
+The PMOS pair shows the same pattern, and its offset is 57.795 uV both ways (`signoff sim signoff/pair-rotated.toml pairp_w4_m4 --corner tt --samples 0`, and `-D pairp=build/prims/pairp_w4_m4`).
+The table gives each finger's source drop in uV at tt, between its source node and the S port, counted left to right in each GDS as Magic reads it.
+Each column is an ngspice operating point of the deck that the run leaves in its folder (spec/BENCH/tt/run.sp and cells.spice), with Vdiff at the measured offset, and the fingers are placed by the device lines of Magic's flat.res.ext in the same folder.
+
+| A or B | gate centre (um) | pair at 8bfef38 | pair | pair rotated | pairp_w4_m4 | pairp_w4_m4 rotated |
+|---|---|---|---|---|---|---|
+| A | 1.32 | 63.70 | 106.08 | 106.07 | 279.38 | 279.38 |
+| A | 2.10 | 111.71 | 111.73 | 111.73 | 300.18 | 300.18 |
+| B | 2.88 | 111.72 | 111.73 | 111.73 | 300.20 | 300.20 |
+| B | 3.66 | 108.71 | 108.71 | 108.71 | 297.28 | 297.28 |
+| B | 4.44 | 108.71 | 108.71 | 108.71 | 297.28 | 297.28 |
+| B | 5.22 | 111.72 | 111.74 | 111.74 | 300.20 | 300.20 |
+| A | 6.00 | 111.71 | 111.73 | 111.73 | 300.19 | 300.19 |
+| A | 6.78 | 43.63 | 54.60 | 54.60 | 126.11 | 126.11 |
+
+The offset follows from the mean drops as (1 + gmb/gm) × (mean drop of A - mean drop of B), because a finger whose source sits higher loses both gate and body bias.
+At gm 51.4 uS and gmb 9.83 uS a finger (gm/I 20.6 /V), that gives -16.9 uV for the pair as extracted.
+Giving the outlier its twin's drop raises it by 51.5 uV, one finger of four, which moves the offset by 1.191 × 51.5 uV / 4 = +15.3 uV, to about -1.7 uV.
+Source degeneration changes this by under 1 %, because about 42 ohm of wiring per finger is small against 1/(gm + gmb).
+The bench itself, rerun on a copy of the extracted cells.spice with 20.57 ohm in series with the outlier's source, which brings its drop to 106.0 uV against its twin's 106.1 uV, gives -1.586 uV.
+For pairp_w4_m4 the same steps give +11.3 uV by hand (gm 37.1 uS, gmb 7.94 uS, a drop 153.3 uV higher) and +11.04 uV from the bench with 61.17 ohm in series.
+Design review of the NATEP plan, DR30, gives about -1.3 and +8.9 uV, which is close to what the mean drops give without the body term (-1.32 and +8.96 uV), and the reruns do not confirm those two figures.
+
+Commit d14c1af, which gave the two outer source strips every other contact, was tuned on figures that contain this artefact.
+It was judged by the extracted offset, which went from -33 to -17 uV, and the mirror's ratio error, from 0.110 % to 0.027 %.
+At commit 8bfef38 (`natep prim pair --w 4 --l 0.5 --m 4 --dummies 2 --ring` from a `git archive` of that commit, run as above with `-D pair=FOLDER`) both of A's end fingers saw less drop than the inner ones, and the offset was -32.981 uV both as drawn and rotated.
+The sparse contacts raised the left end finger's drop from 63.7 to 106.1 uV but the right one's only from 43.6 to 54.6 uV, so most of the -17 uV that remains is the extraction's difference between the two ends.
+Which of the two end figures is nearer the silicon was not established, and the mirror was not run rotated.
+No layout is changed for this, and a layout change must not be tuned on an extracted figure that the rotated copy does not confirm.
+Moving the S label from the middle of the source bar to either end moved the offset only from -33 to -38 uV at commit 8bfef38 (copies of its GDS with the label moved, run through a scratch configuration outside the project), so the tail's connection point matters little.
+
 The offset hardly moves over the corners, because it comes from the wiring's IR drop at a fixed current.
 
 The sign-off judges the PMOS pair, the 60 um² pair, the centroid arrays and pair_gr by DRC, LVS and PEX alone.
@@ -176,13 +209,16 @@ The NMOS cells take the user's pair's bias, which puts the larger ones in weak i
 | centroid_w4_m16 | 2.284 | 2.283 to 2.289 | 757 | 651 |
 
 These come from `signoff sim signoff/prims-crossings.toml CELL --corner CORNER --samples 0`, and `--samples 30` at tt, at commit 2a2cfdf.
-The arrays' offsets are a tenth of the pair's, because each row is the one below with A and B swapped, so A holds the end strips of one row and B those of the next.
+The arrays' offsets are a tenth of the pair's. Each row is the one below with A and B swapped, so the rightmost end finger, whose source the extraction gives less drop (see above), is A's in one row and B's in the next.
+The arrays were not run rotated.
 The sweep of ±30 mV is only 2.5 sigma of centroid_w1_m8 (1.2 um² of gate a side), so a sample of that cell can fall outside it and void its run.
 `benches/prims/pairp_w4_m4.sp` runs the PMOS pair outside CI with 20 uA from the supply into its sources, 0.3 V of common mode (the pfet's threshold is near 1 V) and the drains at 0.6 V.
 For a PMOS pair a positive `vos_uv` means that A is the stronger device, because a stronger PMOS balances with its gate higher.
 Its layout offset is 57.80 uV at tt, 58.26 at ss, 57.53 at ff, 57.51 at ss_cold and 58.83 uV at ff_hot_1v6, and its offset sigma over 30 samples at tt is 2660 uV (`signoff sim signoff/prims-crossings.toml pairp_w4_m4 --corner CORNER --samples 0`, and `--samples 30` at tt, commit 23b8ece).
 A is the stronger device here too. Before the end strips lost half their contacts the offset was 105 uV at tt (at 0.7 V of common mode, commit 8bfef38).
-At commit d14c1af an operating point of the extracted deck, rerun by hand at tt and 0.7 V of common mode, put the source of one of A's end fingers 0.17 mV nearer the supply than those of the other fingers, so the end strips still favour A in the PMOS pair; why the effect is larger there than in the NMOS pair was not traced.
+At commit d14c1af an operating point of the extracted deck, rerun by hand at tt and 0.7 V of common mode, put the source of one of A's end fingers 0.17 mV nearer the supply than those of the other fingers.
+In the rotation run above, at 0.3 V of common mode, the finger with the outlying drop is the rightmost one whichever way the cell is turned, so it is the extraction's and not the drawing's.
+Why the effect is larger in the PMOS pair than in the NMOS pair was not traced.
 
 ### Hand estimates
 
@@ -227,13 +263,17 @@ The extracted 1:1 pair then holds 2.14 fF from TA and 2.07 fF from TB to BOT bes
 pnp_05v5 is drawn in the W3p40L3p40 geometry that Magic recognises: a p+ emitter of 3.4 x 3.4 um (11.56 um², which Magic reads as that device) in an n-well marked by the pnp layer, an n+ tap ring in the well as the base and a p+ tap ring outside it as the collector.
 In the 1:8 array each of the nine units has its own n-well and base ring, the bases joined on met3, and one collector ring holds them all.
 E8 is one device with m = 8, which LVS matches against the eight extracted units.
-The kit's pnp_05v5 models carry no mismatch, so no mismatch of the array is simulated.
+The kit's W3p40L3p40 card draws mismatch of IS and BF under MC_MM_SWITCH: mm_is has a sigma of 0.216 % of IS (0.13 times 1.662 %) and mm_bf one of 2.49 % of BF (0.45 times 5.537 %), each over sqrt(mult).
+Each of the nine extracted units draws its own values, so E8 averages eight units.
+Both netlisters write E8 with m = 8 and mult = 8, so that its one draw has the sigma of an average of eight units, and the schematic's mismatch matches the extracted array's.
 
 ### Benches and rows
 
 `benches/prims/res.sp` puts 0.1 V across each resistor with its ring at 0 V and reads the resistance.
 `benches/prims/mim.sp` drives one top plate with 1 V AC at 1 MHz and reads the capacitance from the current out of the bottom plate, once for each side of a pair.
-`benches/prims/pnp.sp` forces 1 uA into each emitter with base and collector at 0 V and reads VBE of the unit, and VBE of E1 less VBE of E8 in the array (equal currents, 1:8 in density).
+`benches/prims/pnp.sp` forces 2 uA into each emitter with base and collector at 0 V and reads VBE of the unit, and VBE of E1 less VBE of E8 in the array (equal currents, 1:8 in density).
+It also reads each emitter's current through a 0 V source in series, and the post step divides the current by the emitter's units and their 11.56 um² to give the least unit density.
+An E8 unit runs at 0.25 uA, 0.0216 uA/um², because the kit's pnp_05v5 models hold only from 0.01 uA/um² and the former 1 uA left E8's units at 0.0108 uA/um², at the edge of that range (Design review of the NATEP plan, DR28).
 The post step of each (`benches/prims/devices_post.py`, from `natep/measure/devices.py`) works out the hand values at the run's corner and temperature and prints each error.
 
 | row (all our own) | figure | limit | corners |
@@ -244,7 +284,10 @@ The post step of each (`benches/prims/devices_post.py`, from `natep/measure/devi
 | CELL_value, each of the four MiM cells | error against the hand value | at most 5 % | tt, ss, ff |
 | cpair_w5_r1_ratio, cpair_w4_r2_ratio | CB / CA against the drawn ratio | at most 0.15 % | tt, ss, ff |
 | pnp_r8_dvbe | delta-VBE against kT/q ln 8 | at most 5 % | tt, ss, ff, each at -40, 27 and 125 C |
-| pnp_vbe_hand | VBE at 1 uA against the hand value | at most 1 % | tt, ss, ff, each at -40, 27 and 125 C |
+| pnp_vbe_hand | VBE at 2 uA against the hand value | at most 1 % | tt, ss, ff, each at -40, 27 and 125 C |
+| pnp_density | least emitter current density of a unit | at least 0.02 uA/um² | tt, ss, ff, each at -40, 27 and 125 C |
+| pnp_r8_dvbe_sigma_27 | delta-VBE, sigma of 30 mismatch samples | 0.04863 to 0.1094 mV (72.94 uV by hand, within a factor of 1.5) | tt, 27 C |
+| pnp_r8_dvbe_sigma_125 | delta-VBE, sigma of 30 mismatch samples | 0.09226 to 0.2075 mV (138.38 uV by hand, within a factor of 1.5) | tt, 125 C |
 
 The resistor rows with temperature coefficients hold at tt only, because ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po.
 The body's value depends on the voltage across it, which makes it a behavioural resistor, and ngspice drops the tc1 (-2.47e-3 /K at 2000 ohm/sq) and tc2 of its model.
@@ -258,7 +301,9 @@ The resistor's hand value follows the kit's library that the sign-off simulates:
 The kit's reference model of res_xhigh_po (rsheet times l / w plus 2 rcon(w)) gives 58,319 ohm for res_w035_l10, 26% under the run, and is within 1.6% at w 1.41 and 5.9% at w 0.69.
 The two descriptions of the kit differ there, not the layout: the post step prints the reference figure as a note and judges against the simulated library's equations.
 The MiM's hand value is camimc (2.0 fF/um² at tt) times the area plus cpmimc (0.19 fF/um) times the perimeter, each side less 0.025 um (m3_dw) and the corner's tol_m3.
-The PNP's VBE is solved from the model's IS, BF, NF and reverse Early voltage at the run's temperature, and delta-VBE is compared with kT/q ln 8.
+That is the kit's reference card, 53.282 fF for mim_w5 at tt.
+ngspice runs the combined library's card instead, which has an area term alone (2.0 fF/um² times (w + 0.15 um) (l + 0.15 um), 53.045 fF for mim_w5 at tt), and the post step prints the run against both (`signoff sim signoff/prims.toml mim --corner tt` reads mim_w5 at 53.954 fF).
+The PNP's VBE at 2 uA is solved from the model's IS, BF, NF and reverse Early voltage at the run's temperature, and delta-VBE is compared with kT/q ln 8.
 
 | cell | figure | tt | hand, tt | ss (125 C) | ff (-40 C) |
 |---|---|---|---|---|---|
@@ -270,15 +315,56 @@ The PNP's VBE is solved from the model's IS, BF, NF and reverse Early voltage at
 | mim_w20_l10 | C (fF) | 410.95 | 409.88 | 464.43 | 360.84 |
 | cpair_w5_r1 | CA, CB (fF) | 108.23, 108.16 | 106.56, 106.56 | 124.84, 124.76 | 93.109, 93.037 |
 | cpair_w4_r2 | CA, CB (fF) | 70.602, 141.13 | 69.245, 138.49 | 82.082, 164.09 | 60.249, 120.42 |
-| pnp | VBE at 1 uA, 27 C (mV) | 679.57 | 679.64 | 683.72 | 674.76 |
-| pnp_r8 | delta-VBE at -40, 27, 125 C (mV) | 42.255, 54.423, 72.283 | 41.779, 53.785, 71.346 | 42.282, 54.447, 72.304 | 42.227, 54.398, 72.263 |
+| pnp | VBE at 2 uA, 27 C (mV) | 697.74 | 697.71 | 701.89 | 692.92 |
+| pnp_r8 | delta-VBE at -40, 27, 125 C (mV) | 42.247, 54.447, 72.355 | 41.779, 53.785, 71.346 | 42.272, 54.462, 72.374 | 42.221, 54.426, 72.336 |
+| pnp, pnp_r8 | least unit density at -40, 27, 125 C (uA/um²) | 0.021626 at each | 0.021626 | 0.021626 at each | 0.021626 at each |
 
 The ss and ff resistors run hot and cold, and ngspice applies no body coefficient, so those columns show the corner's sheet resistance alone.
 The resistor pairs' ratios are 4.00023 and 2.00006 at every corner (0.0059 and 0.0032 %), and the MiM pairs' ratios 0.99934 and 1.9989 at tt, at most 0.076 % from the drawn ratio at any corner.
 The resistors sit 0.49 % over the hand value at tt, which is the body's coefficient over the 2 degrees between the model's 25 C and 27 C that ngspice leaves out, and under 0.01 % from the hand value without body coefficients at every corner.
 The MiMs read 0.26 to 1.96 % over theirs at tt, the extracted wiring and Magic's count of the met4 strap over the capm.
-Delta-VBE sits 1.1 to 1.3 % over kT/q ln 8, from the base current and the model's NF of 1.0009.
-All figures come from `signoff run signoff/prims.toml` at commit 8a14f08, on the extracted netlists with parasitics "c".
+Delta-VBE sits 1.06 to 1.44 % over kT/q ln 8, mostly because of the card's reverse Early voltage, then ISE and IKF (see below).
+The PNP's VBE stays within 0.03 % of its hand value, which leaves out ISE.
+The resistor and MiM figures come from `signoff run signoff/prims.toml` at commit 8a14f08, on the extracted netlists with parasitics "c".
+The PNP lines come from `signoff sim signoff/prims.toml pnp --corner tt` (and `--corner ss`, `--corner ff`), also on the extracted netlists, and their VBE is at 27 C in the ss and ff columns too.
+
+The excess of delta-VBE over kT/q ln 8 is 0.662 mV at 27 C and 2 uA.
+It was split by ngspice runs of a copy of the kit's W3p40L3p40 card at tt, one E1 unit and an E8 of m = 8 at 2 uA each, with one term of the card after another set to a value at which it no longer acts.
+
+| term removed, in turn | delta-VBE (mV) | excess removed (mV) | removed alone (mV) |
+|---|---|---|---|
+| none | 54.4471 | | |
+| VAR 4.3 V to 1e9 V (reverse Early voltage) | 54.0552 | 0.392 | 0.392 |
+| ISE to 0 | 53.9371 | 0.118 | 0.130 |
+| NF 1.0009 to 1 | 53.8886 | 0.049 | 0.051 |
+| IKF 0.386 mA to 1e9 A | 53.7970 | 0.092 | 0.105 |
+| RB and RE to 0 | 53.7810 | 0.016 | 0.018 |
+
+kT/q ln 8 is 53.7846 mV, so the last run reads 3.6 uV under it, which these runs do not assign (NF's temperature terms account for about 1 uV).
+The reverse Early voltage acts because q1 = 1 / (1 - VBE / VAR), and E1's VBE is 54 mV above E8's.
+At 1 uA the same runs give 0.387 mV for VAR and 0.169 mV for ISE alone, and at 2 uA the high-level injection term (IKF) grows in E1 while ISE's share falls.
+
+The sigma of delta-VBE under mismatch comes from `python3 benches/prims/pnp_mismatch.py`, which reads the card's mm_is and mm_bf and its model from the tt_mm section of the kit's library.
+It solves each unit's VBE from the model's DC equations with VBC = 0 (IS, BF, ISE, NF, VAR, IKF and their temperature terms), at 2 uA for E1 and 0.25 uA for each unit of E8, and takes each draw's share from the change of VBE with it.
+ngspice draws a term afresh at each use, so mm_is moves is and xti apart, and mm_bf moves bf and ise apart (and vaf, which does not act at VBC = 0).
+The xti draw enters IS(T) as 5 ln(T / 303.15 K) times mm_is, which is small at 27 C and outweighs the is draw at 125 C.
+The sigma at 0.25 uA is divided by sqrt(8) for E8 and added in quadrature to the sigma of E1 at 2 uA.
+
+| figure | 27 C | 125 C |
+|---|---|---|
+| is draw, a unit at 2 uA (uV) | 56.17 | 74.76 |
+| xti draw, a unit at 2 uA (uV) | 2.80 | 102.05 |
+| bf draw, a unit at 2 uA (uV) | 39.56 | 31.94 |
+| ise draw, a unit at 2 uA (uV) | 2.64 | 2.14 |
+| VBE sigma of a unit at 2 uA, by hand (uV) | 68.81 | 130.50 |
+| VBE sigma of a unit at 0.25 uA, by hand (uV) | 68.41 | 130.25 |
+| VBE sigma of the pnp cell, 30 samples at tt (uV) | 69.9 | 137 |
+| delta-VBE sigma, by hand (uV) | 72.94 | 138.38 |
+| delta-VBE sigma, 30 samples at tt (uV) | 82.29 | 145.93 |
+
+The samples come from `signoff sim signoff/prims.toml pnp --corner tt --samples 30`, and a sigma from 30 samples is uncertain by about 13 %.
+The hand model's VBE agrees with an ngspice operating point of the card within 0.3 uV at 2 and 0.25 uA, at 27 and 125 C (test_hand_model_matches_ngspice).
+If the is and xti draws were one, the shares above would give 190.6 uV at 125 C, well above the samples.
 
 ### Crossings
 
@@ -292,6 +378,7 @@ All figures come from `signoff run signoff/prims.toml` at commit 8a14f08, on the
 | ff_hot_1v6 | ff, 125 C, low | 0.0087 % | 0.0058, 0.0032 % | 3.09 % | 0.076, 0.065 % | 1.29 % |
 
 Every row that holds at ss and ff holds at the four crossings.
+With 2 uA into each emitter, `signoff sim signoff/prims-crossings.toml pnp --corner CORNER` reads the delta-VBE error at 1.41 % (ss_low_rc), 1.42 % (ff_high_rc), 1.44 % (ss_cold) and 1.39 % (ff_hot_1v6), and the density and mismatch rows of the PNP hold at all four.
 The resistor rows with temperature coefficients read 25.3 to 25.7 % at ss_low_rc and miss there, as they would at ss and ff, for the reason above, and `signoff sim` exits non-zero for them.
 The transistors do not enter these values, so the crossings repeat the locked corners with the same res and cap setting.
 
