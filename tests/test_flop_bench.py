@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -101,18 +102,28 @@ def test_worse_of_two_delays(tmp_path, first, second):
 
 # Runs on the kit's devices at tt
 
-def _cells(tmp_path, cells, kind, patch=None):
-    """Build a cell with make's parameters, with inv_1, and return the netlists, the cell's patched if asked."""
+@pytest.fixture(scope="module")
+def built(cells, tmp_path_factory):
+    """Build flop, sync2 and inv_1 once with make's parameters, as plain netlists, the ones the fault patches are written against."""
+    base = tmp_path_factory.mktemp("cells")
+    for name in ("flop", "sync2", "inv_1"):
+        print(f"building {name}", flush=True)
+        done = run_natep(["prim", *cells[name], "--name", name, "--netlister", "plain", "-o", str(base / name)], cwd=base)
+        assert done.returncode == 0, done.stderr
+    return base
+
+
+def _cells(tmp_path, built, kind, patch=None):
+    """Return the netlists of a built cell and inv_1, the cell's patched in a copy if asked."""
     text = kit_mos("tt") + ".option temp=27\n"
     for name in dict.fromkeys((kind, "inv_1")):
-        out_dir = tmp_path / name
-        # Build the plain netlist, the one the fault patches are written against
-        done = run_natep(["prim", *cells[name], "--name", name, "--netlister", "plain", "-o", str(out_dir)], cwd=tmp_path)
-        assert done.returncode == 0, done.stderr
-        netlist = out_dir / f"{name}.spice"
+        netlist = built / name / f"{name}.spice"
         if patch and name == kind:
-            applied = subprocess.run(["patch", "-s", str(netlist), str(FAULTS / patch)], capture_output=True, text=True)
+            copy = tmp_path / f"{name}.spice"
+            shutil.copyfile(netlist, copy)
+            applied = subprocess.run(["patch", "-s", str(copy), str(FAULTS / patch)], capture_output=True, text=True)
             assert applied.returncode == 0, applied.stdout + applied.stderr
+            netlist = copy
         text += netlist.read_text()
     return text
 
@@ -139,8 +150,8 @@ def _sync(tmp_path, cells_text):
     return out, _figures(out, {"latency_edges", "clear_ns"})
 
 
-def test_flop_at_tt(tmp_path, cells):
-    out, values = _flop(tmp_path, _cells(tmp_path, cells, "flop"))
+def test_flop_at_tt(tmp_path, built):
+    out, values = _flop(tmp_path, _cells(tmp_path, built, "flop"))
     assert out.returncode == 0, out.stdout[-2000:]
     print(values)
     assert values["errors"] == [0]
@@ -148,12 +159,12 @@ def test_flop_at_tt(tmp_path, cells):
     assert 0.05 < values["clear_ns"][0] < 0.5
 
 
-def test_flipped_samples_are_counted(tmp_path, cells):
+def test_flipped_samples_are_counted(tmp_path, built):
     # One sample expected high and one expected low, each flipped: two errors, just past the row's 0
     samples = make_flop.flop_samples(*make_flop.flop_waves())
     high = next(k for k, (_, want) in enumerate(samples, 1) if want)
     low = next(k for k, (_, want) in enumerate(samples, 1) if not want)
-    text = _cells(tmp_path, cells, "flop")
+    text = _cells(tmp_path, built, "flop")
     for flipped, count in (((high,), 1), ((high, low), 2)):
         run_dir = tmp_path / f"flip_{len(flipped)}_{flipped[0]}"
         run_dir.mkdir()
@@ -162,38 +173,38 @@ def test_flipped_samples_are_counted(tmp_path, cells):
         assert values["errors"] == [count]
 
 
-def test_fault_q_from_master_is_caught(tmp_path, cells):
-    out, values = _flop(tmp_path, _cells(tmp_path, cells, "flop", "flop_q_from_master.patch"))
+def test_fault_q_from_master_is_caught(tmp_path, built):
+    out, values = _flop(tmp_path, _cells(tmp_path, built, "flop", "flop_q_from_master.patch"))
     print(out.stdout[-1500:])
     assert out.returncode == 0
     assert values["errors"][0] > 0
 
 
-def test_short_run_gives_no_figure(tmp_path, cells):
+def test_short_run_gives_no_figure(tmp_path, built):
     # The run ends before the last samples and the clears: no figure at all
-    out, values = _flop(tmp_path, _cells(tmp_path, cells, "flop"), make_flop.flop_deck(stop=150.0))
+    out, values = _flop(tmp_path, _cells(tmp_path, built, "flop"), make_flop.flop_deck(stop=150.0))
     assert out.returncode != 0
     assert not values, values
     assert "not measured" in out.stdout or "no sample" in out.stdout
 
 
-def test_missing_flop_gives_no_figure(tmp_path, cells):
-    out, values = _flop(tmp_path, _cells(tmp_path, cells, "inv_1"))
+def test_missing_flop_gives_no_figure(tmp_path, built):
+    out, values = _flop(tmp_path, _cells(tmp_path, built, "inv_1"))
     assert out.returncode != 0
     assert not values
     assert "unknown subckt" in out.stdout + out.stderr
 
 
-def test_sync2_at_tt(tmp_path, cells):
-    out, values = _sync(tmp_path, _cells(tmp_path, cells, "sync2"))
+def test_sync2_at_tt(tmp_path, built):
+    out, values = _sync(tmp_path, _cells(tmp_path, built, "sync2"))
     assert out.returncode == 0, out.stdout[-2000:]
     print(values)
     assert values["latency_edges"] == [2, 2]
     assert 0.05 < values["clear_ns"][0] < 0.5
 
 
-def test_fault_sync2_bypass_is_caught(tmp_path, cells):
-    out, values = _sync(tmp_path, _cells(tmp_path, cells, "sync2", "sync2_bypass.patch"))
+def test_fault_sync2_bypass_is_caught(tmp_path, built):
+    out, values = _sync(tmp_path, _cells(tmp_path, built, "sync2", "sync2_bypass.patch"))
     assert out.returncode == 0, out.stdout[-2000:]
     assert values["latency_edges"] == [1, 1]
 
@@ -207,9 +218,9 @@ XF3 b CLK EN ENS VDD VSS flop
 """
 
 
-def test_three_edges_are_counted(tmp_path, cells):
+def test_three_edges_are_counted(tmp_path, built):
     # three flops: three rising edges in both cases, just past the row's 2
-    out, values = _sync(tmp_path, SYNC3 + _cells(tmp_path, cells, "flop"))
+    out, values = _sync(tmp_path, SYNC3 + _cells(tmp_path, built, "flop"))
     assert out.returncode == 0, out.stdout[-2000:]
     assert values["latency_edges"] == [3, 3]
 
@@ -222,9 +233,9 @@ STUCK = {
 
 
 @pytest.mark.parametrize("cell", sorted(STUCK))
-def test_stuck_cell_gives_no_figure(tmp_path, cells, cell):
+def test_stuck_cell_gives_no_figure(tmp_path, built, cell):
     run, stuck, says = STUCK[cell]
-    out, values = run(tmp_path, stuck + _cells(tmp_path, cells, "inv_1"))
+    out, values = run(tmp_path, stuck + _cells(tmp_path, built, "inv_1"))
     assert out.returncode != 0
     assert not values, values
     assert says in out.stdout
