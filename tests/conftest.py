@@ -61,6 +61,18 @@ def kit_mos(process: str = "tt") -> str:
     return "\n".join(lines) + "\n"
 
 
+LEGACY = re.compile(r"^\.include .*/combined/(corners|rescap)/")
+
+
+def without_legacy(header: list[str]) -> list[str]:
+    """Drop the kit's legacy discrete models from a corner's header, for a block of nfet and pfet alone.
+
+    They take most of a run's load time, and test_kit_mos_reads_as_the_whole_library holds the MOS
+    figures without them to the whole library's.
+    """
+    return [line for line in header if not LEGACY.search(line)]
+
+
 def natep_env(pythonpath: Path = ROOT, **extra) -> dict[str, str]:
     env = dict(os.environ)
     # Put the natep under test ahead of any installed copy
@@ -199,21 +211,38 @@ def cells() -> dict[str, list[str]]:
     return makefile_cells()
 
 
+@pytest.fixture(scope="session")
+def kit_pelgrom() -> subprocess.CompletedProcess:
+    """Run benches/prims/pelgrom.py once on the kit, for every test that reads its estimates."""
+    env = dict(os.environ, PDK_ROOT=str(kit_combined().parents[2]), OMP_NUM_THREADS="1")
+    print(f"running pelgrom.py with PDK_ROOT={env['PDK_ROOT']}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "prims" / "pelgrom.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+    print(done.stdout[-2000:], done.stderr[-2000:])
+    return done
+
+
 def natep_sources(root: Path = ROOT) -> list[Path]:
     """Return the files that every cell of the Makefile depends on (its SRC)."""
     return [root / "pyproject.toml", *sorted(root.glob("natep/*.py")), *sorted(root.glob("natep/*/*.py"))]
 
 
+def made_cell(folder: Path, name: str) -> Path:
+    """Return the folder of a cell that make built, once its three files are newer than every natep source."""
+    newest = max(natep_sources(), key=lambda path: path.stat().st_mtime)
+    for ext in (".gds", ".spice", ".json"):
+        path = folder / f"{name}{ext}"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make first", pytrace=False)
+        if path.stat().st_mtime < newest.stat().st_mtime:
+            pytest.fail(f"{path} is older than {newest.relative_to(ROOT)}: run make first", pytrace=False)
+    return folder
+
+
 @pytest.fixture(scope="session")
 def made_prims(cells) -> Path:
-    """Return build/prims, where make builds the cells of the Makefile, once each is newer than every source."""
+    """Return build/prims, where make builds the cells of the Makefile, once each is up to date."""
     folder = ROOT / "build" / "prims"
-    newest = max(natep_sources(), key=lambda path: path.stat().st_mtime)
     for name in cells:
-        for ext in (".gds", ".spice", ".json"):
-            path = folder / name / f"{name}{ext}"
-            if not path.is_file():
-                pytest.fail(f"{path} is missing: run make first", pytrace=False)
-            if path.stat().st_mtime < newest.stat().st_mtime:
-                pytest.fail(f"{path} is older than {newest.relative_to(ROOT)}: run make first", pytrace=False)
+        made_cell(folder / name, name)
     return folder

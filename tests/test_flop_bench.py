@@ -12,7 +12,6 @@ from pathlib import Path
 import pytest
 
 from conftest import kit_mos, run_bench_on_stand_ins, run_natep
-from natep import tech as techs
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "prims"))
@@ -21,7 +20,6 @@ import make_flop  # noqa: E402
 FLOP_DECK = ROOT / "benches" / "prims" / "flop.sp"
 SYNC_DECK = ROOT / "benches" / "prims" / "sync.sp"
 FAULTS = ROOT / "tests" / "faults"
-LIBRARY = techs.get("sky130").kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def test_committed_decks_are_generated():

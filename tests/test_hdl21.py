@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, kit_mos, makefile_cells, natep_env, read_spice, run_natep, tree
+from conftest import ROOT, kit_mos, made_cell, makefile_cells, natep_env, read_spice, run_natep, tree
 from natep import cli
 from natep import tech as techs
 from natep.circuit import Device, Instance, Subckt
@@ -21,7 +21,6 @@ from natep.netlist import NetlisterError, choose, hdl21, plain
 
 SKY = techs.get("sky130")
 KIT = SKY.kit_dir() / "libs.tech" / "combined"
-LIBRARY = KIT / "sky130.lib.spice"
 FAULTS = ROOT / "tests" / "faults"
 LABEL = "hdl21 7.0.0 / sky130-hdl21 7.0.0"
 EMIT = ["-m", "natep.netlist.hdl21_emit"]
@@ -79,8 +78,12 @@ def test_reader_refuses_mult_unlike_m():
 
 @pytest.mark.parametrize("name", list(makefile_cells()) + ["noc"])
 def test_same_circuit_as_plain(name, netlister):
+    # Read the netlist that make wrote through Hdl21, which the sign-off judges, in place of running
+    # the emitter again
+    folder = made_cell(ROOT / "build" / ("noc" if name == "noc" else f"prims/{name}"), name)
+    assert json.loads((folder / f"{name}.json").read_text())["netlister"] == netlister.label
     top = circuit_of(name)
-    ours = read_spice(netlister.netlist(top, SKY))
+    ours = read_spice((folder / f"{name}.spice").read_text())
     theirs = read_spice(plain.netlist(top, SKY))
     print(f"{name}: {summary(ours)} through hdl21, {summary(theirs)} through plain")
     assert ours.keys() == theirs.keys()

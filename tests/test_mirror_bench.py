@@ -3,22 +3,16 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from conftest import bench_figures, kit_mos, no_figure, printed
-from natep import tech as techs
 from natep.sim.deck import read_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "prims" / "mirror.sp"
-PELGROM = ROOT / "benches" / "prims" / "pelgrom.py"
-LIBRARY = techs.get("sky130").kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
 DEVICE = "sky130_fd_pr__nfet_01v8"
 CORNERS = [("tt", 1.8, 27), ("ss", 1.8, 125), ("ff", 1.8, -40), ("ss", 1.6, -40), ("ff", 1.6, 125)]
 
@@ -160,11 +154,8 @@ def test_missing_cell_gives_no_figure(tmp_path):
 
 # Hand estimate
 
-def test_pelgrom_mirror_estimate_combines_both_devices():
-    env = dict(os.environ, PDK_ROOT=str(LIBRARY.parents[3]), OMP_NUM_THREADS="1")
-    print(f"running {PELGROM.name}")
-    done = subprocess.run([sys.executable, str(PELGROM)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
-    print(done.stdout[-2000:], done.stderr[-2000:])
+def test_pelgrom_mirror_estimate_combines_both_devices(kit_pelgrom):
+    done = kit_pelgrom
     assert done.returncode == 0
     line = re.search(r"(?m)^mirror: reference m 2 sigma\(Vt\) (\S+) mV, output m 8 sigma\(Vt\) (\S+) mV, gm/I (\S+) /V$",
                      done.stdout)

@@ -12,7 +12,6 @@ from natep import tech as techs
 from natep.blocks import Noc
 
 KIT = techs.get("sky130").kit_dir()
-LIBRARY = KIT / "libs.tech" / "combined" / "sky130.lib.spice"
 MODELS = KIT / "libs.ref" / "sky130_fd_pr" / "spice"
 EPS_OX = 3.9 * 8.854e-12
 FCLK = 20e6

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import os
-import re
 import shlex
 import tomllib
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, without_legacy
 from natep.blocks.noc import Noc
 from natep.measure.raw import Raw
 from natep.netlist import plain
@@ -23,7 +22,6 @@ from natep.sim import config as simconfig
 from natep.sim import deck as simdeck
 
 CORNERS = {corner.name: corner for corner in simconfig.load(ROOT, "noc").corners}
-LEGACY = re.compile(r"^\.include .*/combined/(corners|rescap)/")
 
 
 def jitter_seeds() -> dict[str, int]:
@@ -35,6 +33,9 @@ def jitter_seeds() -> dict[str, int]:
 
 SEEDS = jitter_seeds()
 
+# Samples of the two tests that need no accuracy of the ratio: repeating it, and missing it twofold
+SHORT = static.COUNT // 20
+
 
 def prepare(folder: Path, corner: str) -> tuple[list[str], Path]:
     """Write the start-up file and the block's schematic, and return a corner's header."""
@@ -43,11 +44,7 @@ def prepare(folder: Path, corner: str) -> tuple[list[str], Path]:
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     schematic = folder / "noc.spice"
     schematic.write_text(plain.netlist(Noc().circuit()))
-
-    # Drop the kit's legacy discrete models, which the NOC does not use and which take most of a
-    # run's load time (test_kit_mos holds the MOS figures without them to the whole library's)
-    header = [line for line in simdeck.header(CORNERS[corner]) if not LEGACY.search(line)]
-    return header, schematic
+    return without_legacy(simdeck.header(CORNERS[corner])), schematic
 
 
 @pytest.fixture(scope="module")
@@ -78,7 +75,7 @@ def test_the_same_seed_gives_the_same_ratios(tmp_path, densities):
     ratios = []
     for _ in range(2):
         cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT["tt"], SEEDS["tt"],
-                           count=static.COUNT // 4)
+                           count=SHORT)
         ratios.append([case.ratio for case in cases])
         print(f"tt seed {SEEDS['tt']}: " + "  ".join(f"{case.kind} {case.ratio:.6f}" for case in cases))
     assert ratios[0] == ratios[1]
@@ -87,7 +84,7 @@ def test_the_same_seed_gives_the_same_ratios(tmp_path, densities):
 def test_twice_the_amplitude_fails(tmp_path, densities):
     header, schematic = prepare(tmp_path, "tt")
     cases = static.run(tmp_path, header, schematic, densities["tt"], static.NT["tt"], SEEDS["tt"], scale=2.0,
-                       count=static.COUNT // 4)
+                       count=SHORT)
     for case in cases:
         print(f"tt, NA twice too large, {case.kind}: ratio {case.ratio:.3f}")
     assert not any(case.matches for case in cases)

@@ -10,13 +10,11 @@ from pathlib import Path
 import pytest
 
 from conftest import bench_figures, kit_mos, no_figure, printed, run_bench_on_stand_ins
-from natep import tech as techs
 from natep.sim.deck import read_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "prims" / "pair.sp"
 PELGROM = ROOT / "benches" / "prims" / "pelgrom.py"
-LIBRARY = techs.get("sky130").kit_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
 DEVICE = "sky130_fd_pr__nfet_01v8"
 CORNERS = [("tt", 1.8, 27), ("ss", 1.8, 125), ("ff", 1.8, -40), ("ss", 1.6, -40), ("ff", 1.6, 125)]
 
@@ -158,8 +156,8 @@ def _pelgrom(pdk_root):
     return done
 
 
-def test_pelgrom_pair_estimate_matches_the_kit_formula():
-    done = _pelgrom(LIBRARY.parents[3])
+def test_pelgrom_pair_estimate_matches_the_kit_formula(kit_pelgrom):
+    done = kit_pelgrom
     assert done.returncode == 0
     # Design review DR5 quotes about 1.98 mV for the kit's formula
     assert printed(done)["pair_sigma_uv"] == pytest.approx(1981, rel=0.005)

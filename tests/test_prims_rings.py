@@ -82,9 +82,8 @@ def test_deleted_ring_found(tmp_path):
 
 
 # Hand rows: the bounds are the estimate over and times 1.5, rounded inwards
-def test_hand_rows_follow_the_estimates():
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "prims" / "pelgrom.py")], capture_output=True,
-                          text=True, cwd=ROOT, timeout=120)
+def test_hand_rows_follow_the_estimates(kit_pelgrom):
+    done = kit_pelgrom
     assert done.returncode == 0, done.stderr
     estimate = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
     rows = {r["name"]: r for r in tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())["spec"]}

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import printed, run_bench_on_stand_ins, run_post
+from conftest import printed, run_bench_on_stand_ins, run_post, without_legacy
 from natep.blocks.noc import Noc
 from natep.measure import raw as rawfile
 from natep.netlist import plain
@@ -536,7 +536,7 @@ def test_ff_1v6_supply_current_agrees_with_numpy(tmp_path):
     (tmp_path / "noc.spice").write_text(plain.netlist(Noc().circuit()))
     body = [line for line in (ROOT / "benches" / "noc" / "tran.sp").read_text().splitlines()[1:]
             if line.strip().lower() != ".end"]
-    deck = ["* tran at ff -40 C, 1.6 V", *simdeck.header(corner, "klu", temp=-40, vdd=1.6), ".include noc.spice", *body,
+    deck = ["* tran at ff -40 C, 1.6 V", *without_legacy(simdeck.header(corner, "klu", temp=-40, vdd=1.6)), ".include noc.spice", *body,
             ".end"]
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=900,

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, make_variable, run_natep
+from conftest import ROOT, made_cell, run_natep
 from natep.sim import command, config, deck, report
 from natep.sim.config import SimError
 from natep.sim.run import Job, Row, parse
@@ -186,20 +186,13 @@ def noc_copy(tmp_path_factory) -> Path:
     python.write_text(f'#!/bin/sh\nPYTHONPATH="{ROOT}" exec "{sys.executable}" "$@"\n')
     python.chmod(0o755)
 
-    print(f"making build/noc/noc.spice in {copy}", flush=True)
+    # Copy the blocks that make built, the size corners too, because natep sim reads every cell of
+    # the library
+    assert noc_args[0] == "noc", noc_args
     (copy / "build").mkdir()
-    # Give a make variable in the recipe, such as the netlister, the value that make gives it
-    options = [make_variable(word[2:-1]) if re.fullmatch(r"\$\(\w+\)", word) else word
-               for word in shlex.split(recipe[1])]
-    made = run_natep(["block", *noc_args, *options, "-o", "build/noc"], cwd=copy, timeout=300)
-    assert made.returncode == 0, made.stderr
-
-    # Make the size corners too, because natep sim reads every cell of the library
-    for name in re.search(r"^NOC_SIZES\s*:=\s*(.+)$", makefile, re.M)[1].split():
-        size_args = shlex.split(re.search(rf"^ARGS_{name}\s*:=\s*(.+)$", makefile, re.M)[1])
-        print(f"making build/{name}/{name}.spice in {copy}", flush=True)
-        made = run_natep(["block", *size_args, *options, "--name", name, "-o", f"build/{name}"], cwd=copy, timeout=300)
-        assert made.returncode == 0, made.stderr
+    for name in ["noc", *re.search(r"^NOC_SIZES\s*:=\s*(.+)$", makefile, re.M)[1].split()]:
+        print(f"copying build/{name} into {copy}", flush=True)
+        shutil.copytree(made_cell(ROOT / "build" / name, name), copy / "build" / name)
     return copy
 
 
