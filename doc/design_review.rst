@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, DR20 from its Third review, and DR21 to DR26 from its Fourth review) and case 1 of the second review of the plan has one row below.
+Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, DR20 from its Third review, DR21 to DR26 from its Fourth review, DR27 to DR33 from its Fifth review, and DR34 to DR38 from the Review of the fifth review's changes) and case 1 of the second review of the plan has one row below.
 A finding stays open until the test or run that covers it exists and passes.
 
 .. list-table::
@@ -182,3 +182,75 @@ A finding stays open until the test or run that covers it exists and passes.
      - The trip noise and its band are defined, and a held-tap control ramp reads under 1 mV.
      - The seeded transient-noise ramp against the defined figure within 30%, and the held-tap control at every corner
      - Open. The brown-out monitor is not built yet.
+   * - DR27, PNP mismatch taken as absent
+     - The plan and the primitives' datasheet said that the kit's pnp_05v5 draws no mismatch, though its W3p40L3p40 card draws mm_is and mm_bf, and no row sampled pnp_r8.
+     - medium
+     - Own rows that sample pnp_r8's delta-VBE over 30 samples at tt, held within a factor of 1.5 of a hand value from the card's mm_is and mm_bf. Both netlisters write mult equal to m on the pnp, because the card scales its draws by 1/sqrt(mult). The datasheet is corrected.
+     - pnp_r8_dvbe_sigma_27 and pnp_r8_dvbe_sigma_125 in ``signoff run signoff/prims.toml``, against ``benches/prims/pnp_mismatch.py`` (``tests/test_pnp_mismatch.py`` runs it on stand-in cards with a known IS spread)
+     - Closed for the primitive. In ``signoff run signoff/prims.toml`` at commit 28a13d4 (SIGNOFF PASS) the sigma is 82.29 uV at 27 C and 145.93 uV at 125 C, against 72.94 and 138.38 uV by hand. The schematic, with mult = 8 on E8, gives 82.09 and 158.87 uV over the same seeds. The monitor's trip budget that counts the term is DR34's.
+   * - DR28, PNP array at the edge of the model's range
+     - The pnp bench ran E8's units at 0.0108 uA/um², just over the 0.01 uA/um² below which the kit's models do not hold.
+     - medium
+     - Every unit at 0.02 uA/um² or more at every corner and temperature, the least density printed.
+     - The own gating row pnp_density (at least 0.02 uA/um², every corner at -40, 27 and 125 C), worked from the emitter currents that the bench reads; ``tests/test_device_benches.py`` runs the deck at the old 1 uA and finds the row missed
+     - Closed for the primitive. The bench forces 2 uA into each emitter, and the least density is 0.021626 uA/um² everywhere in ``signoff run signoff/prims.toml`` at commit 28a13d4. The monitor's own density row is DR35's.
+   * - DR29, resistor body coefficient dropped by ngspice
+     - In the library that signoff loads, ngspice drops the res_xhigh_po body's tc1 and tc2, so a current that a resistor sets reads 17% low at 125 C.
+     - low
+     - The monitor's datasheet says so, and its trip bench runs once outside CI with the kit's other library.
+     - That run, in the monitor's datasheet
+     - Open. The brown-out monitor is not built yet. The primitives' rows with and without the coefficients (CELL_value and CELL_value_ngspice) stand as before.
+   * - DR30, pair's layout offset from the extractor
+     - The pairs are mirror-symmetric, yet the extracted source network gives A's rightmost finger about half the drop of its twin, and the datasheet gave the end strips as the cause.
+     - low
+     - The rotation run and the corrected estimate in the datasheet, and no layout change tuned on a figure that the rotated copy does not confirm.
+     - ``benches/prims/rotate_pair.py`` and ``signoff/pair-rotated.toml`` (``tests/test_rotate_pair.py``)
+     - Closed. Rotated by 180 degrees, the pair reads -16.996 uV against -16.995 uV as drawn, and the PMOS pair 57.795 uV both ways, with the low drop again on the rightmost finger (``signoff sim signoff/pair-rotated.toml pair --corner tt --samples 0``, tree of commit eb1fafd). With the outlier given its twin's drop the offsets are -1.586 and +11.04 uV by a rerun of the bench, and about -1.7 and +11.3 uV by hand, not the review's -1.3 and +8.9 uV. The sparse end contacts of commit d14c1af were tuned on this figure. No layout was changed.
+   * - DR31, B's straps crossing A's buses
+     - The buses put GA and DA nearest the row, so B's straps are longer and cross them, and the extracted DA/DB and GA/GB wiring differs by up to 14%.
+     - medium
+     - Straps that cross the same buses for both devices, and own rows on the wiring capacitances within 2%.
+     - Those rows in ``signoff run signoff/prims.toml``
+     - Open. The matched layouts are a later work item.
+   * - DR32, one-line changes of the primitives' own code that no test caught
+     - Seven changes of our own checks and refusals passed every test, and a MiM hand value that nothing read.
+     - medium
+     - A test for each that fails on its change; the MiM's area-only hand value feeds printed figures.
+     - ``tests/test_own_checks.py``, each test run against its change on a copy of the tree
+     - Closed. 52 one-line changes, the seven and others of the same code and of the refusals in ``natep/prim/ring.py`` and ``benches/prims/pelgrom.py``, each failed a test of ``tests/test_own_checks.py`` when applied to a copy of the working tree between commits b5e5109 and eb1fafd. The first of the seven (min for max) already failed ``tests/test_device_benches.py`` there. The refusal of a ring tie outside the cell could not be reached from a cell folder, because the met1 check before it failed first, so the two checks were swapped (``natep/prim/ring.py``).
+   * - DR33, ring far larger than the device
+     - A ring clears the whole cell box and sits in a well of its own, so a ringed pfet_w1_f2 takes 44.80 um² against 8.39 um² for the kit's generator.
+     - low
+     - An n+ ring that shares the enclosed PMOS's well, and a ring that hugs the drawn devices.
+     - DRC and LVS of every ringed cell, and the areas in the primitives' datasheet
+     - Open. The matched layouts are a later work item.
+   * - DR34, trip budget without the resistors and the PNP at 125 C
+     - The budget left out the core resistors' ratio and took the PNP's delta-VBE at 27 C, so the 3-sigma trip at ss 125 C reached 35.3 mV against 30 mV.
+     - medium
+     - The comparator at most 0.55 mV input-referred, the PNP 2.1 mV and the resistor ratios 5.0 mV at VDD, with own rows on the PNP pair and the core's resistor ratio.
+     - Those rows, and the monitor's 16-sample trip row against the budget's hand sum
+     - Partly closed. The pnp_r8 rows at 27 and 125 C stand in ``signoff/prims.toml`` (DR27). The resistor ratio row and the trip row come with the monitor.
+   * - DR35, PNP density floor gating nothing in the monitor
+     - A core biased like the review's stand-in runs its E8 units at 0.0073 uA/um² at ss -40 C with high resistors, and every row of the monitor's issue passed.
+     - medium
+     - An own gating row of the monitor at 0.0215 uA/um² or more at every corner and temperature.
+     - That row in the monitor's configuration
+     - Open. The brown-out monitor is not built yet. The primitive's bench holds 0.02 uA/um² (DR28).
+   * - DR36, two cores past 60 minutes on the planned cuts
+     - The NOC's sign-off, the monitor's benches and a halved pytest already come to about 124 core-minutes, over the 120 that two cores allow in 60 minutes.
+     - medium
+     - Every issue that adds benches times ``taskset -c 0,1 make test``, and the README states the 2-core time with its figures.
+     - The 2-core time in the README
+     - Partly closed. TWOCORE
+   * - DR37, DR29's second library mixing three changes
+     - The kit's other library also reads the resistor 3.4% lower at 27 C and uses other MOS cards, so a run beside the sign-off's does not isolate the coefficient.
+     - low
+     - Changes from 27 C compared within each library, ss built from the ss MOS file and the high-resistor file.
+     - That run, in the monitor's datasheet
+     - Open. The brown-out monitor is not built yet.
+   * - DR38, total-capacitance rows padded without balancing the couplings
+     - A pad of met1 on DA balances the totals while the cross couplings that carry the kickback stay unequal.
+     - low
+     - Rows on the coupling pairs too, and no metal on a net that serves no connection.
+     - Those rows, and a test whose netlist balances the totals with a pad but not the couplings
+     - Open. The matched layouts are a later work item.

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from natep.check import layout as layoutcheck
 from natep.layout.draw import write_gds
 
 
@@ -30,15 +31,12 @@ def rotate(source: Path, out: Path) -> Path:
         raise RotateError(f"{out} is the source folder; write the rotated copy to a folder of its own")
 
     # Read the one top cell
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as e:
-        raise RotateError(f"{gds} can't be read: {e}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != cell_name:
-        raise RotateError(f"{gds} must hold one top cell {cell_name}, not {[c.name for c in tops]}")
-    top = tops[0]
+        layout, top = layoutcheck.read(gds)
+    except layoutcheck.LayoutError as e:
+        raise RotateError(str(e)) from None
+    if top.name != cell_name:
+        raise RotateError(f"{gds} must hold one top cell {cell_name}, not {top.name}")
     box = top.bbox()
     if box.empty():
         raise RotateError(f"{gds} draws nothing")

@@ -17,7 +17,7 @@ the supply is invalid.
 | inverter, NAND2, NAND3 (`natep prim inv`, `natep prim nand`) | drawn; DRC, LVS and PEX pass; the specification's logic_levels row and our own delay rows are met at tt, ss and ff |
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | matched pair, current mirror, common-centroid array (`natep prim pair`, `natep prim mirror`, `natep prim centroid`) and the guard ring around a built cell (`natep prim ring`) | drawn; DRC, LVS and PEX pass; the specification's pair_offset_layout, pair_offset_sigma and mirror_ratio_error rows and our own Pelgrom rows are met at tt, ss and ff after extraction; the ring-deleted fault on pair_gr is caught |
-| res_xhigh_po resistor and resistor pair, cap_mim_m3_1 capacitor and MiM pair, pnp_05v5 and its 1:8 array (`natep prim res`, `rpair`, `mim`, `cpair`, `pnp`) | drawn; DRC, LVS and PEX pass with parasitics "c"; our own rows hold each value within 5% of its hand value at tt (resistors) or at tt, ss and ff (MiM, PNP delta-VBE), and the pairs' ratios within 0.1% (resistors) and 0.15% (MiM) after extraction |
+| res_xhigh_po resistor and resistor pair, cap_mim_m3_1 capacitor and MiM pair, pnp_05v5 and its 1:8 array (`natep prim res`, `rpair`, `mim`, `cpair`, `pnp`) | drawn; DRC, LVS and PEX pass with parasitics "c"; our own rows hold each value within 5% of its hand value at tt (resistors) or at tt, ss and ff (MiM, PNP delta-VBE), and the pairs' ratios within 0.1% (resistors) and 0.15% (MiM) after extraction; every PNP unit runs at 0.02 uA/um² or more, and pnp_r8's delta-VBE sigma over 30 mismatch samples at tt lies within a factor of 1.5 of its hand value at 27 and 125 C |
 | NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
@@ -211,8 +211,8 @@ Every `natep prim` and `natep block` command takes `--netlister hdl21|plain|auto
 | `plain` | natep's own writer, pure Python |
 | `auto` (default) | hdl21 where its venv runs, plain otherwise, and then it prints and records `netlister: plain (hdl21 unavailable: REASON)` |
 
-Both write `mult` equal to `m` on every kit device, because the kit scales mismatch
-by `mult` and LVS multiplies by `m`. `make .venv-hdl21/.stamp` makes the venv, and
+Both write `mult` equal to `m` on every kit device but the MiM, which takes neither, because the kit scales mismatch
+by `mult` (the PNP's too) and LVS multiplies by `m`. `make .venv-hdl21/.stamp` makes the venv, and
 its stamp is written only after `import hdl21, sky130_hdl21` works. Set
 `NATEP_HDL21_VENV` to use a venv elsewhere.
 

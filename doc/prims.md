@@ -168,6 +168,7 @@ The low drop is again on the rightmost finger, so it follows the place in Magic'
 The PMOS pair shows the same pattern, and its offset is 57.795 uV both ways (`signoff sim signoff/pair-rotated.toml pairp_w4_m4 --corner tt --samples 0`, and `-D pairp=build/prims/pairp_w4_m4`).
 The table gives each finger's source drop in uV at tt, between its source node and the S port, counted left to right in each GDS as Magic reads it.
 Each column is an ngspice operating point of the deck that the run leaves in its folder (spec/BENCH/tt/run.sp and cells.spice), with Vdiff at the measured offset, and the fingers are placed by the device lines of Magic's flat.res.ext in the same folder.
+The rotation runs were made on the tree of commit eb1fafd, whose pair is drawn as at commit b5e5109. The operating points and the rerun with a resistor added below were made there by scratch scripts, which are not kept in the project.
 
 | A or B | gate centre (um) | pair at 8bfef38 | pair | pair rotated | pairp_w4_m4 | pairp_w4_m4 rotated |
 |---|---|---|---|---|---|---|
@@ -302,7 +303,7 @@ The kit's reference model of res_xhigh_po (rsheet times l / w plus 2 rcon(w)) gi
 The two descriptions of the kit differ there, not the layout: the post step prints the reference figure as a note and judges against the simulated library's equations.
 The MiM's hand value is camimc (2.0 fF/um² at tt) times the area plus cpmimc (0.19 fF/um) times the perimeter, each side less 0.025 um (m3_dw) and the corner's tol_m3.
 That is the kit's reference card, 53.282 fF for mim_w5 at tt.
-ngspice runs the combined library's card instead, which has an area term alone (2.0 fF/um² times (w + 0.15 um) (l + 0.15 um), 53.045 fF for mim_w5 at tt), and the post step prints the run against both (`signoff sim signoff/prims.toml mim --corner tt` reads mim_w5 at 53.954 fF).
+ngspice runs the combined library's card instead, which has an area term alone (2.0 fF/um² times (w + 0.15 um) (l + 0.15 um), 53.045 fF for mim_w5 at tt), and the post step prints the run against both: mim_w5 reads 53.954 fF at tt, 1.26 % over the reference card and 1.71 % over the card that ngspice runs (`signoff run signoff/prims.toml` at commit 28a13d4).
 The PNP's VBE at 2 uA is solved from the model's IS, BF, NF and reverse Early voltage at the run's temperature, and delta-VBE is compared with kT/q ln 8.
 
 | cell | figure | tt | hand, tt | ss (125 C) | ff (-40 C) |
@@ -326,10 +327,11 @@ The MiMs read 0.26 to 1.96 % over theirs at tt, the extracted wiring and Magic's
 Delta-VBE sits 1.06 to 1.44 % over kT/q ln 8, mostly because of the card's reverse Early voltage, then ISE and IKF (see below).
 The PNP's VBE stays within 0.03 % of its hand value, which leaves out ISE.
 The resistor and MiM figures come from `signoff run signoff/prims.toml` at commit 8a14f08, on the extracted netlists with parasitics "c".
-The PNP lines come from `signoff sim signoff/prims.toml pnp --corner tt` (and `--corner ss`, `--corner ff`), also on the extracted netlists, and their VBE is at 27 C in the ss and ff columns too.
+The PNP lines come from `signoff run signoff/prims.toml` at commit 28a13d4, also on the extracted netlists with parasitics "c", and their VBE is at 27 C in the ss and ff columns too.
 
 The excess of delta-VBE over kT/q ln 8 is 0.662 mV at 27 C and 2 uA.
 It was split by ngspice runs of a copy of the kit's W3p40L3p40 card at tt, one E1 unit and an E8 of m = 8 at 2 uA each, with one term of the card after another set to a value at which it no longer acts.
+Those runs were made by a scratch script on the tree of commit b5e5109 with the bench at 2 uA, which is not kept in the project, so the table cannot be rerun from it.
 
 | term removed, in turn | delta-VBE (mV) | excess removed (mV) | removed alone (mV) |
 |---|---|---|---|
@@ -358,11 +360,13 @@ The sigma at 0.25 uA is divided by sqrt(8) for E8 and added in quadrature to the
 | ise draw, a unit at 2 uA (uV) | 2.64 | 2.14 |
 | VBE sigma of a unit at 2 uA, by hand (uV) | 68.81 | 130.50 |
 | VBE sigma of a unit at 0.25 uA, by hand (uV) | 68.41 | 130.25 |
-| VBE sigma of the pnp cell, 30 samples at tt (uV) | 69.9 | 137 |
+| VBE sigma of the pnp cell, 30 samples at tt (uV) | 69.85 | 136.67 |
 | delta-VBE sigma, by hand (uV) | 72.94 | 138.38 |
 | delta-VBE sigma, 30 samples at tt (uV) | 82.29 | 145.93 |
 
-The samples come from `signoff sim signoff/prims.toml pnp --corner tt --samples 30`, and a sigma from 30 samples is uncertain by about 13 %.
+The samples come from `signoff run signoff/prims.toml` at commit 28a13d4, and a sigma from 30 samples is uncertain by about 13 %.
+On the schematic, whose E8 now carries mult = 8, the same 30 samples give 82.09 uV at 27 C and 158.87 uV at 125 C (`signoff sim signoff/prims.toml pnp --corner tt --samples 30 --schematic`, with the netlists of commit eb1fafd).
+Before mult was written on the pnp, one draw stood for all eight units of E8, and a scratch run of 40 seeds gave such a device 71 uV of VBE sigma against 22 uV with mult = 8.
 The hand model's VBE agrees with an ngspice operating point of the card within 0.3 uV at 2 and 0.25 uA, at 27 and 125 C (test_hand_model_matches_ngspice).
 If the is and xti draws were one, the shares above would give 190.6 uV at 125 C, well above the samples.
 
