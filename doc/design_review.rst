@@ -241,7 +241,7 @@ A finding stays open until the test or run that covers it exists and passes.
      - medium
      - Every issue that adds benches times ``taskset -c 0,1 make test``, and the README states the 2-core time with its figures.
      - The 2-core time in the README
-     - Partly closed. TWOCORE
+     - Partly closed. pytest's CPU time with its children fell from 2,070 s and 1,830 s (two runs, 1339 tests, commit b5e5109) to 875 s (1502 tests, commit 8c3735a). ``taskset -c 4,5 make test`` at commit 8c3735a took 135 min 22 s, the NOC's spec 7,978 s of it, while ``taskset -c 0-3 make test`` (62 min 42 s), a pytest run and at the end ``.ci/run`` used the other six cores, so 2 cores stay over the specification's 60 minutes, as the README says. The NOC's jitter runs were not cut.
    * - DR37, DR29's second library mixing three changes
      - The kit's other library also reads the resistor 3.4% lower at 27 C and uses other MOS cards, so a run beside the sign-off's does not isolate the coefficient.
      - low

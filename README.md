@@ -44,18 +44,33 @@ the machine on other cores:
 | command | 8 cores | 4 cores | 2 cores |
 |---|---|---|---|
 | `make`, every cell remade | 30 s (tree of commit bd127cb) | not measured | not measured |
-| `make test` | not measured alone | 53 min 54 s (commit 9a9164b, `taskset -c 0-3`, alone on the machine); 31 min 35 s before the resistor, MiM and PNP cells (commit 0d1dd96, inside `.ci/run`); 30 min 23 s before the matched primitives (commit a2eb091) | 60 min 26 s before the resistor, MiM and PNP cells (commit b17ec27, `taskset -c 6,7`); 61 min 26 s at commit a2eb091 |
-| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 29 min 23 s (commit 47c1cbe, before the size corners and the en_step cases) | not measured | not measured |
+| `make test` | not measured alone | 62 min 42 s (commit 8c3735a, `taskset -c 0-3`, beside the 2-core run and a pytest run on the other four cores); 53 min 54 s at commit 9a9164b alone on the machine | 135 min 22 s (commit 8c3735a, `taskset -c 4,5`, beside the 4-core run and a pytest run, and for its last 28 minutes beside `.ci/run`); 61 min 26 s at commit a2eb091, before the matched primitives and the devices |
+| `.ci/run` on a fresh clone, empty HOME, venvs made from PyPI | 64 min 35 s (commit 46985eb, passed; for its first 28 minutes beside the 2-core run); 28 min 58 s at commit b5e5109 | not measured | not measured |
 
-pytest took 27 to 33 minutes beside the sign-offs before the resistor, MiM and PNP cells (1088
-tests in 1644 s on 4 cores at commit 0d1dd96, 1096 in 1991 s on 2 cores at commit b17ec27), and
-51 minutes with them (1339 tests in 3047 s on 4 cores at commit 9a9164b), though alone on 6
-cores it takes 21 min 43 s (1303 s, commit 32eb716). `make test` runs it beside the two
-sign-offs, so on 4 cores the three jitter runs and pytest share the cores for most of the run. The NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU
-solver. Its cost by bench is in the NOC datasheet (Benches). The three jitter runs take most of
-it, and on 2 cores the last of them ends the run alone. On 2 cores `make test` takes 60 min
-26 s, 26 s over the specification's 60. On 4 cores pytest took 1013 s at commit a2eb091,
-before the matched primitives and their tests. `make` starts the Hdl21 venv once
+On 2 cores `make test` does not finish within the specification's 60 minutes.
+The `.ci/run` of commit 46985eb on 8 cores also passed 60 minutes. Its NOC spec took 3,606 s, because each of the three
+jitter runs took about 38 minutes for its noisy run alone, where one ff run took 21 min 40 s before (NOC datasheet, Benches).
+The NOC's netlist and GDS were the same bytes as at commit b5e5109, so the design did not change; why the runs were slower
+on this machine that day was not traced.
+In the 2-core run of commit 8c3735a the NOC's sign-off took 7,978 s in its spec check, pytest 1,678 s
+beside it and the primitives' spec 1,042 s, on a machine whose other six cores were busy the whole time.
+How much of the 135 minutes the other runs cost was not measured, and the 61 min 26 s of commit a2eb091
+is the last time taken with less beside it. In the 4-core run the NOC's spec took 3,649 s and pytest 1,411 s.
+The NOC's sign-off simulates the extracted block, about 3,600 nodes, with the KLU solver. Its cost by
+bench is in the NOC datasheet (Benches). The three jitter runs take most of it, and on 2 cores the last
+of them ends the run alone.
+
+pytest runs 1502 tests. `/usr/bin/time -v .venv/bin/python -m pytest -q tests` counts its CPU time
+with its children at 875 s (823.3 s user, 51.6 s system, 14 min 3 s of wall time) at commit 8c3735a
+under `taskset -c 6,7`, against 2,070 s and 1,830 s in two runs of the 1339 tests of commit b5e5109
+(30 min 17 s and 26 min 8 s of wall time, one core each, with other work on the machine).
+The tests load the kit's MOS model files in place of its whole library, which takes about 7 s in each
+ngspice run, and `tests/test_kit_mos.py` holds the two to the same figures at tt, ss and ff.
+They read the cells, netlists and NOC blocks that `make` built, and fail with one line that says
+`run make first` where one is missing or older than a natep source, so `make test` builds them first.
+A natep build in a test takes the plain netlister unless the test names one, because the Hdl21
+emitter costs about 4 s of CPU a cell, and `tests/test_hdl21.py` runs the Hdl21 netlister itself.
+`make` starts the Hdl21 venv once
 per cell (it took 1.6 s with the plain netlister, at commit 796ec9b).
 
 The jitter bench drives each stage net with ngspice's Gaussian `trrandom(2 NT 0 NA 0)`
