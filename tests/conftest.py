@@ -48,6 +48,13 @@ def kit_combined() -> Path:
     return techs.get("sky130").kit_dir() / "libs.tech" / "combined"
 
 
+def kit_files(names) -> str:
+    """Return the lines that load files of the kit's combined library, with its corner sections' switches."""
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f'.include "{kit_combined() / name}"' for name in names]
+    return "\n".join(lines) + "\n"
+
+
 def kit_mos(process: str = "tt") -> str:
     """Return the lines that load the kit's nfet and pfet models at a process corner.
 
@@ -55,10 +62,7 @@ def kit_mos(process: str = "tt") -> str:
     ngspice's time where these files take 0.2 s. test_kit_mos_reads_as_the_whole_library holds
     the two to the same figures.
     """
-    combined = kit_combined()
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f'.include "{combined / name.format(process=process)}"' for name in MOS_FILES]
-    return "\n".join(lines) + "\n"
+    return kit_files(name.format(process=process) for name in MOS_FILES)
 
 
 LEGACY = re.compile(r"^\.include .*/combined/(corners|rescap)/")

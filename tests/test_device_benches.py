@@ -12,8 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_figures, no_figure, printed
-from natep import tech as techs
+from conftest import bench_figures, kit_combined, kit_files, no_figure, printed
 from natep.measure import devices
 from natep.sim.deck import read_bench
 
@@ -21,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "prims"
 POST = BENCHES / "devices_post.py"
 DECKS = {name: BENCHES / f"{name}.sp" for name in devices.BENCHES}
-COMBINED = techs.get("sky130").kit_dir() / "libs.tech" / "combined"
+COMBINED = kit_combined()
 
 # Bounds of these benches' rows in signoff/prims.toml, %
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())["spec"]}
@@ -54,8 +53,7 @@ def _header(corner: dict) -> str:
              f"continuous/parameters_cap_{PARTS[cap]}.spice", "continuous/models_global.spice",
              "continuous/models_bjt.spice", "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              "rescap/sky130_fd_pr__model__res.model.spice"]
-    return (".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
-            + "".join(f".include \"{COMBINED / name}\"\n" for name in files) + f".temp {corner['SIGNOFF_TEMP']}\n")
+    return kit_files(files) + f".temp {corner['SIGNOFF_TEMP']}\n"
 
 
 def _xhigh(w, l, units, first, last, prefix="R"):

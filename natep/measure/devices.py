@@ -238,7 +238,7 @@ def measured_names(bench: str) -> list[str]:
 
 def _values(bench, cells, measured, corner, unit, hand, other):
     """Figures and notes of the resistor or capacitor cells."""
-    figures, notes = [], []
+    figures, notes, seconds = [], [], []
     quantity = {"ohm": "r", "ff": "c"}[unit]
     for cell, sides in cells.items():
         errors, others, values = [], [], {}
@@ -249,6 +249,8 @@ def _values(bench, cells, measured, corner, unit, hand, other):
             figures += [(f"hand_{name}_{unit}", expected), (f"err_{name}_pct", errors[-1])]
             label, second = other(w, l, units, corner)
             others.append(error_pct(value, second))
+            if bench == "mim":
+                seconds += [(f"hand_model_{name}_ff", second), (f"err_model_{name}_pct", others[-1])]
             notes.append(f"{bench}: {name} {value:.6g} against {expected:.6g} by hand, {second:.6g} {label}")
             values[side] = value
         if len(sides) > 1:
@@ -258,7 +260,11 @@ def _values(bench, cells, measured, corner, unit, hand, other):
             figures += [(f"ratio_{cell}", ratio), (f"ratio_err_{cell}_pct", error_pct(ratio, drawn))]
         if bench == "res":
             figures.append((f"err_ngspice_{cell}_pct", max(others)))
-    return figures, notes
+        elif len(sides) > 1:
+            seconds.append((f"err_model_{cell}_pct", max(others)))
+
+    # The MiM's figures against the area-only card that ngspice runs follow all the others
+    return figures + seconds, notes
 
 
 def figures(bench: str, text: str, corner: Corner) -> tuple[list[tuple[str, float]], list[str]]:
@@ -278,19 +284,7 @@ def figures(bench: str, text: str, corner: Corner) -> tuple[list[tuple[str, floa
     if bench == "mim":
         def other(w, l, units, at):
             return "as the combined library models it", mim_model_hand(w, l, units, at)
-        found, notes = _values(bench, CAPACITORS, measured, corner, "ff", mim_hand, other)
-
-        # Compare with the area-only card that ngspice runs
-        for cell, sides in CAPACITORS.items():
-            errors = []
-            for side, (w, l, units) in sides.items():
-                name = f"{cell}{'_' + side if side else ''}"
-                model = mim_model_hand(w, l, units, corner)
-                errors.append(error_pct(measured[f"c_{name}_ff"], model))
-                found += [(f"hand_model_{name}_ff", model), (f"err_model_{name}_pct", errors[-1])]
-            if len(sides) > 1:
-                found.append((f"err_model_{cell}_pct", max(errors)))
-        return found, notes
+        return _values(bench, CAPACITORS, measured, corner, "ff", mim_hand, other)
     vbe, dvbe = vbe_hand(corner) * 1e3, dvbe_hand(corner.temp) * 1e3
     density, least = unit_density(measured)
     found = [("hand_vbe_pnp_mv", vbe), ("vbe_err_pct", error_pct(measured["vbe_pnp_mv"], vbe)),

@@ -20,7 +20,7 @@ RES_MODEL = "sky130_fd_pr__res_xhigh_po_{width}"
 PORTS = {"res": {"r0": "p", "r1": "n", "b": "b"}, "mim": {"c0": "p", "c1": "n"}}
 
 # Parameters that each kind's call is given, beside the MOS's own
-GIVEN = {"res": ("l", "m", "mult"), "mim": ("w", "l"), "pnp": ("m",)}
+GIVEN = {"res": ("l", "m", "mult"), "mim": ("w", "l"), "pnp": ("m", "mult")}
 
 
 class EmitError(ValueError):
@@ -114,7 +114,7 @@ def keep_own_params(package, top: Subckt) -> None:
     netlister leaves the kit's own defaults in force (ad = as = 0, nrd = 0.14/w),
     so the defaults are removed to keep both netlists simulating the same circuit.
     """
-    given, kinds = {}, {}
+    given = {}
     for subckt in top.children() + [top]:
         for device in subckt.devices:
             if device.kind in GIVEN:
@@ -122,7 +122,6 @@ def keep_own_params(package, top: Subckt) -> None:
             else:
                 keys = {key.lower() for key in device.params} | {"mult"}
             given[(subckt.name, device.name)] = keys
-            kinds[(subckt.name, device.name)] = device.kind
 
     # Hdl21 qualifies each module's name by the Python module that built it
     kit_names = {module.name.name for module in package.ext_modules}
@@ -134,9 +133,11 @@ def keep_own_params(package, top: Subckt) -> None:
             keep = given[(subckt_name, instance.name)]
             kept = [param for param in instance.parameters if param.name.lower() in keep]
 
-            # Add mult equal to m on the pnp, whose Sky130BipolarParams has m alone, because the
-            # kit scales its mm_is and mm_bf by 1/sqrt(mult)
-            if kinds[(subckt_name, instance.name)] == "pnp":
+            # Copy m as mult where the call should carry mult and its parameters have none
+            # (Sky130BipolarParams has m alone, and the kit scales the pnp's mm_is and mm_bf by
+            # 1/sqrt(mult))
+            names = {param.name.lower() for param in kept}
+            if "mult" in keep and "mult" not in names and "m" in names:
                 multiplier = next(param for param in kept if param.name.lower() == "m")
                 mult = type(multiplier)()
                 mult.CopyFrom(multiplier)
