@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, DR20 from its Third review, DR21 to DR26 from its Fourth review, DR27 to DR33 from its Fifth review, and DR34 to DR38 from the Review of the fifth review's changes) and case 1 of the second review of the plan has one row below.
+Each finding of the Design review of the NATEP plan (DR1 to DR13, DR14 to DR19 with the point on ``m`` from its Review of the EN synchroniser, DR20 from its Third review, DR21 to DR26 from its Fourth review, DR27 to DR33 from its Fifth review, and DR34 to DR38 from the Review of the fifth review's changes), case 1 of the second review of the plan and the power-up case of the EN synchroniser review's smaller points has one row below.
 A finding stays open until the test or run that covers it exists and passes.
 
 .. list-table::
@@ -254,3 +254,9 @@ A finding stays open until the test or run that covers it exists and passes.
      - Rows on the coupling pairs too, and no metal on a net that serves no connection.
      - Those rows, and a test whose netlist balances the totals with a pad but not the couplings
      - Open. The matched layouts are a later work item.
+   * - Power-up with EN held low
+     - Both phases rise with a ramping supply, because EN gates only the NAND3 inputs and no reset holds the chains and drivers.
+     - high
+     - Not chosen yet.
+     - hold_phases, with the monitor
+     - Open. The NOC fails it.

@@ -29,7 +29,7 @@ INPUT_FINGERS = 2
 # One output finger per 125 fF of load gives 10-90% edges near 0.5 ns at ss 125 C.
 FINGERS_PER_PF = 8
 
-# Above this clock the least gap and edges leave no 40% duty.
+# Above this clock the default size's least gap and edges leave no 40% duty.
 FCLK_MAX = 25e6
 
 

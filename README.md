@@ -7,7 +7,8 @@ Every cell is signed off by the machine's `signoff` command: Magic DRC, Netgen
 LVS, Magic RC extraction and ngspice testbenches at every corner.
 The first blocks are to be a non-overlapping clock generator (NOC) for an EEPROM
 charge pump and a brown-out monitor (BMON) that holds both clock phases low while
-the supply is invalid.
+the supply is invalid, through the NOC's EN. As built, EN low holds the phases low
+only once the supply has settled.
 
 ## What is built
 
@@ -18,7 +19,7 @@ the supply is invalid.
 | D flop with clear and the two-flop EN synchroniser (`natep prim flop`, `natep prim sync2`) | drawn from our NAND2 and NAND3 gates in one row; DRC, LVS and PEX pass; our own flop_function and sync_latency rows are met at tt, ss and ff |
 | matched pair, current mirror, common-centroid array (`natep prim pair`, `natep prim mirror`, `natep prim centroid`) and the guard ring around a built cell (`natep prim ring`) | drawn; DRC, LVS and PEX pass; the specification's pair_offset_layout, pair_offset_sigma and mirror_ratio_error rows and our own Pelgrom rows are met at tt, ss and ff after extraction; the ring-deleted fault on pair_gr is caught |
 | res_xhigh_po resistor and resistor pair, cap_mim_m3_1 capacitor and MiM pair, pnp_05v5 and its 1:8 array (`natep prim res`, `rpair`, `mim`, `cpair`, `pnp`) | drawn; DRC, LVS and PEX pass with parasitics "c"; our own rows hold each value within 5% of its hand value at tt (resistors) or at tt, ss and ff (MiM, PNP delta-VBE), and the pairs' ratios within 0.1% (resistors) and 0.15% (MiM) after extraction; every PNP unit runs at 0.02 uA/um² or more, and pnp_r8's delta-VBE sigma over 30 mismatch samples at tt lies within a factor of 1.5 of its hand value at 27 and 125 C |
-| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught |
+| NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught; with EN low both phases still rise while the supply ramps up, so the BMON's hold_phases row fails |
 | BMON | not built (signoff/pending) |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 
@@ -212,9 +213,8 @@ or in Python:
 Both give the same cell: `--cload` sets the driver's output fingers (8 for 1 pF),
 and `--drive N` sets them directly. `--delay-stages` must be even, and `--fclk` at
 most 25 MHz. The command writes `noc.gds`, `noc.spice` and `noc.json` like `natep
-prim`. The GDS is a stub with the port names only, and the JSON says so. `make noc`
-builds the signed-off cell into `build/noc/`. [doc/noc.md](doc/noc.md) gives the
-circuit, its sizes and its figures.
+prim`. `make noc` builds the signed-off cell into `build/noc/`.
+[doc/noc.md](doc/noc.md) gives the circuit, its sizes and its figures.
 
 ## Netlisters
 

@@ -2,8 +2,11 @@
 
 The NOC turns one clock, CLKIN, into two phases, CLK and CLKB, that are never high
 together. It drives the two clock lines of an EEPROM charge pump, 1 pF each, at
-20 MHz. EN low holds both phases low, so the brown-out monitor can stop the pump
-while the supply is invalid.
+20 MHz. EN low holds both phases low once the supply has settled. While the supply
+ramps up from 0 V, or returns from a dip far below the logic's working range, both
+phases rise with the supply even with EN low, because EN acts only at the NAND3
+inputs and the delay chains and drivers have no reset. The NOC as built therefore
+fails the brown-out monitor's hold_phases row.
 
 The block is drawn whole from the cells of the primitive library. It is clean in
 Magic's full DRC and the kit's KLayout deck, matches its schematic in Netgen LVS with
@@ -19,7 +22,7 @@ names are planted by the sign-off in copies of the project, and each is caught
 | port | direction | function |
 |---|---|---|
 | CLKIN | in | clock, 20 MHz, 50% duty |
-| EN | in | high lets the phases run, low holds both low |
+| EN | in | high lets the phases run, low holds both low once the supply has settled |
 | CLK | out | phase 1, high while CLKIN is high |
 | CLKB | out | phase 2, high while CLKIN is low |
 | VDD, VSS | supply | 1.8 V |
@@ -45,8 +48,10 @@ cell into `build/noc/` through the Hdl21 netlister.
 | `--cload` | 1p | up to 4 pF (32 fingers) |
 | `--fclk` | 20e6 | up to 25 MHz |
 
-Above 25 MHz the gap and the edges leave less than 40% duty, so a higher `--fclk` is
-refused.
+The 25 MHz limit is set for the default size. Above it the default's gap and edges
+leave less than 40% duty, so a higher `--fclk` is refused. Other sizes are not
+simulated, and they can fail the specification's gap and duty rows at 20 MHz (a long
+chain the duty, a short one the gap).
 
 ## Circuit
 
