@@ -21,7 +21,7 @@ only once the supply has settled.
 | res_xhigh_po resistor and resistor pair, cap_mim_m3_1 capacitor and MiM pair, pnp_05v5 and its 1:8 array (`natep prim res`, `rpair`, `mim`, `cpair`, `pnp`) | drawn; DRC, LVS and PEX pass with parasitics "c"; our own rows hold each value within 5% of its hand value at tt (resistors) or at tt, ss and ff (MiM, PNP delta-VBE), and the pairs' ratios within 0.1% (resistors) and 0.15% (MiM) after extraction; every PNP unit runs at 0.02 uA/um² or more, and pnp_r8's delta-VBE sigma over 30 mismatch samples at tt lies within a factor of 1.5 of its hand value at 27 and 125 C |
 | NOC (`natep block noc`) | drawn whole with guard rings around its drivers and delay chains; DRC, LVS and PEX pass, and every binding row is met after RC extraction at tt, ss and ff, at -40, 27 and 125 C, and over 16 mismatch samples, and at the two corner crossings; the jitter rows are met at tt, ss and ff with a seeded noise source on every stage sized from `.noise`; the five faults of the specification are planted by the sign-off and caught; with EN low both phases still rise while the supply ramps up, so the BMON's hold_phases row fails |
 | BMON | not built (signoff/pending) |
-| views (`natep views`) | not built (signoff/pending) |
+| views (`natep views`) | not built |
 | Hdl21 netlister (`--netlister hdl21`) | writes the same devices as the plain netlister; `make` builds every cell with it where `.venv-hdl21` can be made |
 
 The datasheet of the cells is [doc/prims.md](doc/prims.md), that of the NOC
